@@ -1,21 +1,21 @@
 .subckt ladder vin vout vcm p1 p1b p2 p2b p1d p1db p2d p2db rst rstb t3 t2 t1 t0 en vbn vbp vcn vcp vdd vss
 .param cu=0.5e-12
-.param c2=9.166 c4=9.691 c10=22.109 c12=25.126 c18=6.944 c20=10.545
-.param c1=3.147 c21=1.251 c23=1.0 c8=4.044 c8b=4.084
-.param c3=1.0 c6=1.266
-.param c9=5.433 c7=3.435 c7b=3.469 c16=1.0 c16b=1.01
-.param c5=1.615 c11=3.736 c13=1.0
-.param c17=2.138 c22=1.0 c15=1.474 c15b=1.489
-.param c14=1.573 c19=1.0
+.param ci1=6.0545 c12=1.7759 c14=1.1438 c1d=0.9995 c1in=1.0011
+.param ci2=65.2551 c21=1.0000
+.param ci3=56.4465 c34=1.0000
+.param ci4=6.5916 c41=1.0000 c43=1.5446 c45=1.0110
+.param ci5=6.0964 c54=1.1471 c56=1.0000 c5d=1.0037
+.param ci6=36.5892 c65=1.0000
 
 * INTEGRATORS
-* Odd integrators take charge in phase 2, even ones in phase 1 (their phase pins are swapped).
-xi1 y1 o1 vcm p1 p1b p2 p2b rst rstb t3 t2 t1 t0 en vbn vbp vcn vcp vdd vss nagaraj86 cint={c2*cu} chold={c2*cu}
-xi2 y2 o2 vcm p2 p2b p1 p1b rst rstb t3 t2 t1 t0 en vbn vbp vcn vcp vdd vss nagaraj86 cint={c4*cu} chold={cu}
-xi3 y3 o3 vcm p1 p1b p2 p2b rst rstb t3 t2 t1 t0 en vbn vbp vcn vcp vdd vss nagaraj86 cint={c10*cu} chold={c10*cu}
-xi4 y4 o4 vcm p2 p2b p1 p1b rst rstb t3 t2 t1 t0 en vbn vbp vcn vcp vdd vss nagaraj86 cint={c12*cu} chold={cu}
-xi5 y5 vout vcm p1 p1b p2 p2b rst rstb t3 t2 t1 t0 en vbn vbp vcn vcp vdd vss nagaraj86 cint={c18*cu} chold={c18*cu}
-xi6 y6 o6 vcm p2 p2b p1 p1b rst rstb t3 t2 t1 t0 en vbn vbp vcn vcp vdd vss nagaraj86 cint={c20*cu} chold={cu}
+* Odd integrators are Ki-89 and take charge in phase 2. Even ones are Nagaraj-86 with
+* their phase pins swapped, so they take charge in phase 1.
+xi1 y1 o1 vcm p1 p1b p2 p2b rst rstb t3 t2 t1 t0 en vbn vbp vcn vcp vdd vss ki89 cint={ci1*cu}
+xi2 y2 o2 vcm p2 p2b p1 p1b rst rstb t3 t2 t1 t0 en vbn vbp vcn vcp vdd vss nagaraj86 cint={ci2*cu} chold={cu}
+xi3 y3 o3 vcm p1 p1b p2 p2b rst rstb t3 t2 t1 t0 en vbn vbp vcn vcp vdd vss ki89 cint={ci3*cu}
+xi4 y4 o4 vcm p2 p2b p1 p1b rst rstb t3 t2 t1 t0 en vbn vbp vcn vcp vdd vss nagaraj86 cint={ci4*cu} chold={cu}
+xi5 y5 vout vcm p1 p1b p2 p2b rst rstb t3 t2 t1 t0 en vbn vbp vcn vcp vdd vss ki89 cint={ci5*cu}
+xi6 y6 o6 vcm p2 p2b p1 p1b rst rstb t3 t2 t1 t0 en vbn vbp vcn vcp vdd vss nagaraj86 cint={ci6*cu} chold={cu}
 
 * WIRE LOAD ESTIMATES
 * Summing nodes are short runs beside their OTA; outputs cross the capacitor array.
@@ -32,79 +32,55 @@ cwo4 o4 vss 30f
 cwo5 vout vss 30f
 cwo6 o6 vss 30f
 
-
 * INTEGRATOR 1 INPUTS (source termination)
-xc1 y1 l1 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c1*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c1*cu)-0.38)/2}
-xs1 o2 l1 p2d p2db vdd vss tgate
-xr1 vcm l1 p1d p1db vdd vss tgate
-xc21 y1 l21 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c21*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c21*cu)-0.38)/2}
-xs21 o1 l21 p2d p2db vdd vss tgate
-xr21 vcm l21 p1d p1db vdd vss tgate
-xc23 y1 l23 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c23*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c23*cu)-0.38)/2}
-xs23 vin l23 p1d p1db vdd vss tgate
-xr23 vcm l23 p2d p2db vdd vss tgate
-xc8 y1 l8 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c8*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c8*cu)-0.38)/2}
-xs8 o3 l8 p2d p2db vdd vss tgate
-xr8 vcm l8 p1d p1db vdd vss tgate
-xc8b y1 l8b sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c8b*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c8b*cu)-0.38)/2}
-xs8b o3 l8b p1d p1db vdd vss tgate
-xr8b vcm l8b p2d p2db vdd vss tgate
+xc12 y1 l12 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c12*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c12*cu)-0.38)/2}
+xs12 o2 l12 p2d p2db vdd vss tgate
+xr12 vcm l12 p1d p1db vdd vss tgate
+xc14 y1 l14 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c14*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c14*cu)-0.38)/2}
+xs14 o4 l14 p2d p2db vdd vss tgate
+xr14 vcm l14 p1d p1db vdd vss tgate
+xc1d y1 l1d sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c1d*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c1d*cu)-0.38)/2}
+xs1d o1 l1d p2d p2db vdd vss tgate
+xr1d vcm l1d p1d p1db vdd vss tgate
+xc1in y1 l1in sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c1in*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c1in*cu)-0.38)/2}
+xs1in vin l1in p1d p1db vdd vss tgate
+xr1in vcm l1in p2d p2db vdd vss tgate
 
 * INTEGRATOR 2 INPUTS
-xc3 y2 l3 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c3*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c3*cu)-0.38)/2}
-xs3 o1 l3 p2d p2db vdd vss tgate
-xr3 vcm l3 p1d p1db vdd vss tgate
-xc6 y2 l6 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c6*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c6*cu)-0.38)/2}
-xs6 o3 l6 p2d p2db vdd vss tgate
-xr6 vcm l6 p1d p1db vdd vss tgate
+xc21 y2 l21 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c21*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c21*cu)-0.38)/2}
+xs21 o1 l21 p2d p2db vdd vss tgate
+xr21 vcm l21 p1d p1db vdd vss tgate
 
 * INTEGRATOR 3 INPUTS
-xc9 y3 l9 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c9*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c9*cu)-0.38)/2}
-xs9 o4 l9 p2d p2db vdd vss tgate
-xr9 vcm l9 p1d p1db vdd vss tgate
-xc7 y3 l7 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c7*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c7*cu)-0.38)/2}
-xs7 o1 l7 p2d p2db vdd vss tgate
-xr7 vcm l7 p1d p1db vdd vss tgate
-xc7b y3 l7b sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c7b*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c7b*cu)-0.38)/2}
-xs7b o1 l7b p1d p1db vdd vss tgate
-xr7b vcm l7b p2d p2db vdd vss tgate
-xc16 y3 l16 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c16*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c16*cu)-0.38)/2}
-xs16 vout l16 p2d p2db vdd vss tgate
-xr16 vcm l16 p1d p1db vdd vss tgate
-xc16b y3 l16b sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c16b*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c16b*cu)-0.38)/2}
-xs16b vout l16b p1d p1db vdd vss tgate
-xr16b vcm l16b p2d p2db vdd vss tgate
+xc34 y3 l34 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c34*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c34*cu)-0.38)/2}
+xs34 o4 l34 p1d p1db vdd vss tgate
+xr34 vcm l34 p2d p2db vdd vss tgate
 
 * INTEGRATOR 4 INPUTS
-xc5 y4 l5 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c5*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c5*cu)-0.38)/2}
-xs5 o1 l5 p2d p2db vdd vss tgate
-xr5 vcm l5 p1d p1db vdd vss tgate
-xc11 y4 l11 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c11*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c11*cu)-0.38)/2}
-xs11 o3 l11 p2d p2db vdd vss tgate
-xr11 vcm l11 p1d p1db vdd vss tgate
-xc13 y4 l13 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c13*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c13*cu)-0.38)/2}
-xs13 vout l13 p2d p2db vdd vss tgate
-xr13 vcm l13 p1d p1db vdd vss tgate
+* c43 and c45 sample Ki-89 outputs in their hold phase, so equation (5) sizes them.
+xc41 y4 l41 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c41*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c41*cu)-0.38)/2}
+xs41 o1 l41 p2d p2db vdd vss tgate
+xr41 vcm l41 p1d p1db vdd vss tgate
+xc43 y4 l43 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c43*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c43*cu)-0.38)/2}
+xs43 o3 l43 p1d p1db vdd vss tgate
+xr43 vcm l43 p2d p2db vdd vss tgate
+xc45 y4 l45 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c45*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c45*cu)-0.38)/2}
+xs45 vout l45 p1d p1db vdd vss tgate
+xr45 vcm l45 p2d p2db vdd vss tgate
 
 * INTEGRATOR 5 INPUTS (load termination)
-xc17 y5 l17 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c17*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c17*cu)-0.38)/2}
-xs17 o6 l17 p2d p2db vdd vss tgate
-xr17 vcm l17 p1d p1db vdd vss tgate
-xc22 y5 l22 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c22*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c22*cu)-0.38)/2}
-xs22 vout l22 p2d p2db vdd vss tgate
-xr22 vcm l22 p1d p1db vdd vss tgate
-xc15 y5 l15 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c15*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c15*cu)-0.38)/2}
-xs15 o3 l15 p2d p2db vdd vss tgate
-xr15 vcm l15 p1d p1db vdd vss tgate
-xc15b y5 l15b sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c15b*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c15b*cu)-0.38)/2}
-xs15b o3 l15b p1d p1db vdd vss tgate
-xr15b vcm l15b p2d p2db vdd vss tgate
+xc54 y5 l54 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c54*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c54*cu)-0.38)/2}
+xs54 o4 l54 p1d p1db vdd vss tgate
+xr54 vcm l54 p2d p2db vdd vss tgate
+xc56 y5 l56 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c56*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c56*cu)-0.38)/2}
+xs56 o6 l56 p2d p2db vdd vss tgate
+xr56 vcm l56 p1d p1db vdd vss tgate
+xc5d y5 l5d sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c5d*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c5d*cu)-0.38)/2}
+xs5d vout l5d p2d p2db vdd vss tgate
+xr5d vcm l5d p1d p1db vdd vss tgate
 
 * INTEGRATOR 6 INPUTS
-xc14 y6 l14 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c14*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c14*cu)-0.38)/2}
-xs14 o3 l14 p2d p2db vdd vss tgate
-xr14 vcm l14 p1d p1db vdd vss tgate
-xc19 y6 l19 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c19*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c19*cu)-0.38)/2}
-xs19 vout l19 p2d p2db vdd vss tgate
-xr19 vcm l19 p1d p1db vdd vss tgate
+xc65 y6 l65 sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*c65*cu)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*c65*cu)-0.38)/2}
+xs65 vout l65 p2d p2db vdd vss tgate
+xr65 vcm l65 p1d p1db vdd vss tgate
 .ends ladder

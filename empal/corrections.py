@@ -11,9 +11,13 @@ def termination_feedback(c, others, a0):
     return c / (1 + 1 / a0) - others / a0 / (1 + 1 / a0) ** 2
 
 
-def termination_damping(c_feedback, c_damping, others, a0):
-    """Damping capacitor of a termination (C21p), equation (6)."""
-    return c_feedback * (c_damping * (1 + 2 / a0) - others / a0**2) / (1 + 1 / a0) ** 2
+def termination_damping(c_damping, others, a0):
+    """Damping capacitor of a termination (C21p, C22p), equation (6).
+
+    The printed C21p carries a leading factor C_2 and C22p a factor C_22. Neither
+    reproduces the printed 1.251 and 0.9994, so both are taken as 1.
+    """
+    return (c_damping * (1 + 2 / a0) - others / a0**2) / (1 + 1 / a0) ** 2
 
 
 def integrating(c, others, a0):

@@ -1,4 +1,4 @@
-"""Post-processing of the whole-filter bench: tone error against the ideal-capacitor ladder."""
+"""Post-processing of the whole-filter bench: tone error against the ladder at its design values."""
 
 import sys
 from pathlib import Path
@@ -8,6 +8,7 @@ import numpy as np
 from .ladder import simulate
 from .measure import error_db, last_period_amplitude, sample_at_falling
 from .netlist import read_ladder
+from .synthesis import design_values
 from .post import run
 from .waveform import deck_params, read_wrdata
 
@@ -40,8 +41,8 @@ def figures(folder, ladder_file="cells/ladder.spice"):
         raise ValueError("fewer samples than one tone period after the tone starts")
     v_out, v_in = v_out[:count], v_in[:count]
 
-    # ideal ladder on the same input samples, from rest
-    ideal = simulate(read_ladder(ladder_file), v_in)
+    # design values and ideal amplifiers on the same input samples, from rest
+    ideal = simulate(read_ladder(ladder_file).with_values(design_values()), v_in)
     # Switch charge leaves a slowly settling offset that the ideal ladder has not, so
     # the amplitude fit takes out a straight line along with the tone.
     measured = last_period_amplitude(v_out, rate, freq, drift=True)

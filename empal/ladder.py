@@ -44,7 +44,10 @@ class Ladder:
         integrators = []
         for old in self.integrators:
             branches = [replace(b, value=values.get(b.name, b.value)) for b in old.branches]
-            integrators.append(replace(old, cint=values.get(old.name, old.cint), branches=branches))
+            cint = values.get(old.name, old.cint)
+            # a Ki-89 hold capacitor follows its integrating capacitor
+            chold = cint if old.chold == old.cint else old.chold
+            integrators.append(replace(old, cint=cint, chold=chold, branches=branches))
         return replace(self, integrators=integrators)
 
 

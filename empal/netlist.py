@@ -70,15 +70,19 @@ def read_ladder(path="cells/ladder.spice", output_phase=2):
         if words[0].startswith("."):
             continue
         lower = [w.lower() for w in words]
-        if "nagaraj86" in lower:
-            cell = lower.index("nagaraj86")
+        if "nagaraj86" in lower or "ki89" in lower:
+            cell = lower.index("nagaraj86" if "nagaraj86" in lower else "ki89")
             match = re.search(r"cint\s*=\s*\{([^}]*)\}", line, re.I)
             if not match:
                 raise NetlistError(f"integrator without cint: {line}")
             name = _param_name(match.group(1), params)
             hold = re.search(r"chold\s*=\s*\{([^}]*)\}", line, re.I)
             chold = 1.0
-            if hold:
+            if lower[cell] == "ki89":
+                if hold:
+                    raise NetlistError(f"a Ki-89 integrator takes no chold: {line}")
+                chold = params[name]
+            elif hold:
                 words_in = re.findall(r"[a-z_]\w*", hold.group(1).lower())
                 chold = params[_param_name(hold.group(1), params)] if set(words_in) - {"cu"} else 1.0
             phases = lower[4:8]

@@ -25,7 +25,7 @@ GOC_MISSES = {
 
 @pytest.fixture(scope="module")
 def ladder():
-    return read_ladder(ROOT / "cells/ladder.spice")
+    return read_ladder(ROOT / "tests/cases/reference_ladder.spice")
 
 
 def conventional(ladder):
@@ -105,7 +105,7 @@ def test_charge_reaches_output_through_even_integrators():
     from empal.charge_post import output_offset_mv
     from empal.ladder import charge_weights
 
-    ladder = read_ladder(ROOT / "cells/ladder.spice")
+    ladder = read_ladder(ROOT / "tests/cases/reference_ladder.spice")
     weights = charge_weights(ladder, 100.0) * 1e-15 / 0.5e-12 * 1e3
     assert weights[1] == pytest.approx(42.77, rel=0.01)
     assert weights[3] == pytest.approx(-26.48, rel=0.01)
@@ -114,3 +114,10 @@ def test_charge_reaches_output_through_even_integrators():
     assert output_offset_mv(ladder, [0, 0, 0, -1, 0, 0]) == pytest.approx(-weights[3], rel=1e-9)
     with pytest.raises(ValueError):
         output_offset_mv(ladder, [1, 1])
+
+
+def test_termination_damping():
+    source = 3.147 + 4.044 + corrections.split_capacitor(4.044, 100) + 1.0
+    load = 1.473 + corrections.split_capacitor(1.473, 100) + 2.137
+    assert corrections.termination_damping(1.252, source, 100) == pytest.approx(1.251, abs=5e-4)
+    assert corrections.termination_damping(1.0, load, 100) == pytest.approx(0.9994022, abs=5e-6)
