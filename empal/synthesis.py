@@ -13,7 +13,6 @@ F_LOW, F_HIGH = 300.0, 3400.0
 RIPPLE_DB = 0.25
 ORDER = 3
 A0 = 100.0
-CU = 0.5e-12
 
 OUTPUT_PEAK = 0.25    # vout at 0.5 Vpp
 NODE_PEAK = 0.35      # every other integrator output
@@ -97,7 +96,7 @@ def build(k, damping, source, node_scale=None):
     """
     node_scale = node_scale or {}
     integrators = []
-    for i, state in enumerate(STATES):
+    for i in range(len(STATES)):
         scale = node_scale.get(i, 1.0)
         cint = scale * (1.0 - damping.get(i, 0.0) / 2)
         hold = cint if i in KI89 else 1.0
