@@ -1,6 +1,7 @@
 EMPAL whole filter: reset, calibration, then 2 ms of a 1 kHz tone
 
 .include $ROOT/cells/nagaraj86.spice
+.include $ROOT/cells/ki89.spice
 .include $ROOT/cells/ladder.spice
 .include $ROOT/cells/calibrator.spice
 .include $ROOT/cells/empal.spice
