@@ -1,11 +1,14 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+MAGIC ?= magic
 CONFIG ?= signoff/empal.toml
 CORNER ?= tt
 TEMP ?=
 
 corner_name = $(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
 configs = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+layout_cells = ng_switches ota bias trim_load
+magicrc = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all rtl sim test check signoff swing model layout datasheet clean
 
@@ -26,7 +29,7 @@ sim: rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(configs); do echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 check: rtl test signoff
@@ -34,8 +37,20 @@ check: rtl test signoff
 swing:
 	$(PYTHON) -m empal.swing
 
+# DRAWN CORE
+# Magic exits 0 even when its script stops on an error, so the GDS is removed
+# first and must exist afterwards.
+build/gds/%.gds: layout/%.tcl layout/common.tcl
+	mkdir -p build/gds
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(magicrc) $< </dev/null >build/gds/$*.log 2>&1
+	@test -s $@ || { tail -20 build/gds/$*.log >&2; echo "make: $@ was not written" >&2; exit 1; }
+
+layout: $(layout_cells:%=build/gds/%.gds)
+	$(SIGNOFF) extract signoff/empal_core.toml $(layout_cells)
+
 # NOT BUILT YET (signoff/pending)
-model layout datasheet:
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

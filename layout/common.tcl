@@ -1,0 +1,177 @@
+# Shared placement and strap procs for the EMPAL leaf cells. Coordinates are in um.
+
+drc off
+units microns
+
+proc grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [grid [expr {min($x1, $x2)}]]
+    set xb [grid [expr {max($x1, $x2)}]]
+    set ya [grid [expr {min($y1, $y2)}]]
+    set yb [grid [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# VIAS
+# Each via carries its own metal pads, stretched along dir (h or v) where
+# the rules ask for a larger overlap on one pair of sides.
+
+proc via1 {x y {dir v}} {
+    if {$dir eq "v"} {
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    } else {
+        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y {dir h}} {
+    if {$dir eq "v"} {
+        rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    } else {
+        rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    }
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc stack {x y {dir v}} {
+    via1 $x $y $dir
+    via2 $x $y $dir
+}
+
+# PORTS
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    label $name c $layer
+    port make
+}
+
+# DEVICES
+# A kit device is drawn at the origin, then moved so that its diffusion is
+# centred on (x, y). The generator centres every device on its own origin, so
+# the strip positions below follow from w, l and nf alone.
+
+array set dev {}
+
+proc device {name model x y w l nf args} {
+    global dev
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf m 1 guard 1 \
+        viagl 100 viagr 100 {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set dx [grid [expr {$x - ($x1 + $x2) / 2.0}]]
+    set dy [grid [expr {$y - ($y1 + $y2) / 2.0}]]
+    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
+    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
+    select clear
+
+    if {[string match "pfet*" $model]} {
+        set gate_gap 0.205
+        set ring_gap 0.805
+    } else {
+        set gate_gap 0.16
+        set ring_gap 0.76
+    }
+    set pitch [expr {$l + 0.29}]
+    set half [expr {$nf * $pitch / 2.0 + 0.145}]
+    set dev($name,x) $x
+    set dev($name,y) $y
+    set dev($name,w) $w
+    set dev($name,nf) $nf
+    set dev($name,pitch) $pitch
+    set dev($name,half) $half
+    set dev($name,gate) [expr {$w / 2.0 + $gate_gap + 0.115}]
+    set dev($name,ring) [expr {$half + 0.425}]
+    set dev($name,ringh) [expr {$w / 2.0 + $ring_gap}]
+
+    # The generator's gate contact strips of short devices are under the
+    # metal1 minimum area, so each gets a pad.
+    if {$l < 0.5} {
+        for {set k 0} {$k < $nf} {incr k} {
+            foreach side {t b} {
+                set xg [finger $name $k]
+                set yg [gatey $name $side]
+                rect metal1 [expr {$xg - 0.18}] [expr {$yg - 0.13}] [expr {$xg + 0.18}] [expr {$yg + 0.13}]
+            }
+        }
+    }
+}
+
+# x of source/drain strip k (0 to nf, left to right)
+proc strip {name k} {
+    global dev
+    return [grid [expr {$dev($name,x) - $dev($name,nf) * $dev($name,pitch) / 2.0 + $k * $dev($name,pitch)}]]
+}
+
+# x of gate finger k
+proc finger {name k} {
+    global dev
+    return [grid [expr {$dev($name,x) - $dev($name,nf) * $dev($name,pitch) / 2.0 + ($k + 0.5) * $dev($name,pitch)}]]
+}
+
+# y of the top (t) or bottom (b) gate contact strip
+proc gatey {name side} {
+    global dev
+    if {$side eq "t"} {
+        return [grid [expr {$dev($name,y) + $dev($name,gate)}]]
+    }
+    return [grid [expr {$dev($name,y) - $dev($name,gate)}]]
+}
+
+# x of the left (l) or right (r) guard ring strip
+proc ringx {name side} {
+    global dev
+    if {$side eq "l"} {
+        return [grid [expr {$dev($name,x) - $dev($name,ring)}]]
+    }
+    return [grid [expr {$dev($name,x) + $dev($name,ring)}]]
+}
+
+# outer edge of the guard ring tap: l, r, b or t
+proc edge {name side} {
+    global dev
+    set x $dev($name,x)
+    set y $dev($name,y)
+    switch $side {
+        l {return [expr {$x - $dev($name,ring) - 0.085}]}
+        r {return [expr {$x + $dev($name,ring) + 0.085}]}
+        b {return [expr {$y - $dev($name,ringh) - 0.11}]}
+        t {return [expr {$y + $dev($name,ringh) + 0.11}]}
+    }
+}
+
+# via1 on every gate finger of a device, on one side
+proc gate_vias {name side} {
+    global dev
+    set y [gatey $name $side]
+    for {set k 0} {$k < $dev($name,nf)} {incr k} {
+        via1 [finger $name $k] $y h
+    }
+}
+
+proc write_cell {cell} {
+    load $cell
+    select top cell
+    file mkdir build/gds
+    gds write build/gds/$cell.gds
+}
