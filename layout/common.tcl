@@ -51,6 +51,25 @@ proc via2 {x y {dir h}} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+proc via3 {x y {dir h}} {
+    if {$dir eq "v"} {
+        rect metal3 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    } else {
+        rect metal3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
+    }
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# metal4 link from a metal3 wire at y1 to a via stack at y2, whose square
+# pad keeps the metal3 minimum area
+proc link {x y1 y2} {
+    vwire metal4 $x $y1 $y2 0.4
+    rect metal3 [expr {$x - 0.25}] [expr {$y2 - 0.25}] [expr {$x + 0.25}] [expr {$y2 + 0.25}]
+    via3 $x $y1 h
+    via3 $x $y2 h
+}
+
 proc stack {x y {dir v}} {
     via1 $x $y $dir
     via2 $x $y $dir
@@ -166,6 +185,38 @@ proc gate_vias {name side} {
     set y [gatey $name $side]
     for {set k 0} {$k < $dev($name,nf)} {incr k} {
         via1 [finger $name $k] $y h
+    }
+}
+
+# Devices of one row, left to right, sharing the sides of their guard rings.
+# Each item is {name l nf}; x is the centre of the row.
+proc place_row {model x y w items} {
+    set total [expr {0.85 * ([llength $items] - 1)}]
+    foreach item $items {
+        lassign $item name l nf
+        set total [expr {$total + $nf * ($l + 0.29) + 0.29}]
+    }
+    set left [expr {$x - $total / 2.0}]
+    foreach item $items {
+        lassign $item name l nf
+        set half [expr {$nf * ($l + 0.29) / 2.0 + 0.145}]
+        device $name $model [expr {$left + $half}] $y $w $l $nf
+        set left [expr {$left + 2 * $half + 0.85}]
+    }
+}
+
+# via1 on the listed source/drain strips of a device at height y
+proc taps {name y strips} {
+    foreach k $strips {
+        via1 [strip $name $k] $y v
+    }
+}
+
+# via1 on both guard ring strips of each device at height y
+proc ring_taps {y names} {
+    foreach name $names {
+        via1 [ringx $name l] $y v
+        via1 [ringx $name r] $y v
     }
 }
 
