@@ -220,6 +220,102 @@ proc ring_taps {y names} {
     }
 }
 
+# RESISTORS
+# A row of nx res_high_po units in one guard ring, centred on (x, y). The
+# ring carries metal1 on its left and right sides.
+
+proc res_row {name x y nx l} {
+    global dev
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l $l nx $nx \
+        m 1 guard 1 viagl 100 viagr 100
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set dx [grid [expr {$x - ($x1 + $x2) / 2.0}]]
+    set dy [grid [expr {$y - ($y1 + $y2) / 2.0}]]
+    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
+    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
+    select clear
+    set dev($name,x) $x
+    set dev($name,y) $y
+    set dev($name,nx) $nx
+    set dev($name,ring) [expr {$nx * 0.415 + 0.325}]
+    set dev($name,end) [expr {$l / 2.0 + 1.0}]
+}
+
+# x of unit k, 0 at the left
+proc unit {name k} {
+    global dev
+    return [grid [expr {$dev($name,x) + ($k - ($dev($name,nx) - 1) / 2.0) * 0.83}]]
+}
+
+# centre of the end contact pad, t or b; each pad is 0.25 by 2.1 um
+proc unit_end {name side} {
+    global dev
+    if {$side eq "t"} {
+        return [grid [expr {$dev($name,y) + $dev($name,end)}]]
+    }
+    return [grid [expr {$dev($name,y) - $dev($name,end)}]]
+}
+
+# metal1 strap across the end pads of units k1 to k2 on one side
+proc unit_strap {name k1 k2 side} {
+    set y [unit_end $name $side]
+    rect metal1 [expr {[unit $name $k1] - 0.125}] [expr {$y - 1.05}] [expr {[unit $name $k2] + 0.125}] [expr {$y + 1.05}]
+}
+
+# SMALL DEVICES
+# Source/drain strips go on metal2 stubs to metal3 tracks, or on a via stack
+# to the supply rail through the device centre. Each net's x positions are
+# kept in reach() for drawing its track afterwards.
+
+array set reach {}
+
+proc wire_strips {strips tracks rails} {
+    global dev reach
+    foreach {name k net} $strips {
+        set x [strip $name $k]
+        set y $dev($name,y)
+        if {$net in $rails} {
+            stack $x $y
+            continue
+        }
+        set yt [dict get $tracks $net]
+        via1 $x $y v
+        vwire metal2 $x $y $yt 0.28
+        via2 $x $yt v
+        lappend reach($net) $x
+    }
+}
+
+proc wire_gates {gates tracks} {
+    global reach
+    foreach {name side net} $gates {
+        set x [finger $name 0]
+        set yt [dict get $tracks $side,$net]
+        gate_vias $name $side
+        vwire metal2 $x [gatey $name $side] $yt 0.28
+        via2 $x $yt v
+        lappend reach($side,$net) $x
+    }
+}
+
+# metal3 track over every x listed for a key, at least long enough for the
+# metal3 minimum area
+proc track {key y} {
+    global reach
+    set xs [lsort -real $reach($key)]
+    set x1 [expr {min([lindex $xs 0], [lindex $xs end] - 0.8) - 0.165}]
+    hwire metal3 $y $x1 [expr {[lindex $xs end] + 0.165}] 0.33
+}
+
+# metal2 trunk tying tracks of one net at several heights
+proc tie {x ys} {
+    set ys [lsort -real $ys]
+    vwire metal2 $x [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}] 0.28
+    foreach y $ys {via2 $x $y v}
+}
+
 proc write_cell {cell} {
     load $cell
     select top cell
