@@ -1,6 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 MAGIC ?= magic
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG ?= signoff/empal.toml
 CORNER ?= tt
 TEMP ?=
@@ -10,7 +11,7 @@ configs = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 layout_cells = ng_switches ota bias trim_load
 magicrc = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl sim test check signoff swing model layout datasheet clean
+.PHONY: all rtl sim test check signoff swing model layout plot datasheet clean
 
 all: rtl
 
@@ -48,6 +49,10 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl
 
 layout: $(layout_cells:%=build/gds/%.gds)
 	$(SIGNOFF) extract signoff/empal_core.toml $(layout_cells)
+
+# KLayout's Python module renders the cells for doc/core_layout.png
+plot: $(layout_cells:%=build/gds/%.gds)
+	$(KLAYOUT_PYTHON) layout/plot.py
 
 # NOT BUILT YET (signoff/pending)
 model datasheet:

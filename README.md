@@ -22,7 +22,7 @@ Every integrator (NG) is a GOC integrator on the Nagaraj-86 core with its own OT
 
 ## Results
 
-Figures come from the schematic (transistor netlists with junction areas and estimated wire loads) or from the model (Python, ideal capacitors). Nothing is extracted from layout yet. Each figure names the command that made it; `signoff sim signoff/empal.toml BENCH --corner C` is written as `sim BENCH C`.
+Figures come from the schematic (transistor netlists with junction areas and estimated wire loads) or from the model (Python, ideal capacitors). The OTA, bias, trim_load and ng_switches are now drawn, and `signoff/empal.toml` simulates their extracted netlists, but the table below was made before that on the schematic. The drawn core, its checks and its extracted phase margin are in `doc/layout.md`. Each figure names the command that made it; `signoff sim signoff/empal.toml BENCH --corner C` is written as `sim BENCH C`.
 
 The transistor figures are from `signoff run signoff/empal.toml` in the CI run of 2026-12-23 on a clean clone (schematic). The model figures are from `python3 -m empal.swing` (ideal-capacitor model at A = 100), which is not yet the model bench of the specification, so its rows stay open.
 
@@ -57,7 +57,8 @@ Two commands cover the work:
 
 ```
 make sim CORNER=tt TEMP=27    # the whole filter on transistors: reset, calibration, 2 ms of a 1 kHz tone
-make check                    # builds the logic, runs the tests and signoff run on each configuration
+make layout                   # draws the four core cells in Magic, matches them to their schematics and extracts them
+make check                    # builds the logic and the layout, runs the tests and signoff run on each configuration
 ```
 
 `make sim` also takes `CORNER=ss` (ss_cold) and `CORNER=ff` (ff_hot). `.ci/run` installs what the checks use and runs `make check`.
@@ -66,7 +67,7 @@ One whole-filter run (reset, calibration and 2 ms of tone, 2.26 ms in all) took 
 
 ## Tools
 
-The project needs the sign-off command `signoff`, which is installed on the machine image. It runs the benches at the corners of `signoff/empal.limits.toml` and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, and Python 3 with numpy, scipy and pytest (`requirements.txt`).
+The project needs the sign-off command `signoff`, which is installed on the machine image. It runs the benches at the corners of `signoff/empal.limits.toml` and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic with the SKY130 kit under $PDK_ROOT, and Python 3 with numpy, scipy and pytest (`requirements.txt`).
 
 ## Layout of the repository
 
@@ -77,5 +78,6 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | benches/ | ngspice decks, one per bench of `signoff/empal.toml` |
 | empal/ | the ladder model, the post scripts and their measurements |
 | tests/ | tests of the model and the measurements |
-| doc/ | ladder notes, design review, design failures, block figures |
+| layout/ | Magic Tcl scripts of the drawn cells and the script of doc/core_layout.png |
+| doc/ | ladder notes, design review, design failures, block figures, layout notes |
 | signoff/ | the configuration, the locked limits and the pending list |

@@ -51,3 +51,11 @@ With the XSPICE bridges and d_cosim in the deck, a whole-filter run took 9 min f
 ## Integrator settling deck
 
 The step-settling deck of one integrator (the OTA-4 integrator with its real switches and capacitors) needed reltol 1e-5 to resolve 0.01 % of its 6 mV step. With the small switches and eight other simulations sharing the machine it had not finished after 20 min at tt (sim integrator tt), so it was dropped rather than kept as a bench that cannot run in CI. Settling of the small switches is judged only through the whole filter for now, and the settling bench stands in `signoff/pending`.
+
+## Gate contacts of short multi-finger devices
+
+The first trim_load drew each NMOS segment switch (nfet_01v8_lvt 8/0.15) as two 4 um fingers and tied their gates on the lower contact strips. LVS found eight NMOS switches against four, each pair with one gate unconnected (`signoff run signoff/empal_core.toml --only drc,lvs`). The kit's generator contacts the gates of short multi-finger devices on alternate sides, so the second finger had no lower contact. The switch is now one 8 um finger.
+
+## Metal1 at the generator's contacts
+
+The first ng_switches failed met1.6 (minimum area) on the unused gate contact strips of every 0.15 and 0.35 um device, and met2.2 at small steps where 0.26 um wires met 0.28 um via pads. Every gate strip of a device shorter than 0.5 um now gets a metal1 pad, and wires that carry a via2 are 0.28 um wide. The resistor generator's ring with metal1 on all four sides failed mcon.2 and met1.1 at its corners, so the rings of the load and R_B carry metal1 on their left and right sides only (the same run).
