@@ -1,5 +1,3 @@
-# Shared placement and strap procs for the EMPAL leaf cells. Coordinates are in um.
-
 drc off
 units microns
 

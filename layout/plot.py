@@ -1,5 +1,3 @@
-"""Render the four drawn cells from build/gds into doc/core_layout.png."""
-
 import os
 import struct
 import sys
