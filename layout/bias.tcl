@@ -15,10 +15,10 @@ set small_p 84.4
 # R_B: five strings of three units between two dummies
 res_row XRb 0 $res_y 17 22.24
 
-# the core device in the middle of its five K units
+# the core device among its five K units, a dummy at each end
 place_row nfet_01v8_lvt 0 $core_y 4 {
-    {XMcore2_1 2 1} {XMcore2_2 2 1} {XMcore1 2 1}
-    {XMcore2_3 2 1} {XMcore2_4 2 1} {XMcore2_5 2 1}
+    {XMdummy1 2 1} {XMcore2_1 2 1} {XMcore2_2 2 1} {XMcore1 2 1}
+    {XMcore2_3 2 1} {XMcore2_4 2 1} {XMcore2_5 2 1} {XMdummy2 2 1}
 }
 
 # each 50 um device is two 25 um units, A B B A for the core pair
@@ -73,9 +73,9 @@ proc span {first last} {
     return [list [expr {[ringx $first l] - 0.2}] [expr {[ringx $last r] + 0.2}]]
 }
 
-set cores {XMcore2_1 XMcore2_2 XMcore1 XMcore2_3 XMcore2_4 XMcore2_5}
+set cores {XMdummy1 XMcore2_1 XMcore2_2 XMcore1 XMcore2_3 XMcore2_4 XMcore2_5 XMdummy2}
 set units {XMcore2_1 XMcore2_2 XMcore2_3 XMcore2_4 XMcore2_5}
-lassign [span XMcore2_1 XMcore2_5] left right
+lassign [span XMdummy1 XMdummy2] left right
 set c(vss) [expr {$core_y + 1.4}]
 set c(core) [expr {$core_y + 0.45}]
 set c(vbp) [expr {$core_y - 0.45}]
@@ -83,6 +83,10 @@ set c(degen) [expr {$core_y - 1.4}]
 foreach net {vss core vbp degen} {hwire metal2 $c($net) $left $right 0.4}
 ring_taps $c(vss) $cores
 taps XMcore1 $c(vss) 0
+taps XMdummy1 $c(vss) {0 1}
+taps XMdummy2 $c(vss) {0 1}
+dummy_gate XMdummy1 l
+dummy_gate XMdummy2 r
 taps XMcore1 $c(core) 1
 foreach name $units {
     taps $name $c(degen) 0
@@ -90,7 +94,7 @@ foreach name $units {
 }
 set c(gate) [gatey XMcore1 t]
 hwire metal2 $c(gate) $left $right
-foreach name $cores {gate_vias $name t}
+foreach name [lrange $cores 1 end-1] {gate_vias $name t}
 
 # MIRROR ROW
 

@@ -177,6 +177,13 @@ proc edge {name side} {
     }
 }
 
+# An end dummy has its gate strap run on metal1 to the ring strip on side
+# (l or r), so that gate, strips and body all sit on the ring's net.
+proc dummy_gate {name side} {
+    set y [gatey $name t]
+    rect metal1 [finger $name 0] [expr {$y - 0.115}] [ringx $name $side] [expr {$y + 0.115}]
+}
+
 # via1 on every gate finger of a device, on one side
 proc gate_vias {name side} {
     global dev

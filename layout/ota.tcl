@@ -16,9 +16,9 @@ place_row nfet_01v8 0 $tail_y 7.5 {
     {XMtail1 1 1} {XMtail2 1 1} {XMtail3 1 1} {XMtail4 1 1}
 }
 
-# cross-coupled quad, A B over B A
-place_row nfet_01v8_lvt 0 $in1_y 4 {{XMinp1 2 1} {XMinn1 2 1}}
-place_row nfet_01v8_lvt 0 $in2_y 4 {{XMinn2 2 1} {XMinp2 2 1}}
+# cross-coupled quad, A B over B A, with a dummy at each end of a row
+place_row nfet_01v8_lvt 0 $in1_y 4 {{XMdummy1 2 1} {XMinp1 2 1} {XMinn1 2 1} {XMdummy2 2 1}}
+place_row nfet_01v8_lvt 0 $in2_y 4 {{XMdummy3 2 1} {XMinn2 2 1} {XMinp2 2 1} {XMdummy4 2 1}}
 
 # A B B A between the cascodes
 place_row nfet_01v8 0 $mirror_y 7.5 {
@@ -58,15 +58,19 @@ hwire metal2 $ngate_y $left 6.4
 foreach name $tails {gate_vias $name t}
 
 # input quad: drains on the outer strips, the tail in the middle
-lassign [span XMinp1 XMinn1] left right
-foreach row_y [list $in1_y $in2_y] row [list {XMinp1 XMinn1} {XMinn2 XMinp2}] {
-    lassign $row west east
+lassign [span XMdummy1 XMdummy2] left right
+foreach row_y [list $in1_y $in2_y] row [list {XMdummy1 XMinp1 XMinn1 XMdummy2} {XMdummy3 XMinn2 XMinp2 XMdummy4}] {
+    lassign $row west_dummy west east east_dummy
     foreach offset {1.4 0.45 -0.45 -1.4} {
         hwire metal2 [expr {$row_y + $offset}] $left $right 0.4
     }
     ring_taps [expr {$row_y + 1.4}] $row
     taps $west [expr {$row_y - 1.4}] 1
     taps $east [expr {$row_y - 1.4}] 0
+    taps $west_dummy [expr {$row_y + 1.4}] {0 1}
+    taps $east_dummy [expr {$row_y + 1.4}] {0 1}
+    dummy_gate $west_dummy l
+    dummy_gate $east_dummy r
 }
 taps XMinp1 [expr {$in1_y + 0.45}] 0
 taps XMinp2 [expr {$in2_y + 0.45}] 1
@@ -101,7 +105,7 @@ taps XMcna $m(mirror) 1
 taps XMcnb $m(out) 1
 set m(gate) [gatey XMna1 t]
 set m(vcn) [gatey XMna1 b]
-hwire metal2 $m(gate) $left 12.4
+hwire metal2 $m(gate) $left 14.4
 hwire metal2 $m(vcn) $left $right
 foreach name $mirrors {gate_vias $name t}
 gate_vias XMcna b
@@ -176,7 +180,7 @@ set columns {
 set k 0
 foreach column $columns {
     lassign $column nmos wn pmos wp
-    set x [expr {9.5 + 3.0 * $k}]
+    set x [expr {11.5 + 3.0 * $k}]
     device $nmos nfet_01v8 $x $enable_n $wn 0.15 1
     if {$pmos ne ""} {
         device $pmos pfet_01v8 $x $enable_p $wp 0.15 1
@@ -204,7 +208,7 @@ set gates {
 
 # supplies on metal3 along each row
 set vss_rail_right [expr {[ringx XMmoff r] + 0.3}]
-set vdd_rail_right 24.2
+set vdd_rail_right 26.2
 hwire metal3 $enable_n [expr {$x_vss - 0.2}] $vss_rail_right 0.4
 hwire metal3 $enable_p [expr {[ringx XMenp l] - 0.3}] $vdd_rail_right 0.4
 foreach column $columns {
@@ -245,8 +249,8 @@ foreach {name type net} $gates {
 }
 
 # enable and its complement reach the gate tracks through metal2 trunks
-set x_en 7.2
-set x_enb 7.8
+set x_en 9.2
+set x_enb 9.8
 foreach key {n,en n,enb p,en p,enb} {
     lassign [split $key ,] type net
     set xs [lsort -real $reach($key)]
@@ -262,8 +266,8 @@ lappend reach(enb) $x_enb
 
 # source/drain tracks, stretched to the links
 set x_ngate 6.2
-set x_pgate 22.4
-set x_mirror_link 12.0
+set x_pgate 24.4
+set x_mirror_link 14.0
 lappend reach(ngate) $x_ngate
 lappend reach(pgate) $x_pgate
 lappend reach(mirror) $x_mirror_link
@@ -282,8 +286,8 @@ link $x_mirror_link [dict get $track mirror] $m(gate)
 via2 $x_mirror_link $m(gate) h
 link $x_pgate [dict get $track pgate] $p(gate)
 via2 $x_pgate $p(gate) h
-link 23.8 $enable_p $p(vdd_bottom)
-via2 23.8 $p(vdd_bottom) h
+link 25.8 $enable_p $p(vdd_bottom)
+via2 25.8 $p(vdd_bottom) h
 
 # PORTS
 

@@ -22,7 +22,7 @@ Every port is labelled on metal in the top cell with the schematic's name.
 
 From the bottom: the tail row, the input quad, the NMOS mirror row and the PMOS source row, with the enable devices in a block right of the quad.
 
-- Input pair: the four nfet_01v8_lvt 4/2 units form a cross-coupled quad (XMinp1 XMinn1 over XMinn2 XMinp2), so both sides share one centroid. Drains are on the outer strips and the tail on the inner ones.
+- Input pair: the four nfet_01v8_lvt 4/2 units form a cross-coupled quad (XMinp1 XMinn1 over XMinn2 XMinp2), so both sides share one centroid. Drains are on the outer strips and the tail on the inner ones. Each row of the quad ends in a dummy unit on both sides, with gate, strips and body on vss, which LVS drops as a shorted device.
 - PMOS sources: the eight 50/2 units, each two 25 um fingers, are placed A B B A A B B A (XMpa, XMpb) between the two cascodes, all in one ring row.
 - NMOS mirror: XMna1 XMnb1 XMnb2 XMna2 (A B B A) between the cascodes XMcna and XMcnb, each 15 um device two 7.5 um fingers.
 - Tail: the four 7.5/1 units in one row.
@@ -32,7 +32,7 @@ From the bottom: the tail row, the input quad, the NMOS mirror row and the PMOS 
 From the bottom: R_B, the core row, the PMOS mirror row and the small devices.
 
 - R_B is one row of 17 res_high_po_0p35 units (w 0.35 um, l 22.24 um) in one guard ring. Units 0 and 16 are dummies with both ends on vss. The five strings of three units each climb one unit, come down the next and climb the third, joined by metal1 straps.
-- Core: the five K units (XMcore2) and XMcore1 share one ring row, with XMcore1 third of six. This row is interdigitated but not common-centroid, since five units cannot sit symmetrically about one.
+- Core: the five K units (XMcore2) and XMcore1 share one ring row, with XMcore1 third of six and a shorted dummy at each end. This row is interdigitated but not common-centroid, since five units cannot sit symmetrically about one.
 - Bias mirror: XMmir1 and XMmir2 are each drawn as two 25 um units, placed A B B A and flanked by the two units of XMbn_src, with XMcn_src at the end. All seven units share one ring row and one gate bus.
 - The diodes, the vcp references and the start-up devices are single devices in two short rows. XMst_load (0.42/20) stays one 20 um long device.
 
@@ -49,12 +49,12 @@ ng_switches is one column per transmission gate, NMOS below and PMOS above in on
 
 ## Results
 
-DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic extraction and netgen) and capacitance extraction, from `signoff run signoff/empal_core.toml`, which ended in SIGNOFF PASS:
+DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic extraction and netgen) and capacitance extraction, from `signoff run signoff/empal_core.toml`, which ended in SIGNOFF PASS. Device counts leave out the shorted dummies:
 
 | Cell | DRC | LVS | Size (um) | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|---|---|---|
-| ota | no violation | 33 devices, 10 ports match | 53.7 x 62.1 | 3334.5 | 486.8 |
-| bias | no violation | 32 devices, 6 ports match | 31.0 x 87.7 | 2720.3 | 284.1 |
+| ota | no violation | 33 devices, 10 ports match | 53.7 x 62.1 | 3334.5 | 497.0 |
+| bias | no violation | 32 devices, 6 ports match | 31.0 x 87.7 | 2720.3 | 288.1 |
 | trim_load | no violation | 54 devices, 8 ports match | 34.4 x 62.5 | 2151.3 | 172.8 |
 | ng_switches | no violation | 8 devices, 13 ports match | 11.3 x 11.0 | 124.4 | 21.0 |
 
@@ -64,9 +64,9 @@ The row core_phase_margin holds the extracted OTA with its extracted bias and tr
 
 | Corner | Phase margin (deg) | Unity gain (MHz) |
 |---|---|---|
-| tt | 64.9 | 20.0 |
-| ss_cold | 64.3 | 16.3 |
-| ff_hot | 64.3 | 24.4 |
+| tt | 64.8 | 20.0 |
+| ss_cold | 64.2 | 16.3 |
+| ff_hot | 64.2 | 24.4 |
 
 The limit is 60 deg. On the schematic the same deck gives 65.5 deg at tt (`signoff sim signoff/empal_core.toml stability --corner tt --schematic`).
 
@@ -76,8 +76,8 @@ The limit is 60 deg. On the schematic the same deck gives 65.5 deg at tt (`signo
 
 | Figure | Extracted | Schematic |
 |---|---|---|
-| stability: phase margin (deg) | 64.83 | 65.45 |
-| stability: unity gain (MHz) | 20.17 | 20.72 |
+| stability: phase margin (deg) | 64.73 | 65.45 |
+| stability: unity gain (MHz) | 20.16 | 20.72 |
 | ota_codes: gain at code 7 | 100.01 | 100.00 |
 | ota_codes: gain at codes 0 and 15 | 77.11, 126.06 | 77.09, 126.05 |
 | ota_codes: largest step (%) | 4.229 | 4.231 |
@@ -86,6 +86,6 @@ The limit is 60 deg. On the schematic the same deck gives 65.5 deg at tt (`signo
 
 ## Open points
 
-- No MOS dummies are drawn at the row ends. Only the resistor rows have dummy units.
+- The mirror rows have no MOS dummies. Their cascodes stand at the row ends, so every mirror unit has a neighbour of its own row on both sides.
 - The schematics are unchanged. Devices drawn as several fingers or units are merged by LVS into the schematic's single device, and the extracted netlists list them finger by finger.
 - No LEF is written, and the cells are not yet placed together as one block.
