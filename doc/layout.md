@@ -49,7 +49,7 @@ ng_switches is one column per transmission gate, NMOS below and PMOS above in on
 
 ## Results
 
-DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic extraction and netgen) and capacitance extraction, from `signoff run signoff/empal_core.toml`, which ended in SIGNOFF PASS. Device counts leave out the shorted dummies:
+The results below are from `signoff run signoff/empal_core.toml`, which ended in SIGNOFF PASS. DRC is the kit's KLayout deck and Magic's full rules, LVS is Magic's extraction matched by netgen (the device counts leave out the shorted dummies), and the wiring capacitance is Magic's.
 
 | Cell | DRC | LVS | Size (um) | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|---|---|---|
