@@ -34,27 +34,30 @@ cload vout 0 5p
 
 * TIME STEP
 * These sources only place breakpoints 8 ns apart through the 40 ns after every clock
-* edge. With longer steps across the phase edges inside the top cell, rejected steps
-* left the comparator's latches on the wrong side.
-vstep1 step1 0 pulse(0 1m 0 2n 2n 2n {0.5/fclk})
-vstep2 step2 0 pulse(0 1m 8n 2n 2n 2n {0.5/fclk})
-vstep3 step3 0 pulse(0 1m 16n 2n 2n 2n {0.5/fclk})
-vstep4 step4 0 pulse(0 1m 24n 2n 2n 2n {0.5/fclk})
-vstep5 step5 0 pulse(0 1m 32n 2n 2n 2n {0.5/fclk})
-vstep6 step6 0 pulse(0 1m 40n 2n 2n 2n {0.5/fclk})
-.options method=gear
+* edge, and stop after 52 half periods, when calibration is over. With longer steps
+* across the phase edges inside the top cell, rejected steps left the comparator's
+* latches on the wrong side.
+vstep1 step1 0 pulse(0 1m 0 2n 2n 2n {0.5/fclk} 52)
+vstep2 step2 0 pulse(0 1m 8n 2n 2n 2n {0.5/fclk} 52)
+vstep3 step3 0 pulse(0 1m 16n 2n 2n 2n {0.5/fclk} 52)
+vstep4 step4 0 pulse(0 1m 24n 2n 2n 2n {0.5/fclk} 52)
+vstep5 step5 0 pulse(0 1m 32n 2n 2n 2n {0.5/fclk} 52)
+vstep6 step6 0 pulse(0 1m 40n 2n 2n 2n {0.5/fclk} 52)
+* KLU solves this matrix in half the time of the default solver.
+.options method=gear klu
 
-.save v(xdut.p2) v(xdut.p1d) v(vout) v(vin) v(vcm) v(vdd) i(vsup) v(cal_done) v(t3) v(t2) v(t1) v(t0)
-.tran 200n {tstop}
+.save v(xdut.p2) v(xdut.p1d) v(vout) v(vcm) v(vdd) i(vsup) v(cal_done) v(t3) v(t2) v(t1) v(t0)
+* Steps up to 1 us through the quiet part of each phase.
+.tran 200n {tstop} 0 1u
 
 .control
 * XSPICE sets the truncation tolerance to 1 on its own, which triples the run time.
 set xtrtol=7
 run
+rusage all
 let p2 = v(xdut.p2)
 let p1d = v(xdut.p1d)
 let vo = v(vout)
-let vi = v(vin)
 let vc = v(vcm)
 let vd = v(vdd)
 let isup = -i(vsup)
@@ -65,6 +68,6 @@ let b1 = v(t1)
 let b0 = v(t0)
 set wr_singlescale
 set wr_vecnames
-wrdata filter.dat p2 p1d vo vi vc vd isup done b3 b2 b1 b0
+wrdata filter.dat p2 p1d vo vc vd isup done b3 b2 b1 b0
 .endc
 .end

@@ -19,7 +19,7 @@ def figures(folder, ladder_file="cells/ladder.spice"):
     folder = Path(folder)
     params = deck_params(folder / "run.sp", STIMULUS)
     wave = read_wrdata(folder / "filter.dat")
-    for name in ("time", "p2", "p1d", "vo", "vi", "vc", "vd", "isup", "done", "b3", "b2", "b1", "b0"):
+    for name in ("time", "p2", "p1d", "vo", "vc", "vd", "isup", "done", "b3", "b2", "b1", "b0"):
         if name not in wave:
             raise KeyError(f"filter.dat has no column {name}")
     time = wave["time"]
@@ -32,10 +32,14 @@ def figures(folder, ladder_file="cells/ladder.spice"):
     # the one ending at the tone's first edge belongs to the cycle before.
     half = 0.5 * wave["p2"].max()
     t_out, v_out = sample_at_falling(time, wave["p2"], wave["vo"] - wave["vc"], half)
-    t_in, v_in = sample_at_falling(time, wave["p1d"], wave["vi"] - wave["vc"], half)
+    t_in, _ = sample_at_falling(time, wave["p1d"], wave["p1d"], half)
     keep_out = t_out > params["tone_start"] + 0.5 / rate
     keep_in = t_in > params["tone_start"]
-    t_out, v_out, v_in = t_out[keep_out], v_out[keep_out], v_in[keep_in]
+    t_out, v_out, t_in = t_out[keep_out], v_out[keep_out], t_in[keep_in]
+    # The input samples are the tone source at the instants the input capacitor opens.
+    # The vin node itself kicks by millivolts at those edges, and an interpolated read
+    # of it moved the reference by 0.15 dB between two time-step settings.
+    v_in = params["tone_amp"] * np.sin(2 * np.pi * freq * (t_in - params["tone_start"]))
     count = min(len(v_out), len(v_in))
     if count < int(round(rate / freq)):
         raise ValueError("fewer samples than one tone period after the tone starts")
