@@ -23,6 +23,20 @@ The span is 0.771 to 1.261 of the code-7 gain, a little short of the 0.78 to 1.2
 
 With the 1 pF compensation capacitor of each integrator and the 30 fF wire estimate as its only load, the phase margin in unity feedback is 65.4 deg at tt, 65.1 deg at ss_cold and 64.8 deg at ff_hot (sim stability at each corner).
 
+## Ki-89 integrator
+
+The Ki-89 cell is the Nagaraj-86 core with its hold capacitor equal to its integrating capacitor. Its p2 pin is the transfer phase and its p1 pin the hold phase. Charge conservation on the OTA input gives the output held in phase 1 as (1 + 1/A)/(1 + 2/A) of the output at the end of the transfer phase just before it, the reference's equation (4). In our clock phase 1 opens each period, so that transfer phase belongs to the previous period.
+
+The ki89 bench runs one integrator with C_int = C_h = 10 Cu (5 pF) at trim code 1000, clocked at 100 kHz by nonoverlap and biased by the bias cell. A 4 Cu input branch samples vin = vcm + 0.25 V (1 kohm source) on p1d and empties into y on p2d, so the output rises by about 99 mV a cycle. Reset is released in phase 1 of the third period. The bench reads out - vcm 20 ns before the clock edges that end the transfer phases at 32.5 us and 42.5 us and the hold phases that follow them. The OTA offset and the switch charge add the same constant to each held output, so the ratio is taken from the differences between the two cycles. The gain A is the change of out - vcm over that of vcm - x between the two transfer phases, x being the OTA's inverting input inside the cell. A ratio error of 0.1 % is about 0.1 mV here, so the deck uses Gear integration with reltol 1e-5, vntol 0.1 uV and chgtol 1e-18 (the default charge tolerance is 2 mV on 5 pF).
+
+| Corner (sim ki89) | A | Held over transferred | Equation (4) | Error |
+|---|---|---|---|---|
+| tt | 103.24 | 0.99048 | 0.99050 | -0.0015 % |
+| ss_cold | 100.38 | 0.99022 | 0.99023 | -0.0012 % |
+| ff_hot | 102.81 | 0.99044 | 0.99046 | -0.0017 % |
+
+The project row ki89_ratio holds the error within +-0.1 %. One run takes about 4 min on one thread.
+
 ## Bias
 
 The constant-gm bias is a beta multiplier with K = 5, an nfet_01v8_lvt core matched to the input pair and an R_B of res_high_po units shared with the load, so gm R_L is a resistor ratio. Its start-up device releases once the core conducts. From a 10 us supply ramp with seven OTAs as load, the bias current settles within 5 % in 13.6 us at tt, 15.8 us at ss_cold and 12.3 us at ff_hot (sim startup at each corner).
