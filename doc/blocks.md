@@ -58,3 +58,15 @@ The switches on ci, x and y are small so that the charge they leave on C_int sta
 With the code forced, the comparator decides "low" three times out of three at 0000 and "high" three times at 1111, with the preamp output at -410 mV and +425 mV before the strobe (sim cal_forced tt). With rst_n released at the end of a 10 us supply ramp the search picks the same code in 17 cycles (sim cal_ramp tt).
 
 At ss_cold the search picks code 8, and the replica's chord gain (100.4) differs from its small-signal gain (98.6) by 1.9 %, more than the 0.5 % of the plan. At ff_hot it picks code 7 (signoff run, cal at each corner).
+
+### Restart during the search
+
+The cal_restart bench pulses rst_n low for 5 us in the second comparison, from 125 us (its autozero phase) to 130 us (its step phase), with the supply and references steady. The search restarts from that release, and the filter OTA is then read at the chosen code as in cal_ramp. After that reading the deck resets once more and runs a search without a pulse, whose code the stretch row cal_code_restart compares. The d_cosim model of trim_search cannot be run twice in one ngspice session, nor loaded twice in one deck (Icarus answers that the VVP simulation has already run), so the search without a pulse follows in the same transient rather than in a second analysis. The deck shares its bias, phases, calibrator, search logic and filter OTA with cal_ramp through benches/cal_search.inc.
+
+| Corner (sim cal_restart) | Cycles from the last release | Code | Code without the pulse | OTA gain |
+|---|---|---|---|---|
+| tt | 17 | 7 | 7 | 99.49 |
+| ss_cold | 17 | 8 | 8 | 101.03 |
+| ff_hot | 17 | 7 | 7 | 99.49 |
+
+The OTA gain is read from the crossing times of a slow input ramp, as in cal_ramp, and that reading moves by about 0.8 % between the two benches at the same code (100.26 in sim cal_ramp tt). One run takes 2.3 min on one thread.
