@@ -37,6 +37,20 @@ The ki89 bench runs one integrator with C_int = C_h = 10 Cu (5 pF) at trim code 
 
 The project row ki89_ratio holds the error within +-0.1 %. One run takes about 4 min on one thread.
 
+## Integrator settling
+
+Integrator 3 carries the largest capacitors, so its settling is judged from the closed-loop poles of its two connections. The settling bench holds the ki89 cell's phase pins at the rails, so the ng_switches devices of one phase are on at their real resistance, and swaps the levels between two AC runs. Every input branch reaches y through its own transmission gates (tgate), on to a source in the transfer phase and to vcm in the hold phase. The output carries the cell's 1 pF compensation capacitor, the 30 fF wire estimate and, through tgates, the branches of other integrators that sample it in that phase. The bias cell and the trim_load at code 1000 are included. The floating summing node and OTA input get 1e12 ohm DC paths for the operating point.
+
+The small input is the integrator's own vcm pin, which reaches the output in both phases. The post script (empal/settling_post.py) fits a rational function to the response from 10 kHz to 3 GHz by vector fitting, raising the order until the fit is within 1e-5 of the response. Of the modes inside that band whose step weight reaches 1e-4, it takes the slowest, and settle_us is its time constant times ln(1e4) for the slower of the two phases. Poles below 10 kHz are not resolved by the data and are dropped, because the DC paths place the floating nodes' own modes there.
+
+| Corner (sim settling) | Transfer tau | Hold tau | Hold weight | settle_us |
+|---|---|---|---|---|
+| tt | 52.9 ns | 193 ns | 1.1 % | 1.78 |
+| ss_cold | 46.6 ns | 712 ns | 9.6 % | 6.56 |
+| ff_hot | 45.9 ns | 131 ns | 9.9 % | 1.21 |
+
+The deck still uses the capacitors of the first ladder (C_int = C_h = 20 Cu, inputs of 3, 2, 1 and 1 Cu, 6 Cu of load in each phase), on one .param line. tests/test_settling_deck.py holds them to integrator 3 of cells/ladder.spice and is marked as an expected failure until they match. The hold phase is the slower one. Its slow mode is the y-to-vcm switch of ng_switches (minimum size) charging C_h and the input branches, and it misses the 4 us budget at ss_cold (see failures.md).
+
 ## Bias
 
 The constant-gm bias is a beta multiplier with K = 5, an nfet_01v8_lvt core matched to the input pair and an R_B of res_high_po units shared with the load, so gm R_L is a resistor ratio. Its start-up device releases once the core conducts. From a 10 us supply ramp with seven OTAs as load, the bias current settles within 5 % in 13.6 us at tt, 15.8 us at ss_cold and 12.3 us at ff_hot (sim startup at each corner).

@@ -51,3 +51,8 @@ With the XSPICE bridges and d_cosim in the deck, a whole-filter run took 9 min f
 ## Integrator settling deck
 
 The step-settling deck of one integrator (the OTA-4 integrator with its real switches and capacitors) needed reltol 1e-5 to resolve 0.01 % of its 6 mV step. With the small switches and eight other simulations sharing the machine it had not finished after 20 min at tt (sim integrator tt), so it was dropped rather than kept as a bench that cannot run in CI. Settling of the small switches is judged only through the whole filter for now, and the settling bench stands in `signoff/pending`.
+
+## Hold-phase settling of integrator 3 at ss_cold
+
+The settling bench gives 6.56 us for 0.01 % at ss_cold against the 4 us budget (sim settling ss_cold), with 1.78 us at tt. The slow mode (712 ns, 9.6 % of a step) is in the hold phase, where y returns to vcm through the minimum y-to-vcm switch of ng_switches and that switch charges C_h and the input branches. With 0.85 V of gate drive on each device, its resistance taken from that time constant is about 50 kohm. A diagnostic copy of the deck with one tgate added in parallel from y to vcm on p1 gave 1.89 us at ss_cold and 0.91 us at tt. The switch was made minimum for its charge (see the switch charge note above), so a wider switch must be rebalanced against the ci-to-y switch and checked with switch_charge. ng_switches is a drawn cell, so the change is not made yet and the row stands in signoff/pending.
+
