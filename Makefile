@@ -7,7 +7,7 @@ TEMP ?=
 corner_name = $(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
 configs = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl sim test check signoff swing model layout datasheet clean
+.PHONY: all rtl sim test check signoff swing crossings model layout datasheet clean
 
 all: rtl
 
@@ -33,6 +33,10 @@ check: rtl test signoff
 
 swing:
 	$(PYTHON) -m empal.swing
+
+# PASSIVE CROSSINGS, OUTSIDE CI
+crossings:
+	$(PYTHON) -m empal.crossings build/crossings/empal_crossings.toml
 
 # NOT BUILT YET (signoff/pending)
 model layout datasheet:

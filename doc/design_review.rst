@@ -58,11 +58,11 @@ A covering run that has not been made yet is marked *not run*, and its item stan
        6.2 us with a 20 kohm switch.
      - costs margin
      - gm of 130 uS or more at ss_cold; transmission gates under 5 kohm at ss_cold.
-     - The step-settling bench is *not run*. The switches on the summing nodes are now
-       minimum or 1 um wide because of finding 11, so they exceed the 5 kohm of the plan.
-       A first settling deck needed tolerances tight enough for 0.01 % of a 6 mV step and
-       did not finish in 20 min (sim integrator tt), so it was dropped (signoff/pending). The whole filter
-       meets tone_error at ss_cold.
+     - ``benches/settling.sp`` takes the closed-loop poles of integrator 3 in both phases
+       with its switches on at their real resistance (project row integrator_settling):
+       1.78 us at tt, 1.21 us at ff_hot, 3.83 us at the slow, hot crossing, and 6.56 us at
+       ss_cold, where the minimum y-to-vcm switch (finding 11) holds back the hold phase
+       (signoff/pending). The deck still has the first ladder's capacitors.
    * - 6
      - Chord gain. The replica measures the gain over a 0.25 V step while the filter uses the
        small-signal gain near vcm; they differ by about 2 % if the output resistance falls

@@ -56,3 +56,6 @@ The step-settling deck of one integrator (the OTA-4 integrator with its real swi
 
 The settling bench gives 6.56 us for 0.01 % at ss_cold against the 4 us budget (sim settling ss_cold), with 1.78 us at tt. The slow mode (712 ns, 9.6 % of a step) is in the hold phase, where y returns to vcm through the minimum y-to-vcm switch of ng_switches and that switch charges C_h and the input branches. With 0.85 V of gate drive on each device, its resistance taken from that time constant is about 50 kohm. A diagnostic copy of the deck with one tgate added in parallel from y to vcm on p1 gave 1.89 us at ss_cold and 0.91 us at tt. The switch was made minimum for its charge (see the switch charge note above), so a wider switch must be rebalanced against the ci-to-y switch and checked with switch_charge. ng_switches is a drawn cell, so the change is not made yet and the row stands in signoff/pending.
 
+## StrongARM decision lost at ss, 85 C
+
+With the code forced to 1111 at ss, 1.7 V and 85 C, the comparator reported "low" in all three comparisons although the preamp output was +388 mV before each strobe (sim cal_forced ss_cold --at temp=85). A copy of the deck that writes the comparator's nodes shows the StrongARM resolving correctly 0.3 ns after the strobe and its latch flipping about 14 ns later, still inside the strobe, near the end of the nonoverlap gap, where phase 1 closes the replica's autozero switch and the preamp begins to store its offset. The SR latch then takes the wrong decision. Every other corner and crossing decides correctly. The cause of the flip is not found yet. Ending the strobe when phase 1 begins would leave the decision in the SR latch, but a shorter strobe window was reverted once for the SR latch's sake (above), so it needs a run with 25 mV inputs too. The case is the project row cal_sign_high_hot, listed in signoff/pending.
