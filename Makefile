@@ -11,7 +11,7 @@ configs = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 layout_cells = ng_switches ota bias trim_load
 magicrc = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl sim test check signoff swing model layout plot datasheet clean
+.PHONY: all rtl sim test check signoff swing crossings model layout plot datasheet clean
 
 all: rtl
 
@@ -53,6 +53,10 @@ layout: $(layout_cells:%=build/gds/%.gds)
 # KLayout's Python module renders the cells for doc/core_layout.png
 plot: $(layout_cells:%=build/gds/%.gds)
 	$(KLAYOUT_PYTHON) layout/plot.py
+
+# PASSIVE CROSSINGS, OUTSIDE CI
+crossings:
+	$(PYTHON) -m empal.crossings build/crossings/empal_crossings.toml
 
 # NOT BUILT YET (signoff/pending)
 model datasheet:

@@ -23,6 +23,34 @@ The span is 0.771 to 1.261 of the code-7 gain, a little short of the 0.78 to 1.2
 
 With the 1 pF compensation capacitor of each integrator and the 30 fF wire estimate as its only load, the phase margin in unity feedback is 65.4 deg at tt, 65.1 deg at ss_cold and 64.8 deg at ff_hot (sim stability at each corner).
 
+## Ki-89 integrator
+
+The Ki-89 cell is the Nagaraj-86 core with its hold capacitor equal to its integrating capacitor. Its p2 pin is the transfer phase and its p1 pin the hold phase. Charge conservation on the OTA input gives the output held in phase 1 as (1 + 1/A)/(1 + 2/A) of the output at the end of the transfer phase just before it, the reference's equation (4). In our clock phase 1 opens each period, so that transfer phase belongs to the previous period.
+
+The ki89 bench runs one integrator with C_int = C_h = 10 Cu (5 pF) at trim code 1000, clocked at 100 kHz by nonoverlap and biased by the bias cell. A 4 Cu input branch samples vin = vcm + 0.25 V (1 kohm source) on p1d and empties into y on p2d, so the output rises by about 99 mV a cycle. Reset is released in phase 1 of the third period. The bench reads out - vcm 20 ns before the clock edges that end the transfer phases at 32.5 us and 42.5 us and the hold phases that follow them. The OTA offset and the switch charge add the same constant to each held output, so the ratio is taken from the differences between the two cycles. The gain A is the change of out - vcm over that of vcm - x between the two transfer phases, x being the OTA's inverting input inside the cell. A ratio error of 0.1 % is about 0.1 mV here, so the deck uses Gear integration with reltol 1e-5, vntol 0.1 uV and chgtol 1e-18 (the default charge tolerance is 2 mV on 5 pF).
+
+| Corner (sim ki89) | A | Held over transferred | Equation (4) | Error |
+|---|---|---|---|---|
+| tt | 103.24 | 0.99048 | 0.99050 | -0.0015 % |
+| ss_cold | 100.38 | 0.99022 | 0.99023 | -0.0012 % |
+| ff_hot | 102.81 | 0.99044 | 0.99046 | -0.0017 % |
+
+The project row ki89_ratio holds the error within +-0.1 %. One run takes about 4 min on one thread.
+
+## Integrator settling
+
+Integrator 3 carries the largest capacitors, so its settling is judged from the closed-loop poles of its two connections. The settling bench holds the ki89 cell's phase pins at the rails, so the ng_switches devices of one phase are on at their real resistance, and swaps the levels between two AC runs. Every input branch reaches y through its own transmission gates (tgate), on to a source in the transfer phase and to vcm in the hold phase. The output carries the cell's 1 pF compensation capacitor, the 30 fF wire estimate and, through tgates, the branches of other integrators that sample it in that phase. The bias cell and the trim_load at code 1000 are included. The floating summing node and OTA input get 1e12 ohm DC paths for the operating point.
+
+The small input is the integrator's own vcm pin, which reaches the output in both phases. The post script (empal/settling_post.py) fits a rational function to the response from 10 kHz to 3 GHz by vector fitting, raising the order until the fit is within 1e-5 of the response. Of the modes inside that band whose step weight reaches 1e-4, it takes the slowest, and settle_us is its time constant times ln(1e4) for the slower of the two phases. Poles below 10 kHz are not resolved by the data and are dropped, because the DC paths place the floating nodes' own modes there.
+
+| Corner (sim settling) | Transfer tau | Hold tau | Hold weight | settle_us |
+|---|---|---|---|---|
+| tt | 52.9 ns | 193 ns | 1.1 % | 1.78 |
+| ss_cold | 46.6 ns | 712 ns | 9.6 % | 6.56 |
+| ff_hot | 45.9 ns | 131 ns | 9.9 % | 1.21 |
+
+The deck still uses the capacitors of the first ladder (C_int = C_h = 20 Cu, inputs of 3, 2, 1 and 1 Cu, 6 Cu of load in each phase), on one .param line. tests/test_settling_deck.py holds them to integrator 3 of cells/ladder.spice and is marked as an expected failure until they match. The hold phase is the slower one. Its slow mode is the y-to-vcm switch of ng_switches (minimum size) charging C_h and the input branches, and it misses the 4 us budget at ss_cold (see failures.md).
+
 ## Bias
 
 The constant-gm bias is a beta multiplier with K = 5, an nfet_01v8_lvt core matched to the input pair and an R_B of res_high_po units shared with the load, so gm R_L is a resistor ratio. Its start-up device releases once the core conducts. From a 10 us supply ramp with seven OTAs as load, the bias current settles within 5 % in 13.6 us at tt, 15.8 us at ss_cold and 12.3 us at ff_hot (sim startup at each corner).
@@ -44,3 +72,15 @@ The switches on ci, x and y are small so that the charge they leave on C_int sta
 With the code forced, the comparator decides "low" three times out of three at 0000 and "high" three times at 1111, with the preamp output at -410 mV and +425 mV before the strobe (sim cal_forced tt). With rst_n released at the end of a 10 us supply ramp the search picks the same code in 17 cycles (sim cal_ramp tt).
 
 At ss_cold the search picks code 8, and the replica's chord gain (100.4) differs from its small-signal gain (98.6) by 1.9 %, more than the 0.5 % of the plan. At ff_hot it picks code 7 (signoff run, cal at each corner).
+
+### Restart during the search
+
+The cal_restart bench pulses rst_n low for 5 us in the second comparison, from 125 us (its autozero phase) to 130 us (its step phase), with the supply and references steady. The search restarts from that release, and the filter OTA is then read at the chosen code as in cal_ramp. After that reading the deck resets once more and runs a search without a pulse, whose code the stretch row cal_code_restart compares. The d_cosim model of trim_search cannot be run twice in one ngspice session, nor loaded twice in one deck (Icarus answers that the VVP simulation has already run), so the search without a pulse follows in the same transient rather than in a second analysis. The deck shares its bias, phases, calibrator, search logic and filter OTA with cal_ramp through benches/cal_search.inc.
+
+| Corner (sim cal_restart) | Cycles from the last release | Code | Code without the pulse | OTA gain |
+|---|---|---|---|---|
+| tt | 17 | 7 | 7 | 99.49 |
+| ss_cold | 17 | 8 | 8 | 101.03 |
+| ff_hot | 17 | 7 | 7 | 99.49 |
+
+The OTA gain is read from the crossing times of a slow input ramp, as in cal_ramp, and that reading moves by about 0.8 % between the two benches at the same code (100.26 in sim cal_ramp tt). One run takes 2.3 min on one thread.
