@@ -59,10 +59,10 @@ A covering run that has not been made yet is marked *not run*, and its item stan
      - costs margin
      - gm of 130 uS or more at ss_cold; transmission gates under 5 kohm at ss_cold.
      - ``benches/settling.sp`` takes the closed-loop poles of integrator 3 in both phases
-       with its switches on at their real resistance (project row integrator_settling):
-       1.78 us at tt, 1.21 us at ff_hot, 3.83 us at the slow, hot crossing, and 6.56 us at
-       ss_cold, where the minimum y-to-vcm switch (finding 11) holds back the hold phase
-       (signoff/pending). The deck still has the first ladder's capacitors.
+       with its switches on at their real resistance (project row integrator_settling).
+       With the product ladder's capacitors and the Ki-89 reset gate: 1.90 us at tt,
+       1.54 us at ss_cold, 1.57 us at ff_hot (sim settling at each corner). The crossing
+       runs in doc/corners.md were made before the gate, on the first ladder's values.
    * - 6
      - Chord gain. The replica measures the gain over a 0.25 V step while the filter uses the
        small-signal gain near vcm; they differ by about 2 % if the output resistance falls
@@ -119,3 +119,90 @@ A covering run that has not been made yet is marked *not run*, and its item stan
      - ``benches/cal_ramp.sp`` releases rst_n at the end of a 10 us supply ramp. At tt it
        picks the same code 7 in 17 cycles, with a filter OTA gain of 100.3 (project rows
        ota_gain_ramp and cal_cycles_ramp).
+
+Second round
+------------
+
+The plan was changed to the product ladder and read again (findings 13 to 22). Model figures
+are from ``python3 -m empal.swing`` and ``python3 -m pytest -q tests``; transistor figures
+name their bench. Finding 19 is covered by the offset bench, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run or test
+   * - 13
+     - The reference ladder has one transmission zero at DC and attenuates 3.5 dB at 100 Hz
+       against 26 dB.
+     - blocks atten_100
+     - Product ladder from the third-order 0.25 dB Chebyshev prototype, three zeros at DC
+       (``empal/synthesis.py``, ``cells/ladder.spice``). The reference ladder is a test case
+       in ``tests/cases/``.
+     - ``tests/test_product_ladder.py``: 29.9 dB at 100 Hz, 28.7 dB at 10 kHz, 60.9 dB a
+       decade below 100 Hz with ideal amplifiers. The model bench rows are not built.
+   * - 14
+     - The right-direct form closes a capacitive loop between two phase-2 OTAs with a 10.7 us
+       mode at ss_cold and ripples 0.87 dB at A = 92.
+     - blocks tone_error, ripple
+     - Two-phase leapfrog, every coupling switched between a phase-1 and a phase-2
+       integrator.
+     - ``tests/test_product_ladder.py`` at A = 92, 100 and 108: ripple 0.301 to 0.302 dB,
+       28.7 dB or more at both points; 263.3 Cu against 280 Cu.
+   * - 15
+     - The load termination cannot damp the sixth integrator without losing a zero at DC.
+     - deviation
+     - Load termination on integrator 5, stated in ``doc/ladder.md``.
+     - the ideal response tests above. The datasheet is not built.
+   * - 16
+     - The odd integrators were the Nagaraj-86 core with C_h = C_int, and nothing showed the
+       reference's equation (4) on transistors.
+     - blocks the integrator types
+     - ``cells/ki89.spice`` at positions 1, 3 and 5.
+     - ``benches/ki89.sp`` (project row ki89_ratio): -0.0015 %, -0.0012 % and -0.0017 %
+       from equation (4) at tt, ss_cold and ff_hot, before the reset gate of finding 18.
+       The CI run recorded in the README repeats it.
+   * - 17
+     - One whole-filter run took 25 min a corner on one thread.
+     - costs CI time
+     - Breakpoint sources only through calibration, KLU, a 1 us step limit, and input
+       samples taken from the tone source.
+     - Accepted time points fell from 107,517 to 60,014 on the product ladder at tt
+       (development copies of the filter deck), and the tone error moved from +0.041 to
+       +0.042 dB. Run times are in the README.
+   * - 18
+     - Finding 5 had no covering run.
+     - costs margin
+     - Settling from the closed-loop poles of integrator 3. Its hold phase was held back by
+       the minimum y-to-vcm switch (14.6 us at ss_cold), so the Ki-89 cell resets y through
+       a ladder tgate as well.
+     - ``benches/settling.sp`` (project row integrator_settling): 1.54 us at ss_cold.
+   * - 19
+     - The switch-charge offset estimate did not match the settled mean of vout.
+     - blocks output_offset
+     - The filter bench prints the settled mean of vout (offset_mv).
+     - The offset bench is not built. With the product ladder only integrator 6 reaches vout
+       at DC, and the estimate is 0.13 mV at tt (sim switch_charge tt) against a mean of
+       3.1 mV in the whole filter at tt (development copies of the filter deck); listed.
+   * - 20
+     - The replica's chord gain is 1.9 % above the filter OTA's small-signal gain at ss_cold.
+     - costs margin of ota_gain
+     - Shown with mismatch runs; the cause is not found.
+     - ``sim cal ss_cold --samples 10`` and ``sim cal ff_hot --samples 10``: ota_gain 96.57 to
+       101.55 and 97.04 to 100.51, every sample inside 92 to 108 (doc/corners.md).
+   * - 21
+     - Without the bias wait, the first autozero falls before the bias settles.
+     - blocks ota_gain at start-up
+     - The nine-cycle wait and the ramp bench stay. A reset pulse in mid-search restarts it.
+     - ``benches/cal_ramp.sp`` and ``benches/cal_restart.sp``: the same code in 17 cycles of
+       the last release at tt, ss_cold and ff_hot (rows ota_gain_restart, cal_cycles_restart).
+   * - 22
+     - The leapfrog still couples ripple to gain and capacitor matching.
+     - costs margin of ripple
+     - LDI termination fix and the A0 = 100 corrections.
+     - ``tests/test_product_ladder.py`` at A = 92 to 108 (0.302 dB or less). Capacitor
+       mismatch in the model bench is not built.

@@ -1,6 +1,6 @@
 # EMPAL
 
-EMPAL is hard IP for the voice-band interface of a telephony codec on SKY130: a self-calibrating sixth-order switched-capacitor bandpass filter that passes 300 to 3400 Hz at a 100 kHz clock from one 1.7 to 1.9 V supply. It is the right-direct (BI) ladder of gain- and offset-compensated (GOC) integrators of Radev, Ivanov and Stanchev, "Right-Direct (BI) Type Wide Bandpass SC Ladder Filter with Compensation for Finite Amplifier Gain and Offset Voltage" (sections 2 and 3), built from simple folded-cascode OTAs. Each OTA gets a gain of about 100 from a trimmed res_high_po load, and a start-up calibration sets the trim of all seven OTAs against a capacitor ratio, so the published A0 = 100 capacitor corrections hold over corners.
+EMPAL is hard IP for the voice-band interface of a telephony codec on SKY130: a self-calibrating sixth-order switched-capacitor bandpass filter that passes 300 to 3400 Hz at a 100 kHz clock from one 1.7 to 1.9 V supply. It is a two-phase leapfrog of the doubly terminated third-order 0.25 dB Chebyshev bandpass, built from the gain- and offset-compensated (GOC) integrators of Radev, Ivanov and Stanchev, "Right-Direct (BI) Type Wide Bandpass SC Ladder Filter with Compensation for Finite Amplifier Gain and Offset Voltage" (sections 2 and 3): Ki-89 integrators at the odd positions and Nagaraj-86 integrators at the even ones. Each simple folded-cascode OTA gets a gain of about 100 from a trimmed res_high_po load, and a start-up calibration sets the trim of all seven OTAs against a capacitor ratio, so the A0 = 100 capacitor corrections hold over corners.
 
 ## Block diagram
 
@@ -12,13 +12,16 @@ EMPAL is hard IP for the voice-band interface of a telephony codec on SKY130: a 
                     |                                               ^ vref, vcm
                     +-- trim[3:0] to the trim_load of all seven OTAs
 
- vin --> NG1 <--> NG2 <--> NG3 <--> NG4 <--> NG5 <--> NG6      vout = output of integrator 5
-          \_____ C7, C8 _____/ \_____ C15, C16 _____/              (split loop capacitors)
+ vin --> KI1 (V1) <--> NG2 (IL1)
+           ^
+           +----> NG4 (I2) <--> KI3 (VC2)
+                     ^
+                     +----> KI5 (V3) <--> NG6 (IL3)      vout = output of KI5 (load termination)
 
  bias (constant-gm with start-up) --> vbn, vbp, vcn, vcp to the seven OTAs and the preamp
 ```
 
-Every integrator (NG) is a GOC integrator on the Nagaraj-86 core with its own OTA, trimmed load, switch set and capacitors. The odd positions carry a hold capacitor equal to their integrating capacitor, as in the reference's Ki-89 integrators, whose own switch set is not built yet.
+Every coupling is a switched capacitor between a Ki-89 integrator (KI, charge taken in phase 2) and a Nagaraj-86 integrator (NG, phase 1). Each integrator has its own OTA, trimmed load, switch set and capacitors, and the Ki-89 cell is the Nagaraj-86 core with its hold capacitor equal to its integrating capacitor. The ladder, its synthesis and its corrections are in `doc/ladder.md`. The reference paper's own ladder has a single transmission zero at DC and attenuates only 3.5 dB at 100 Hz, so it is kept as a test case of the model (`tests/cases/`) and is not the product.
 
 ## Results
 
@@ -47,9 +50,12 @@ The reference ladder has a single transmission zero at DC, so its lower skirt at
 
 Rows that are not met, and parts of the specification not built yet, are listed in `signoff/pending`, which CI prints. Because of them the sign-off ends in SIGNOFF OPEN, so EMPAL is not signed off yet.
 
-## Deviation from the specification
+## Deviations from the specification
 
-The specification puts the load termination on the sixth (Nagaraj-86) integrator. The reference ladder, whose table 2 sizes, A0 = 100 corrections and offset weights the specification requires, terminates on the fifth integrator (feedback C18, damping C22). We follow the reference, so vout is the output of integrator 5, valid at the end of phase 2.
+- The load termination is on the fifth integrator (a Ki-89), not the sixth. The prototype is of odd order, so both end tanks sit on integrators of one parity, and a damped sixth integrator would drop a transmission zero at DC. vout is the output of integrator 5, valid at the end of phase 2.
+- The ladder is the leapfrog member of the reference's family of decompositions, not the right-direct (BI) member. The right-direct form of this prototype closes a capacitive loop between two OTAs that take charge in the same phase, which cannot settle in a phase and ripples 0.87 dB at A = 92.
+- There is no unswitched loop capacitor to split. The split-capacitor correction applies instead to the branches that sample a Ki-89 output in its hold phase.
+- The switch set of the Ki-Temes Ki-89 circuit was not available. The ki89 cell reproduces the property the reference uses (its equation (4)), and the ki89 bench shows it on transistors.
 
 ## Use
 
@@ -58,6 +64,7 @@ Two commands cover the work:
 ```
 make sim CORNER=tt TEMP=27    # the whole filter on transistors: reset, calibration, 2 ms of a 1 kHz tone
 make layout                   # draws the four core cells in Magic, matches them to their schematics and extracts them
+make crossings                # writes the configuration with the passive crossings, for the runs of doc/corners.md
 make check                    # builds the logic and the layout, runs the tests and signoff run on each configuration
 ```
 

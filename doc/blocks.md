@@ -1,6 +1,6 @@
 # Blocks at the typical corner
 
-Every figure below is from the schematic (no layout yet). Runs are named as `sim BENCH CORNER`, short for `signoff sim signoff/empal.toml BENCH --corner CORNER`, and were made on 2026-12-23 with the cells as committed.
+Every figure below is from the schematic, made before `signoff/empal.toml` took the extracted layouts of the OTA, bias, trim_load and ng_switches (doc/layout.md compares the two). Runs are named as `sim BENCH CORNER`, short for `signoff sim signoff/empal.toml BENCH --corner CORNER`, and were made on 2026-12-23 with the cells as committed.
 
 ## OTA and trimmed load
 
@@ -43,13 +43,13 @@ Integrator 3 carries the largest capacitors, so its settling is judged from the 
 
 The small input is the integrator's own vcm pin, which reaches the output in both phases. The post script (empal/settling_post.py) fits a rational function to the response from 10 kHz to 3 GHz by vector fitting, raising the order until the fit is within 1e-5 of the response. Of the modes inside that band whose step weight reaches 1e-4, it takes the slowest, and settle_us is its time constant times ln(1e4) for the slower of the two phases. Poles below 10 kHz are not resolved by the data and are dropped, because the DC paths place the floating nodes' own modes there.
 
-| Corner (sim settling) | Transfer tau | Hold tau | Hold weight | settle_us |
-|---|---|---|---|---|
-| tt | 52.9 ns | 193 ns | 1.1 % | 1.78 |
-| ss_cold | 46.6 ns | 712 ns | 9.6 % | 6.56 |
-| ff_hot | 45.9 ns | 131 ns | 9.9 % | 1.21 |
+| Corner (sim settling) | Transfer tau | Hold tau | settle_us |
+|---|---|---|---|
+| tt | 10.9 ns | 207 ns | 1.90 |
+| ss_cold | 17.5 ns | 167 ns | 1.54 |
+| ff_hot | 11.7 ns | 171 ns | 1.57 |
 
-The deck still uses the capacitors of the first ladder (C_int = C_h = 20 Cu, inputs of 3, 2, 1 and 1 Cu, 6 Cu of load in each phase), on one .param line. tests/test_settling_deck.py holds them to integrator 3 of cells/ladder.spice and is marked as an expected failure until they match. The hold phase is the slower one. Its slow mode is the y-to-vcm switch of ng_switches (minimum size) charging C_h and the input branches, and it misses the 4 us budget at ss_cold (see failures.md).
+The deck carries integrator 3 of the product ladder (ci3 = C_h = 56.4 Cu, its input branch c34 and the hold-phase load c43) on one .param line, and tests/test_settling_deck.py holds those values to cells/ladder.spice. The hold phase is the slower one, where y returns to vcm and C_h recharges. The ki89 cell therefore resets y through a ladder tgate beside the core's minimum y-to-vcm switch (see failures.md). These figures are from `signoff sim signoff/empal.toml settling --corner C` on the schematic, made after that change.
 
 ## Bias
 

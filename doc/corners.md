@@ -12,7 +12,7 @@ The three signoff corners pair slow transistors with cold, high passives and a l
 
 `--at` sets the supply, the temperature and deck parameters but not the resistor and capacitor corners. The last two crossings are therefore extra corners of a configuration that `make crossings` writes to build/crossings/empal_crossings.toml (empal/crossings.py), so their commands start with `signoff sim build/crossings/empal_crossings.toml` instead of `signoff sim signoff/empal.toml`. At 1.7 V vcm is set to 0.85 V, and vref to 1.1 V where the deck uses it.
 
-Two cases fail. Integrator 3 misses its settling budget with slow transistors and low passives, and the comparator loses its 'high' decisions at the slow, hot crossing. Both stand in signoff/pending, the second also as the project row cal_sign_high_hot. Every other row holds at every crossing.
+Two cases failed. Integrator 3 missed its settling budget with slow transistors and low passives, which the ki89 reset gate mended (rerun below). The comparator loses its 'high' decisions at the slow, hot crossing, which stands in signoff/pending and as the project row cal_sign_high_hot. Every other row holds at every crossing.
 
 ## OTA and trim_load
 
@@ -62,7 +62,14 @@ Every crossing is monotonic, and the search threshold of 102 lies inside the tri
 | ss, low passives | 36.6 ns | 549 ns | 5.06 | fail |
 | ff, high passives | 74.6 ns | 196 ns | 1.80 | pass |
 
-As at ss_cold (6.56 us), the slow mode is the hold-phase y-to-vcm switch of ng_switches, whose resistance is set by the slow transistors at -40 C. The case is listed in signoff/pending with the ss_cold one.
+As at ss_cold (6.56 us), the slow mode was the hold-phase y-to-vcm switch of ng_switches, whose resistance is set by the slow transistors at -40 C.
+
+The two slow crossings were run again with the product ladder's capacitors (ci3 = C_h = 56.4 Cu) and the ki89 reset gate that fixed the hold phase (doc/failures.md). The other three crossings were not rerun.
+
+| Crossing | Transfer tau | Hold tau | settle_us | Result |
+|---|---|---|---|---|
+| slow, hot | 13.8 ns | 256 ns | 2.36 | pass |
+| ss, low passives | 14.4 ns | 111 ns | 1.03 | pass |
 
 ## Calibrator, preamp and StrongARM
 

@@ -50,7 +50,7 @@ With the XSPICE bridges and d_cosim in the deck, a whole-filter run took 9 min f
 
 ## Integrator settling deck
 
-The step-settling deck of one integrator (the OTA-4 integrator with its real switches and capacitors) needed reltol 1e-5 to resolve 0.01 % of its 6 mV step. With the small switches and eight other simulations sharing the machine it had not finished after 20 min at tt (sim integrator tt), so it was dropped rather than kept as a bench that cannot run in CI. Settling of the small switches is judged only through the whole filter for now, and the settling bench stands in `signoff/pending`.
+The step-settling deck of one integrator (the OTA-4 integrator with its real switches and capacitors) needed reltol 1e-5 to resolve 0.01 % of its 6 mV step. With the small switches and eight other simulations sharing the machine it had not finished after 20 min at tt (sim integrator tt), so it was dropped rather than kept as a bench that cannot run in CI. The settling bench that replaced it takes the time from the closed-loop poles of an AC fit instead (below).
 
 ## Gate contacts of short multi-finger devices
 
@@ -62,7 +62,11 @@ The first ng_switches failed met1.6 (minimum area) on the unused gate contact st
 
 ## Hold-phase settling of integrator 3 at ss_cold
 
-The settling bench gives 6.56 us for 0.01 % at ss_cold against the 4 us budget (sim settling ss_cold), with 1.78 us at tt. The slow mode (712 ns, 9.6 % of a step) is in the hold phase, where y returns to vcm through the minimum y-to-vcm switch of ng_switches and that switch charges C_h and the input branches. With 0.85 V of gate drive on each device, its resistance taken from that time constant is about 50 kohm. A diagnostic copy of the deck with one tgate added in parallel from y to vcm on p1 gave 1.89 us at ss_cold and 0.91 us at tt. The switch was made minimum for its charge (see the switch charge note above), so a wider switch must be rebalanced against the ci-to-y switch and checked with switch_charge. ng_switches is a drawn cell, so the change is not made yet and the row stands in signoff/pending.
+The settling bench first gave 6.56 us for 0.01 % at ss_cold against the 4 us budget with the first ladder's values (C_h = 20 Cu), and 14.6 us with those of the product ladder, whose integrator 3 has C_h = C_int = 56.4 Cu (sim settling ss_cold). The slow mode is in the hold phase, where y returns to vcm through the minimum y-to-vcm switch of ng_switches (about 50 kohm at ss_cold) and that switch recharges C_h, a 1.59 us time constant. The switch is minimum for its charge on the Nagaraj-86 summing nodes, and ng_switches is a drawn cell. In the product ladder a charge at an odd (Ki-89) summing node does not reach vout at DC (doc/ladder.md), so the ki89 cell now adds one ladder tgate from y to vcm in its hold phase, beside the core's switch. Integrator 3 then settles in 1.54 us at ss_cold, 1.90 us at tt and 1.57 us at ff_hot (sim settling at each corner).
+
+## Input samples read at the switching edge
+
+The filter post script took its input samples by interpolating the vin node at the falling edge of p1d. That node kicks by millivolts as the input switch opens, so the reference moved with the time steps. On the product ladder at tt the same circuit gave a tone error of -0.534 dB with the committed settings and -0.387 dB with the faster ones, while the output samples agreed within 0.02 mV. The post script now evaluates the tone source at the instants the input capacitor opens, and the two runs give +0.041 and +0.045 dB.
 
 ## StrongARM decision lost at ss, 85 C
 

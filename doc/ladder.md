@@ -100,7 +100,7 @@ Every output stays inside the vcm +- 0.35 V budget. At DC integrator 6 integrate
 
 Every integrator uses one GOC core. In the hold phase C_int sits between the OTA's inverting input x and its output, so the output is held, while the summing node y is reset to vcm and C_h (between x and y) stores the OTA's input error. In the transfer phase C_int moves to y, and y settles at the change of the input error with the offset cancelled. This is the Nagaraj-86 integrator (`cells/nagaraj86.spice`, C_h = 1 Cu).
 
-The Ki-89 integrator (`cells/ki89.spice`) is the same core with C_h equal to C_int. In the hold phase C_int then sits in series with C_h from x to the reset summing node, and charge conservation gives the held output as (1 + 1/A)/(1 + 2/A) of the transfer-phase output. That is the property of the Ki-89 integrator that the reference uses (its equation (4)), and it is what the corrections of c43 and c45 rest on. The switch set of the Ki-Temes letter itself was not available, so this core reproduces that property and not the published circuit.
+The Ki-89 integrator (`cells/ki89.spice`) is the same core with C_h equal to C_int. In the hold phase C_int then sits in series with C_h from x to the reset summing node, and charge conservation gives the held output as (1 + 1/A)/(1 + 2/A) of the transfer-phase output. That is the property of the Ki-89 integrator that the reference uses (its equation (4)), and it is what the corrections of c43 and c45 rest on. The switch set of the Ki-Temes letter itself was not available, so this core reproduces that property and not the published circuit. Because its C_h is as large as C_int, the ki89 cell also resets y through a ladder tgate beside the core's minimum switch, so the hold phase settles in time (doc/failures.md).
 
 ## Deviations from the reference architecture
 
