@@ -27,6 +27,8 @@ Every coupling is a switched capacitor between a Ki-89 integrator (KI, charge ta
 
 Figures come from the schematic (transistor netlists with junction areas and estimated wire loads) or from the model (Python, ideal capacitors). The OTA, bias, trim_load and ng_switches are now drawn, and `signoff/empal.toml` simulates their extracted netlists, but the table below was made before that on the schematic. The drawn core, its checks and its extracted phase margin are in `doc/layout.md`. Each figure names the command that made it; `signoff sim signoff/empal.toml BENCH --corner C` is written as `sim BENCH C`.
 
+The table below is from the CI run of the reference ladder, before the product ladder and the drawn core. The product ladder's clean-clone CI run of 2026-12-23 (commit 463acb6, drawn cells extracted) gave tone_error_tt +0.02 dB, tone_error met at every corner (at most 0.039 dB at ss_cold), power 0.60 mW at tt, ota_gain met at every corner, phase margin 64.1 deg or more and bias start-up 16.1 us or less. In that run ota_gain_mismatch missed (92.9 to 114.5 over 10 samples) and the planted start-up fault was not caught; both stand in `signoff/pending`, and the table is not yet renewed.
+
 The transistor figures are from `signoff run signoff/empal.toml` in the CI run of 2026-12-23 on a clean clone (schematic). The model figures are from `python3 -m empal.swing` (ideal-capacitor model at A = 100), which is not yet the model bench of the specification, so its rows stay open.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
