@@ -43,6 +43,23 @@ vstep3 step3 0 pulse(0 1m 16n 2n 2n 2n {0.5/fclk} 52)
 vstep4 step4 0 pulse(0 1m 24n 2n 2n 2n {0.5/fclk} 52)
 vstep5 step5 0 pulse(0 1m 32n 2n 2n 2n {0.5/fclk} 52)
 vstep6 step6 0 pulse(0 1m 40n 2n 2n 2n {0.5/fclk} 52)
+* Breakpoints 0.1 ns apart from 2.6 to 6.8 ns after each rising clock edge of
+* the calibration, across the comparator's strobe, where longer steps let the
+* StrongARM jump to the wrong side while it regenerated.
+vwindow1 window1 0 pulse(0 1m 2.6n 100p 100p 100p {1/fclk} 26)
+vwindow2 window2 0 pulse(0 1m 2.9n 100p 100p 100p {1/fclk} 26)
+vwindow3 window3 0 pulse(0 1m 3.2n 100p 100p 100p {1/fclk} 26)
+vwindow4 window4 0 pulse(0 1m 3.5n 100p 100p 100p {1/fclk} 26)
+vwindow5 window5 0 pulse(0 1m 3.8n 100p 100p 100p {1/fclk} 26)
+vwindow6 window6 0 pulse(0 1m 4.1n 100p 100p 100p {1/fclk} 26)
+vwindow7 window7 0 pulse(0 1m 4.4n 100p 100p 100p {1/fclk} 26)
+vwindow8 window8 0 pulse(0 1m 4.7n 100p 100p 100p {1/fclk} 26)
+vwindow9 window9 0 pulse(0 1m 5.0n 100p 100p 100p {1/fclk} 26)
+vwindow10 window10 0 pulse(0 1m 5.3n 100p 100p 100p {1/fclk} 26)
+vwindow11 window11 0 pulse(0 1m 5.6n 100p 100p 100p {1/fclk} 26)
+vwindow12 window12 0 pulse(0 1m 5.9n 100p 100p 100p {1/fclk} 26)
+vwindow13 window13 0 pulse(0 1m 6.2n 100p 100p 100p {1/fclk} 26)
+vwindow14 window14 0 pulse(0 1m 6.5n 100p 100p 100p {1/fclk} 26)
 * KLU solves this matrix in half the time of the default solver.
 .options method=gear klu
 

@@ -137,10 +137,13 @@ xcl99 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
 xcl100 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
 
 * COMPARATOR
-* The StrongARM evaluates from the end of phase 2 to the start of the next one,
-* so the decision is held in its own latch as well as in the SR latch.
+* The StrongARM evaluates only from the end of p2 to the end of p2d, while
+* the preamp output still holds the comparison, and the SR latch keeps the
+* decision from there. Its own kickback leaves the preamp output floating on
+* the coupling capacitors, and within about 9 ns of the strobe the two sides
+* recover unevenly and can cross, so a longer strobe invites a flip.
 xpre rout rin cp cn en p1 p1b vref vbn vdd vss preamp
-xclk p2b en vss vss vdd vdd strobe sky130_fd_sc_hd__and2_1
+xclk p2b p2d en vss vss vdd vdd strobe sky130_fd_sc_hd__and3_1
 xsa cp cn strobe high highb vdd vss strongarm
 
 .ends
