@@ -192,8 +192,9 @@ name their bench. Finding 19 is covered by the offset bench, which is not built 
      - The replica's chord gain is 1.9 % above the filter OTA's small-signal gain at ss_cold.
      - costs margin of ota_gain
      - Shown with mismatch runs; the cause is not found.
-     - ``sim cal ss_cold --samples 10`` and ``sim cal ff_hot --samples 10``: ota_gain 96.57 to
-       101.55 and 97.04 to 100.51, every sample inside 92 to 108 (doc/corners.md).
+     - ``sim cal ss_cold --samples 10`` and ``sim cal ff_hot --samples 10`` with the core
+       extracted: chord gain 0.9 to 2.7 % above the small-signal gain at ss_cold, ota_gain
+       97.04 to 103.14 and 98.99 to 101.55, every sample inside 92 to 108 (doc/corners.md).
    * - 21
      - Without the bias wait, the first autozero falls before the bias settles.
      - blocks ota_gain at start-up

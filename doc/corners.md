@@ -1,6 +1,6 @@
 # Crossings and mismatch
 
-The three signoff corners pair slow transistors with cold, high passives and a low supply, and fast transistors with hot, low passives and a high supply. The specification's ranges also allow the crossings below, and each block's shortest bench was run once at each of them, outside CI. Every figure is from the schematic.
+The three signoff corners pair slow transistors with cold, high passives and a low supply, and fast transistors with hot, low passives and a high supply. The specification's ranges also allow the crossings below, and each block's shortest bench was run once at each of them, outside CI. The first runs were made on the schematic. The settling, comparator and mismatch runs were repeated on the product ladder, and the comparator and mismatch runs with the drawn cells extracted, as each section says.
 
 | Crossing | Command suffix | Transistors | Passives | Supply | Temperature |
 |---|---|---|---|---|---|
@@ -12,7 +12,7 @@ The three signoff corners pair slow transistors with cold, high passives and a l
 
 `--at` sets the supply, the temperature and deck parameters but not the resistor and capacitor corners. The last two crossings are therefore extra corners of a configuration that `make crossings` writes to build/crossings/empal_crossings.toml (empal/crossings.py), so their commands start with `signoff sim build/crossings/empal_crossings.toml` instead of `signoff sim signoff/empal.toml`. At 1.7 V vcm is set to 0.85 V, and vref to 1.1 V where the deck uses it.
 
-Two cases failed. Integrator 3 missed its settling budget with slow transistors and low passives, which the ki89 reset gate mended (rerun below). The comparator loses its 'high' decisions at the slow, hot crossing, which stands in signoff/pending and as the project row cal_sign_high_hot. Every other row holds at every crossing.
+Two cases failed in the first runs, and both are mended. Integrator 3 missed its settling budget with slow transistors and low passives, which the ki89 reset gate mended (rerun below). The comparator lost its 'high' decisions at the slow, hot crossing, which the shorter strobe mended (rerun below, kept as the project row cal_sign_high_hot). Every other row holds at every crossing.
 
 ## OTA and trim_load
 
@@ -77,13 +77,13 @@ The two slow crossings were run again with the product ladder's capacitors (ci3 
 
 | Crossing | Preamp out, 0000 | Preamp out, 1111 | High at 0000 | High at 1111 | Result |
 |---|---|---|---|---|---|
-| slow, hot | -420 mV | +388 mV | 0 | 0 | fail |
-| fast, cold | -378 mV | +435 mV | 0 | 3 | pass |
+| slow, hot | -420 mV | +388 mV | 0 | 3 | pass |
+| fast, cold | -377 mV | +437 mV | 0 | 3 | pass |
 | fast, hot, 1.7 V | -475 mV | +370 mV | 0 | 3 | pass |
-| ss, low passives | -421 mV | +305 mV | 0 | 3 | pass |
+| ss, low passives | -421 mV | +306 mV | 0 | 3 | pass |
 | ff, high passives | -366 mV | +504 mV | 0 | 3 | pass |
 
-At the slow, hot crossing the preamp output has the right sign before every strobe, and the StrongARM resolves it correctly within 0.3 ns of the strobe. About 14 ns later, near the start of phase 1, its latch flips to the other side while the strobe is still high, and the SR latch follows (a diagnostic copy of the deck that writes the comparator's nodes, at ss_cold with `--at temp=85`). With every decision "low" the search would keep every bit and end at code 1111. The case is kept as the project row cal_sign_high_hot (cal_forced at 85 C at each corner) and listed in signoff/pending; the cause inside the comparator is not found yet (see failures.md).
+These are the runs with the comparator strobe that ends with p2d and with the drawn OTA, bias and trim_load extracted. The first runs, with the strobe held through phase 1, gave 0 decisions 'high' at code 1111 at the slow, hot crossing, where the StrongARM resolved correctly and flipped about 14 ns later, inside the strobe (failures.md). The project row cal_sign_high_hot keeps that case at 85 C at each corner.
 
 ## Integrator switches and clock phases
 
@@ -99,20 +99,22 @@ At the slow, hot crossing the preamp output has the right sign before every stro
 
 ## Calibration under mismatch
 
-`signoff sim signoff/empal.toml cal --corner ss_cold --samples 10 -j 1` and the same with `--corner ff_hot` (rows ota_gain_mismatch, 92 to 108, and cal_cycles). Each sample draws mismatch between the replica and the filter OTA with the fixed seeds of the configuration. The nominal run of each corner is listed first.
+`signoff sim signoff/empal.toml cal --corner ss_cold --samples 10` and the same with `--corner ff_hot` (rows ota_gain_mismatch, 92 to 108, and cal_cycles), with the OTA, bias and trim_load extracted and the comparator strobe that ends with p2d. Each sample draws mismatch between the replica and the filter OTA with the fixed seeds of the configuration. The nominal run of each corner is listed first.
 
 | Run | ss_cold code | ss_cold chord / small-signal | ss_cold OTA gain | ff_hot code | ff_hot chord / small-signal | ff_hot OTA gain |
 |---|---|---|---|---|---|---|
-| nominal | 8 | 100.44 / 98.56 | 100.51 | 7 | 99.49 / 99.90 | 100.00 |
-| sample 1 | 9 | 98.51 / 97.01 | 96.57 | 8 | 100.53 / 100.97 | 99.50 |
-| sample 2 | 8 | 99.33 / 96.61 | 98.01 | 7 | 99.19 / 99.62 | 98.50 |
-| sample 3 | 7 | 98.57 / 96.71 | 98.01 | 6 | 97.30 / 97.68 | 97.04 |
-| sample 4 | 8 | 99.14 / 95.94 | 97.04 | 8 | 102.01 / 102.37 | 100.51 |
-| sample 5 | 6 | 100.03 / 98.78 | 100.00 | 6 | 99.58 / 100.01 | 99.49 |
-| sample 6 | 11 | 101.32 / 99.29 | 98.99 | 9 | 101.96 / 102.57 | 100.51 |
-| sample 7 | 8 | 100.66 / 98.78 | 101.55 | 7 | 99.52 / 100.03 | 100.00 |
-| sample 8 | 7 | 99.26 / 97.01 | 99.00 | 7 | 100.39 / 100.77 | 100.00 |
-| sample 9 | 8 | 97.57 / 96.21 | 97.04 | 8 | 101.14 / 101.56 | 100.51 |
-| sample 10 | 7 | 98.47 / 96.91 | 96.57 | 7 | 100.13 / 100.51 | 99.50 |
+| nominal | 8 | 100.48 / 98.68 | 100.51 | 7 | 99.49 / 99.88 | 99.50 |
+| sample 1 | 6 | 100.75 / 99.60 | 101.03 | 6 | 99.74 / 100.04 | 100.00 |
+| sample 2 | 9 | 100.39 / 97.79 | 103.14 | 7 | 98.04 / 98.42 | 99.50 |
+| sample 3 | 8 | 100.58 / 99.44 | 100.51 | 7 | 98.97 / 99.28 | 99.49 |
+| sample 4 | 9 | 99.73 / 98.75 | 97.52 | 8 | 100.65 / 101.01 | 99.50 |
+| sample 5 | 7 | 99.57 / 97.04 | 101.03 | 7 | 100.74 / 100.83 | 101.55 |
+| sample 6 | 8 | 100.35 / 99.49 | 99.50 | 7 | 99.66 / 100.19 | 98.99 |
+| sample 7 | 8 | 99.88 / 98.40 | 99.00 | 7 | 99.36 / 99.70 | 99.00 |
+| sample 8 | 7 | 99.30 / 97.36 | 97.04 | 7 | 100.78 / 101.25 | 99.50 |
+| sample 9 | 7 | 98.81 / 97.11 | 98.01 | 7 | 100.53 / 101.04 | 100.00 |
+| sample 10 | 9 | 101.06 / 99.24 | 101.55 | 7 | 98.53 / 98.94 | 99.00 |
 
-Every search ends in 17 cycles. At ss_cold the replica's chord gain lies 1.3 to 3.3 % above its small-signal gain in every sample, against 0.5 % in the plan, and the filter OTA's gain at the chosen code spans 96.57 to 101.55. At ff_hot the chord gain lies 0.35 to 0.6 % below the small-signal gain, and the filter OTA spans 97.04 to 100.51. Every sample of ota_gain is inside 92 to 108 at both corners, with 4.6 of margin at the low end, so the chord-gain difference at ss_cold does not move a sample outside the row. The difference itself is not explained yet. The whole-corner runs take 12.6 min and 12.3 min on one thread.
+Every search ends in 17 cycles. At ss_cold the replica's chord gain lies 0.9 to 2.7 % above its small-signal gain, against 0.5 % in the plan, and the filter OTA's gain at the chosen code spans 97.04 to 103.14. At ff_hot the chord gain lies 0.1 to 0.5 % below the small-signal gain, and the filter OTA spans 98.99 to 101.55. The same run at tt gives 96.57 to 107.06, where sample 9 holds its replica at 101.24 and its filter OTA at 107.06, the widest replica-to-OTA mismatch of the three corners. Every sample of ota_gain is inside 92 to 108 at every corner, so the chord-gain difference at ss_cold does not move a sample outside the row. The difference itself is not explained yet.
+
+Before the strobe was shortened, the same tt run on the extracted cells spread from 92.9 to 114.5, because the StrongARM flipped inside its strobe (failures.md).
