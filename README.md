@@ -72,7 +72,7 @@ make check                    # builds the logic and the layout, runs the tests 
 
 `make sim` also takes `CORNER=ss` (ss_cold) and `CORNER=ff` (ff_hot). `.ci/run` installs what the checks use and runs `make check`.
 
-One whole-filter run (reset, calibration and 2 ms of tone, 2.26 ms in all) took 25.3 min at tt and 25.4 min at ss_cold, each on one thread, in the CI run of 2026-12-23 on a clean clone (eight runs shared eight cores). The XSPICE bridges and d_cosim roughly quadruple the time points, and `xtrtol=7` wins back part of that. That whole `.ci/run` took 27.5 min.
+One whole-filter run (reset, calibration and 2 ms of tone, 2.26 ms in all) takes 41.3 min at tt and 38.4 min at ss_cold on one thread, with the drawn cells extracted and the two runs alone on the machine (`sim filter tt` and `sim filter ss_cold` with `/usr/bin/time`, 2026-12-23, commit 7295d3c). That is 62,613 and 59,156 accepted time points, against 107,517 for the first deck, and it misses the 12 min aimed for (signoff/pending). Device evaluation takes 78 % of the time. The XSPICE bridges and d_cosim roughly quadruple the time points, and `xtrtol=7` wins back part of that.
 
 ## Tools
 
