@@ -186,8 +186,9 @@ name their bench. Finding 19 is covered by the offset bench, which is not built 
      - blocks output_offset
      - The filter bench prints the settled mean of vout (offset_mv).
      - The offset bench is not built. With the product ladder only integrator 6 reaches vout
-       at DC, and the estimate is 0.13 mV at tt (sim switch_charge tt) against a mean of
-       3.1 mV in the whole filter at tt (development copies of the filter deck); listed.
+       at DC. The estimate is 0.04, -0.28 and 0.55 mV at tt, ss_cold and ff_hot against
+       settled means of 0.90, 0.94 and 4.42 mV in the whole filter (CI run of 2026-12-23 on a
+       clean clone of 8c47561), within 2 mV except at ff_hot; listed.
    * - 20
      - The replica's chord gain is 1.9 % above the filter OTA's small-signal gain at ss_cold.
      - costs margin of ota_gain

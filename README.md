@@ -25,30 +25,31 @@ Every coupling is a switched capacitor between a Ki-89 integrator (KI, charge ta
 
 ## Results
 
-Figures come from the schematic (transistor netlists with junction areas and estimated wire loads) or from the model (Python, ideal capacitors). The OTA, bias, trim_load and ng_switches are now drawn, and `signoff/empal.toml` simulates their extracted netlists, but the table below was made before that on the schematic. The drawn core, its checks and its extracted phase margin are in `doc/layout.md`. Each figure names the command that made it; `signoff sim signoff/empal.toml BENCH --corner C` is written as `sim BENCH C`.
-
-The table below is from the CI run of the reference ladder, before the product ladder and the drawn core. The product ladder's clean-clone CI run of 2026-12-23 (commit 463acb6, drawn cells extracted) gave tone_error_tt +0.02 dB, tone_error met at every corner (at most 0.039 dB at ss_cold), power 0.60 mW at tt, ota_gain met at every corner, phase margin 64.1 deg or more and bias start-up 16.1 us or less. In that run ota_gain_mismatch missed (92.9 to 114.5 over 10 samples) and the planted start-up fault was not caught; both stand in `signoff/pending`, and the table is not yet renewed.
-
-The transistor figures are from `signoff run signoff/empal.toml` in the CI run of 2026-12-23 on a clean clone (schematic). The model figures are from `python3 -m empal.swing` (ideal-capacitor model at A = 100), which is not yet the model bench of the specification, so its rows stay open.
+The transistor figures are from `signoff run signoff/empal.toml` in the CI run of 2026-12-23 on a clean clone of commit 8c47561, which took 41.1 min on eight cores and ended SIGNOFF OPEN for empal and SIGNOFF PASS for empal_core. In that run the OTA, bias, trim_load and ng_switches are simulated from their extracted layouts (capacitance only) and every other cell from its schematic, which the Source column gives as "extracted core". The model figures are from `python3 -m empal.swing` (ideal-capacitor model), which is not yet the model bench of the specification, so its rows stay open. Block figures are in `doc/blocks.md`, the drawn core in `doc/layout.md`, the crossings and mismatch runs in `doc/corners.md`, the ladder in `doc/ladder.md`, the design review in `doc/design_review.rst` and the design failures in `doc/failures.md`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| tone_error_tt, tone_error: last-period amplitude against the ideal ladder (dB) | -1 to 1 | -0.30 | -0.41 | -0.14 | schematic |
-| gain_1k_transistor: 1 kHz gain (dB) | stretch | -6.73 | -6.80 | -6.59 | schematic |
-| power (mW) | 0.9 at tt | 0.60 | 0.40 | 0.88 | schematic |
-| ota_gain: filter OTA at the chosen code | 92 to 108 | 100.0 | 100.5 | 100.0 | schematic |
-| ota_gain_mismatch: 10 samples at tt | 92 to 108 | 93.8 to 101.0 | | | schematic |
-| cal_cycles: reset release to cal_done | 40 | 17 | 17 | 17 | schematic |
-| ota_phase_margin (deg) | 60 or more | 65.4 | 65.1 | 64.8 | schematic |
-| bias_startup (us) | 20 | 13.6 | 15.8 | 12.3 | schematic |
-| switch_charge_offset, project row (mV) | -15 to 15 | 5.1 | 4.2 | 6.0 | schematic and model |
-| ota_gain_ramp, project row: rst_n released at the end of the supply ramp | 92 to 108 | 100.3 | 101.0 | 99.5 | schematic |
-| ripple, 300 to 3400 Hz (dB) | 0.5 | 0.354 | | | model, not signed off |
-| atten_100 (dB) | 26 or more | 3.5 | | | model, not met |
-| atten_10k (dB) | 26 or more | 47.7 | | | model, not signed off |
+| tone_error_tt, tone_error: last-period amplitude against the ideal ladder (dB) | -1 to 1 | +0.024 | +0.024 | +0.014 | extracted core |
+| gain_1k_transistor: 1 kHz gain (dB) | stretch | -5.97 | -5.97 | -5.98 | extracted core |
+| power (mW) | 0.9 at tt | 0.60 | 0.40 | 0.88 | extracted core |
+| ota_gain: filter OTA at the chosen code | 92 to 108 | 100.0 | 100.5 | 99.5 | extracted core |
+| ota_gain_mismatch: 10 samples at tt | 92 to 108 | 96.6 to 107.1 | | | extracted core |
+| cal_cycles: reset release to cal_done | 40 | 17 | 17 | 17 | extracted core |
+| ota_phase_margin (deg) | 60 or more | 64.7 | 64.5 | 64.1 | extracted core |
+| core_phase_margin, empal_core (deg) | 60 or more | 64.8 | 64.2 | 64.2 | extracted core |
+| bias_startup (us) | 20 | 13.8 | 16.1 | 12.5 | extracted core |
+| switch_charge_offset, project row (mV) | -15 to 15 | 0.04 | -0.28 | 0.55 | extracted core and model |
+| ota_gain_ramp, project row | 92 to 108 | 99.5 | 101.0 | 99.5 | extracted core |
+| ota_gain_restart, project row | 92 to 108 | 100.3 | 101.0 | 99.5 | extracted core |
+| ki89_ratio, project row (%) | -0.1 to 0.1 | -0.0023 | -0.0020 | -0.0025 | extracted core |
+| integrator_settling, project row (us) | 4 | 1.90 | 1.54 | 1.57 | extracted core |
+| cal_sign_high_hot, project row: decisions 'high' at 1111, 85 C | 3 | 3 | 3 | 3 | extracted core |
+| ripple, 300 to 3400 Hz (dB) | 0.5 | 0.290 | | | model, not signed off |
+| atten_100 (dB) | 26 or more | 29.9 | | | model, not signed off |
+| atten_10k (dB) | 26 or more | 28.7 | | | model, not signed off |
 | thd, output_offset, dynamic_range | | not built | | | |
 
-The reference ladder has a single transmission zero at DC, so its lower skirt attenuates only 3.5 dB at 100 Hz and cannot meet atten_100. Block figures are in `doc/blocks.md`, the ladder in `doc/ladder.md`, the design review in `doc/design_review.rst` and the design failures in `doc/failures.md`.
+The model figures are those of the product ladder at its design values with ideal amplifiers. With the netlist's corrected values at A = 92 to 108 the ripple is 0.301 to 0.302 dB and the attenuation 29.8 to 29.9 dB at 100 Hz.
 
 Rows that are not met, and parts of the specification not built yet, are listed in `signoff/pending`, which CI prints. Because of them the sign-off ends in SIGNOFF OPEN, so EMPAL is not signed off yet.
 
@@ -61,7 +62,7 @@ Rows that are not met, and parts of the specification not built yet, are listed 
 
 ## Use
 
-Two commands cover the work:
+These commands cover the work:
 
 ```
 make sim CORNER=tt TEMP=27    # the whole filter on transistors: reset, calibration, 2 ms of a 1 kHz tone
@@ -72,7 +73,7 @@ make check                    # builds the logic and the layout, runs the tests 
 
 `make sim` also takes `CORNER=ss` (ss_cold) and `CORNER=ff` (ff_hot). `.ci/run` installs what the checks use and runs `make check`.
 
-One whole-filter run (reset, calibration and 2 ms of tone, 2.26 ms in all) takes 41.3 min at tt and 38.4 min at ss_cold on one thread, with the drawn cells extracted and the two runs alone on the machine (`sim filter tt` and `sim filter ss_cold` with `/usr/bin/time`, 2026-12-23, commit 7295d3c). That is 62,613 and 59,156 accepted time points, against 107,517 for the first deck, and it misses the 12 min aimed for (signoff/pending). Device evaluation takes 78 % of the time. The XSPICE bridges and d_cosim roughly quadruple the time points, and `xtrtol=7` wins back part of that.
+One whole-filter run (reset, calibration and 2 ms of tone, 2.26 ms in all) takes 41.3 min at tt and 38.4 min at ss_cold on one thread, with the drawn cells extracted and the two runs alone on the machine (`sim filter tt` and `sim filter ss_cold` with `/usr/bin/time`, 2026-12-23, commit 7295d3c). That is 62,613 and 59,156 accepted time points, against 107,517 for the first deck, and it misses the 12 min aimed for (signoff/pending). Device evaluation takes 78 % of the time. The XSPICE bridges and d_cosim roughly quadruple the time points, and `xtrtol=7` wins back part of that. In the CI run of 8c47561 the three filter runs shared the machine with the other benches and took 35 to 38 min, and the whole `.ci/run` took 41.1 min.
 
 ## Tools
 

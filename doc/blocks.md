@@ -57,7 +57,7 @@ The constant-gm bias is a beta multiplier with K = 5, an nfet_01v8_lvt core matc
 
 ## Integrator switches
 
-The switches on ci, x and y are small so that the charge they leave on C_int stays low (see failures.md). With zero input the six integrators keep -0.23 to 0.07 fC a cycle on their summing nodes at tt. Through the ladder's charge equations this gives an output offset of 5.1 mV at tt, 4.2 mV at ss_cold and 6.0 mV at ff_hot (sim switch_charge at each corner).
+The switches on ci, x and y are small so that the charge they leave on C_int stays low (see failures.md). With zero input the six integrators keep -0.23 to 0.07 fC a cycle on their summing nodes at tt. Through the product ladder's charge equations, where only integrator 6 reaches vout at DC, this gives an output offset of 0.04 mV at tt, -0.28 mV at ss_cold and 0.55 mV at ff_hot (CI run of 2026-12-23 on a clean clone of 8c47561).
 
 ## Calibration
 
