@@ -27,6 +27,7 @@ rrst rsts rst_n 50
 
 * SEARCH AND FILTER OTA
 .include $ROOT/benches/cal_search.inc
+.include $ROOT/benches/time_steps.inc
 
 .options method=gear
 
