@@ -169,11 +169,13 @@ name their bench. Finding 19 is covered by the offset bench, which is not built 
    * - 17
      - One whole-filter run took 25 min a corner on one thread.
      - costs CI time
-     - Breakpoint sources only through calibration, KLU, a 1 us step limit, and input
-       samples taken from the tone source.
+     - Breakpoint sources only through the search, KLU, a 1 us step limit, input samples
+       taken from the tone source, and trapezoidal integration with ``xtrtol=25``.
      - Accepted time points fell from 107,517 to 60,014 on the product ladder at tt
        (development copies of the filter deck), and the tone error moved from +0.041 to
-       +0.042 dB. Run times are in the README.
+       +0.042 dB. With trapezoidal integration they fell from 62,613 to 19,777 (sim filter
+       tt, commit 7e04e49), and the tone error moved from +0.024 to +0.013 dB. Run times
+       are in the README, the trials in ``doc/failures.md``.
    * - 18
      - Finding 5 had no covering run.
      - costs margin

@@ -25,13 +25,13 @@ Every coupling is a switched capacitor between a Ki-89 integrator (KI, charge ta
 
 ## Results
 
-The transistor figures are from `signoff run signoff/empal.toml` in the CI run of 2026-12-23 on a clean clone of commit 8c47561, which took 41.1 min on eight cores and ended SIGNOFF OPEN for empal and SIGNOFF PASS for empal_core. In that run the OTA, bias, trim_load and ng_switches are simulated from their extracted layouts (capacitance only) and every other cell from its schematic, which the Source column gives as "extracted core". The model figures are from `python3 -m empal.swing` (ideal-capacitor model), which is not yet the model bench of the specification, so its rows stay open. Block figures are in `doc/blocks.md`, the drawn core in `doc/layout.md`, the crossings and mismatch runs in `doc/corners.md`, the ladder in `doc/ladder.md`, the design review in `doc/design_review.rst` and the design failures in `doc/failures.md`.
+The transistor figures are from `signoff run signoff/empal.toml` in the CI run of 2026-12-23 on a clean clone of commit 8c47561, which took 41.1 min on eight cores and ended SIGNOFF OPEN for empal and SIGNOFF PASS for empal_core. The rows of the whole filter (tone_error, gain_1k_transistor and power) are from `signoff sim signoff/empal.toml filter` at each corner with the faster deck of commit 7e04e49, each run alone on the machine on 2026-12-23. In those runs the OTA, bias, trim_load and ng_switches are simulated from their extracted layouts (capacitance only) and every other cell from its schematic, which the Source column gives as "extracted core". The model figures are from `python3 -m empal.swing` (ideal-capacitor model), which is not yet the model bench of the specification, so its rows stay open. Block figures are in `doc/blocks.md`, the drawn core in `doc/layout.md`, the crossings and mismatch runs in `doc/corners.md`, the ladder in `doc/ladder.md`, the design review in `doc/design_review.rst` and the design failures in `doc/failures.md`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| tone_error_tt, tone_error: last-period amplitude against the ideal ladder (dB) | -1 to 1 | +0.024 | +0.024 | +0.014 | extracted core |
-| gain_1k_transistor: 1 kHz gain (dB) | stretch | -5.97 | -5.97 | -5.98 | extracted core |
-| power (mW) | 0.9 at tt | 0.60 | 0.40 | 0.88 | extracted core |
+| tone_error_tt, tone_error: last-period amplitude against the ideal ladder (dB) | -1 to 1 | +0.013 | -0.032 | +0.023 | extracted core, sim filter at 7e04e49 |
+| gain_1k_transistor: 1 kHz gain (dB) | stretch | -5.98 | -6.02 | -5.97 | extracted core, sim filter at 7e04e49 |
+| power (mW) | 0.9 at tt | 0.60 | 0.40 | 0.88 | extracted core, sim filter at 7e04e49 |
 | ota_gain: filter OTA at the chosen code | 92 to 108 | 100.0 | 100.5 | 99.5 | extracted core |
 | ota_gain_mismatch: 10 samples at tt | 92 to 108 | 96.6 to 107.1 | | | extracted core |
 | cal_cycles: reset release to cal_done | 40 | 17 | 17 | 17 | extracted core |
@@ -73,7 +73,7 @@ make check                    # builds the logic and the layout, runs the tests 
 
 `make sim` also takes `CORNER=ss` (ss_cold) and `CORNER=ff` (ff_hot). `.ci/run` installs what the checks use and runs `make check`.
 
-One whole-filter run (reset, calibration and 2 ms of tone, 2.26 ms in all) takes 41.3 min at tt and 38.4 min at ss_cold on one thread, with the drawn cells extracted and the two runs alone on the machine (`sim filter tt` and `sim filter ss_cold` with `/usr/bin/time`, 2026-12-23, commit 7295d3c). That is 62,613 and 59,156 accepted time points, against 107,517 for the first deck, and it misses the 12 min aimed for (signoff/pending). Device evaluation takes 78 % of the time. The XSPICE bridges and d_cosim roughly quadruple the time points, and `xtrtol=7` wins back part of that. In the CI run of 8c47561 the three filter runs shared the machine with the other benches and took 35 to 38 min, and the whole `.ci/run` took 41.1 min.
+One whole-filter run (reset, calibration and 2 ms of tone, 2.26 ms in all) takes 10.9 min at tt, 11.2 min at ss_cold and 12.3 min at ff_hot on one thread (10.7, 11.0 and 12.2 min of analysis), with the drawn cells extracted and each run alone on the machine (`signoff sim signoff/empal.toml filter --corner CORNER` under `/usr/bin/time -v`, 2026-12-23, commit 7e04e49). That is 19,777, 20,812 and 19,689 accepted time points, against 62,613 at tt (41.3 min) with the Gear deck of commit 7295d3c and 107,517 for the first deck. The bench uses trapezoidal integration with `xtrtol=25`, and its breakpoint sources run through the 18 cycles of the search only. Against the Gear deck the tone error moved from +0.024 to +0.013 dB at tt, from +0.024 to -0.032 dB at ss_cold and from +0.014 to +0.023 dB at ff_hot (CI run of 8c47561 against the runs above). The settings tried and their tone errors are in `doc/failures.md` ("Whole-filter run time").
 
 ## Tools
 

@@ -46,7 +46,7 @@ The first cal bench fed the measured filter OTA and the replica from one 100 ohm
 
 ## Run time with XSPICE
 
-With the XSPICE bridges and d_cosim in the deck, a whole-filter run took 9 min for 0.6 ms at tt (a development copy of the filter deck that stops 0.2 ms into the tone), because XSPICE sets the truncation tolerance trtol to 1 without saying so and the run then takes about four times the time points. The benches that hold XSPICE set `xtrtol=7`.
+With the XSPICE bridges and d_cosim in the deck, a whole-filter run took 9 min for 0.6 ms at tt (a development copy of the filter deck that stops 0.2 ms into the tone), because XSPICE sets the truncation tolerance trtol to 1 without saying so and the run then takes about four times the time points. The benches that hold XSPICE set `xtrtol=7`, and the filter bench 25 (below).
 
 ## Integrator settling deck
 
@@ -73,3 +73,26 @@ The filter post script took its input samples by interpolating the vin node at t
 With the code forced to 1111 at ss, 1.7 V and 85 C, the comparator reported "low" in all three comparisons although the preamp output was +388 mV before each strobe (sim cal_forced ss_cold --at temp=85). Once the OTA, bias and trim_load were simulated from their extracted layouts, the search also chose wrong codes under mismatch, and ota_gain_mismatch spread from 92.9 to 114.5 at tt (CI run of 2026-12-23 on a clean clone of 463acb6). In that run the replica itself sat at the wrong gain (113.95 at code 12 in sample 2), so the fault was in the decision and not in the match between the replica and the filter OTA.
 
 A copy of the deck that writes the comparator's nodes shows the cause. The StrongARM resolves correctly within 0.3 ns of the strobe. Its kickback pulls both preamp outputs down by about 0.35 V, and because they float on the coupling capacitors they recover unevenly and cross about 9 ns later. With the strobe held through phase 1, the StrongARM then sat resolved against a reversed input, and a single time step of 0.37 ns across that state let ngspice land it on the other side. With breakpoints 50 ps apart at that edge the latch held. Both parts are now mended. The strobe ends when p2d falls, about 3 ns after it starts, before the inputs can cross, and every bench that runs the comparator places breakpoints 0.1 ns apart from 2.6 to 6.6 ns after each rising clock edge. The earlier trial of the same strobe window (above) was made without those breakpoints. The forced decisions are now 0 and 3 at ss, 85 C (sim cal_forced ss_cold --at temp=85), the search picks code 7 at tt as the schematic did, and ota_gain_mismatch reads 96.57 to 107.06 over its 10 samples at tt (sim cal tt --samples 10, extracted OTA, bias and trim_load).
+
+## Whole-filter run time
+
+With Gear integration, breakpoint sources through the first 260 us, KLU and a 1 us step limit, a whole-filter run took 41.3 min at tt on one thread (62,613 accepted time points, sim filter tt, commit 7295d3c) against the 12 min aimed for. Three more settings were tried on 0.66 ms copies of the filter deck at tt, eight at once, each on one thread: reltol 2e-3, `bypass=1` and trapezoidal integration cut the analysis time by 39, 19 and 46 % and kept code 7. Leaving the breakpoint sources out altogether cut the accepted points from 14,484 to 9,398 with trapezoidal integration, bypass and reltol 2e-3, but the search then chose code 12 (14 with Gear, bypass and reltol 2e-3), so the sources stay for the 18 cycles of the search and no longer run from 0 to 40 us and from 220 to 260 us.
+
+Full-length development copies of the filter deck (2.26 ms, not kept) at tt, three to six at once, gave these figures. The committed deck gave +0.024 dB in the CI run of 8c47561, and the faster settings must keep tone_error within 0.02 dB of that.
+
+| settings (all but the first with the breakpoints of the search only) | accepted points | rejected points | tone_error (dB) | offset_mv | code |
+|---|---|---|---|---|---|
+| Gear, xtrtol 7, breakpoints from 0 to 260 us (committed before) | 62,613 | | +0.024 | 0.90 | 7 |
+| Gear, xtrtol 7 | 59,539 | 21,500 | +0.020 | 0.90 | 7 |
+| Gear, bypass | 59,208 | 21,258 | -0.011 | 0.93 | 7 |
+| Gear, reltol 2e-3 | 28,827 | 5,875 | +0.046 | 3.62 | 7 |
+| Gear, bypass, reltol 2e-3 | 28,817 | 5,879 | -0.018 | 3.13 | 7 |
+| trapezoidal, bypass, reltol 2e-3, breakpoints from 0 to 260 us | 24,923 | | -0.045 | 3.97 | 7 |
+| trapezoidal | 26,562 | 4,674 | +0.017 | 2.91 | 7 |
+| trapezoidal, bypass | 26,560 | 4,718 | +0.000 | 4.35 | 7 |
+| trapezoidal, 2.5 us step limit | 25,801 | 4,681 | +0.014 | 2.92 | 7 |
+| trapezoidal, xtrtol 14 | 21,828 | 1,354 | +0.013 | 1.70 | 7 |
+| trapezoidal, xtrtol 14, bypass | 21,866 | 1,376 | +0.006 | 2.75 | 7 |
+| trapezoidal, xtrtol 25 | 19,777 | 368 | +0.013 | 1.58 | 7 |
+
+The settings with reltol 2e-3 or bypass moved tone_error by 0.018 to 0.069 dB from the committed deck, so neither was kept. Trapezoidal integration alone moved it by 0.007 dB, and with xtrtol at 14 and 25 the figure stayed at +0.013 dB while the rejected points fell from 4,674 to 368. The filter bench now uses trapezoidal integration with `xtrtol=25` and the breakpoints of the search only. It takes 19,777 accepted time points and 10.7 min of analysis at tt (sim filter tt, alone on the machine), with tone_error +0.0126 dB, 0.011 dB from the committed deck. At ss_cold and ff_hot the same deck gives -0.032 and +0.023 dB against +0.024 and +0.014 dB with the Gear deck (sim filter at each corner, commit 7e04e49, against the CI run of 8c47561), a shift of 0.056 dB at ss_cold; the 0.02 dB bound was held at tt. The run takes 10.7, 11.0 and 12.2 min of analysis at tt, ss_cold and ff_hot (README). The mean of vout over the last tone period (offset_mv) went from 0.90 mV with Gear to 1.58 to 4.35 mV with the other settings, so the integration settings alone move it by as much as the 2 mV agreement that the switch-charge check (signoff/pending) asks for.
