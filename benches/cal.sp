@@ -67,6 +67,8 @@ cmeas outm 0 0.5p
 vdiff inm vcm_meas pwl(0 -15m {t_a+0.5u} -15m {t_end} 15m)
 
 * TIME STEP
+* Breakpoints at every clock edge of the run.
+.param bp_start=2.5u bp_cycles={ceil(t_end/period)}
 .include $ROOT/benches/time_steps.inc
 
 .options method=gear

@@ -31,6 +31,8 @@ xhigh vcm vref p1 p1b p2 p2b p1d p1db p2d p2db enable one one one one
 + ht3 ht2 ht1 ht0 high_high vbn vbp vcn vcp vdd 0 calibrator
 
 * TIME STEP
+* Breakpoints at every clock edge of the 62.6 us run.
+.param bp_start=2.5u bp_cycles=7
 .include $ROOT/benches/time_steps.inc
 
 .options method=gear

@@ -27,6 +27,10 @@ rrst rsts rst_n 50
 
 * SEARCH AND FILTER OTA
 .include $ROOT/benches/cal_search.inc
+
+* TIME STEP
+* Breakpoints at every clock edge of the run.
+.param bp_start=2.5u bp_cycles={ceil(t_end/period)}
 .include $ROOT/benches/time_steps.inc
 
 .options method=gear

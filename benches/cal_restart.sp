@@ -32,6 +32,10 @@ rrst rsts rst_n 50
 
 * SEARCH AND FILTER OTA
 .include $ROOT/benches/cal_search.inc
+
+* TIME STEP
+* Breakpoints at every clock edge of the run, which stops 2.5 us after t_b.
+.param bp_start=2.5u bp_cycles={ceil((t_b+2.5u)/period)}
 .include $ROOT/benches/time_steps.inc
 
 .options method=gear

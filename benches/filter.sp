@@ -33,36 +33,12 @@ xdut vdd 0 vcm vref clk rst_n vin vout t3 t2 t1 t0 cal_done empal
 cload vout 0 5p
 
 * TIME STEP
-* These sources only place breakpoints 2 ns apart through the 46 ns after every
-* clock edge. With longer steps across the phase edges inside the top cell,
-* rejected steps left the comparator's latches on the wrong side, and without
-* them the search chose codes 12 and 14 for 7 at tt. They run from one cycle
-* before reset is released to 18 cycles later, past cal_done at 210 us: the
-* search takes the same count of cycles at every corner.
+* Breakpoints from one cycle before reset is released to 18 cycles later,
+* past cal_done at 210 us: the search takes the same count of cycles at every
+* corner, and the tone runs without them.
 .param bp_start={(reset_cycles-1)/fclk} bp_cycles=18
-vstep1 step1 0 pulse(0 1m {bp_start} 2n 2n 2n {0.5/fclk} {2*bp_cycles})
-vstep2 step2 0 pulse(0 1m {bp_start+8n} 2n 2n 2n {0.5/fclk} {2*bp_cycles})
-vstep3 step3 0 pulse(0 1m {bp_start+16n} 2n 2n 2n {0.5/fclk} {2*bp_cycles})
-vstep4 step4 0 pulse(0 1m {bp_start+24n} 2n 2n 2n {0.5/fclk} {2*bp_cycles})
-vstep5 step5 0 pulse(0 1m {bp_start+32n} 2n 2n 2n {0.5/fclk} {2*bp_cycles})
-vstep6 step6 0 pulse(0 1m {bp_start+40n} 2n 2n 2n {0.5/fclk} {2*bp_cycles})
-* Breakpoints 0.1 ns apart from 2.6 to 6.8 ns after each rising clock edge of
-* the search, across the comparator's strobe, where longer steps let the
-* StrongARM jump to the wrong side while it regenerated.
-vwindow1 window1 0 pulse(0 1m {bp_start+2.6n} 100p 100p 100p {1/fclk} {bp_cycles})
-vwindow2 window2 0 pulse(0 1m {bp_start+2.9n} 100p 100p 100p {1/fclk} {bp_cycles})
-vwindow3 window3 0 pulse(0 1m {bp_start+3.2n} 100p 100p 100p {1/fclk} {bp_cycles})
-vwindow4 window4 0 pulse(0 1m {bp_start+3.5n} 100p 100p 100p {1/fclk} {bp_cycles})
-vwindow5 window5 0 pulse(0 1m {bp_start+3.8n} 100p 100p 100p {1/fclk} {bp_cycles})
-vwindow6 window6 0 pulse(0 1m {bp_start+4.1n} 100p 100p 100p {1/fclk} {bp_cycles})
-vwindow7 window7 0 pulse(0 1m {bp_start+4.4n} 100p 100p 100p {1/fclk} {bp_cycles})
-vwindow8 window8 0 pulse(0 1m {bp_start+4.7n} 100p 100p 100p {1/fclk} {bp_cycles})
-vwindow9 window9 0 pulse(0 1m {bp_start+5.0n} 100p 100p 100p {1/fclk} {bp_cycles})
-vwindow10 window10 0 pulse(0 1m {bp_start+5.3n} 100p 100p 100p {1/fclk} {bp_cycles})
-vwindow11 window11 0 pulse(0 1m {bp_start+5.6n} 100p 100p 100p {1/fclk} {bp_cycles})
-vwindow12 window12 0 pulse(0 1m {bp_start+5.9n} 100p 100p 100p {1/fclk} {bp_cycles})
-vwindow13 window13 0 pulse(0 1m {bp_start+6.2n} 100p 100p 100p {1/fclk} {bp_cycles})
-vwindow14 window14 0 pulse(0 1m {bp_start+6.5n} 100p 100p 100p {1/fclk} {bp_cycles})
+.include $ROOT/benches/time_steps.inc
+
 * KLU solves this matrix in half the time of the default solver. Trapezoidal
 * integration takes 55 % fewer accepted time points than Gear here, and with
 * xtrtol below it moved tone_error at tt by 0.011 dB (doc/failures.md,

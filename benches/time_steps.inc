@@ -1,25 +1,36 @@
-* Time-step breakpoints for the benches that run the comparator with a 10 us clock
-* whose first rising edge is at 2.5 us. Included by cal, cal_forced, cal_ramp and cal_restart.
+* Time-step breakpoints for the benches that run the comparator on the 100 kHz
+* clock. The including deck sets bp_start, the first rising clock edge to cover,
+* and bp_cycles, the clock periods covered. Included by filter, cal, cal_forced,
+* cal_ramp and cal_restart.
 
 * BREAKPOINTS ACROSS THE PHASE EDGES
 * These sources only place breakpoints 2 ns apart through the 46 ns after
 * every clock edge. With longer steps across the phase edges, ngspice left the
-* comparator's latches on the wrong side after rejected steps.
-vstep1 step1 0 pulse(0 1m 2.5u 2n 2n 2n 5u)
-vstep2 step2 0 pulse(0 1m 2.508u 2n 2n 2n 5u)
-vstep3 step3 0 pulse(0 1m 2.516u 2n 2n 2n 5u)
-vstep4 step4 0 pulse(0 1m 2.524u 2n 2n 2n 5u)
-vstep5 step5 0 pulse(0 1m 2.532u 2n 2n 2n 5u)
-vstep6 step6 0 pulse(0 1m 2.540u 2n 2n 2n 5u)
+* comparator's latches on the wrong side after rejected steps, and the whole
+* filter without them chose codes 12 and 14 for 7 at tt.
+vstep1 step1 0 pulse(0 1m {bp_start} 2n 2n 2n 5u {2*bp_cycles})
+vstep2 step2 0 pulse(0 1m {bp_start+8n} 2n 2n 2n 5u {2*bp_cycles})
+vstep3 step3 0 pulse(0 1m {bp_start+16n} 2n 2n 2n 5u {2*bp_cycles})
+vstep4 step4 0 pulse(0 1m {bp_start+24n} 2n 2n 2n 5u {2*bp_cycles})
+vstep5 step5 0 pulse(0 1m {bp_start+32n} 2n 2n 2n 5u {2*bp_cycles})
+vstep6 step6 0 pulse(0 1m {bp_start+40n} 2n 2n 2n 5u {2*bp_cycles})
 
 * DECISION WINDOW
-* Breakpoints 0.1 ns apart from 2.6 to 6.6 ns after each rising clock edge,
+* Breakpoints 0.1 ns apart from 2.6 to 6.8 ns after each rising clock edge,
 * across the strobe. With the longer steps that the 2 ns breakpoints allow,
 * the StrongARM jumped to the wrong side while it regenerated, and the search
 * took wrong bits (code 10 for 7 at tt).
-vwindow window 0 pwl(0 0 2502.6n 0 2502.7n 1m 2502.8n 0 2502.9n 1m 2503.0n 0 2503.1n 1m 2503.2n 0
-+ 2503.3n 1m 2503.4n 0 2503.5n 1m 2503.6n 0 2503.7n 1m 2503.8n 0 2503.9n 1m 2504.0n 0
-+ 2504.1n 1m 2504.2n 0 2504.3n 1m 2504.4n 0 2504.5n 1m 2504.6n 0 2504.7n 1m 2504.8n 0
-+ 2504.9n 1m 2505.0n 0 2505.1n 1m 2505.2n 0 2505.3n 1m 2505.4n 0 2505.5n 1m 2505.6n 0
-+ 2505.7n 1m 2505.8n 0 2505.9n 1m 2506.0n 0 2506.1n 1m 2506.2n 0 2506.3n 1m 2506.4n 0
-+ 2506.5n 1m 2506.6n 0 10u 0) r=0
+vwindow1 window1 0 pulse(0 1m {bp_start+2.6n} 100p 100p 100p 10u {bp_cycles})
+vwindow2 window2 0 pulse(0 1m {bp_start+2.9n} 100p 100p 100p 10u {bp_cycles})
+vwindow3 window3 0 pulse(0 1m {bp_start+3.2n} 100p 100p 100p 10u {bp_cycles})
+vwindow4 window4 0 pulse(0 1m {bp_start+3.5n} 100p 100p 100p 10u {bp_cycles})
+vwindow5 window5 0 pulse(0 1m {bp_start+3.8n} 100p 100p 100p 10u {bp_cycles})
+vwindow6 window6 0 pulse(0 1m {bp_start+4.1n} 100p 100p 100p 10u {bp_cycles})
+vwindow7 window7 0 pulse(0 1m {bp_start+4.4n} 100p 100p 100p 10u {bp_cycles})
+vwindow8 window8 0 pulse(0 1m {bp_start+4.7n} 100p 100p 100p 10u {bp_cycles})
+vwindow9 window9 0 pulse(0 1m {bp_start+5.0n} 100p 100p 100p 10u {bp_cycles})
+vwindow10 window10 0 pulse(0 1m {bp_start+5.3n} 100p 100p 100p 10u {bp_cycles})
+vwindow11 window11 0 pulse(0 1m {bp_start+5.6n} 100p 100p 100p 10u {bp_cycles})
+vwindow12 window12 0 pulse(0 1m {bp_start+5.9n} 100p 100p 100p 10u {bp_cycles})
+vwindow13 window13 0 pulse(0 1m {bp_start+6.2n} 100p 100p 100p 10u {bp_cycles})
+vwindow14 window14 0 pulse(0 1m {bp_start+6.5n} 100p 100p 100p 10u {bp_cycles})

@@ -72,7 +72,7 @@ The filter post script took its input samples by interpolating the vin node at t
 
 With the code forced to 1111 at ss, 1.7 V and 85 C, the comparator reported "low" in all three comparisons although the preamp output was +388 mV before each strobe (sim cal_forced ss_cold --at temp=85). Once the OTA, bias and trim_load were simulated from their extracted layouts, the search also chose wrong codes under mismatch, and ota_gain_mismatch spread from 92.9 to 114.5 at tt (CI run of 2026-12-23 on a clean clone of 463acb6). In that run the replica itself sat at the wrong gain (113.95 at code 12 in sample 2), so the fault was in the decision and not in the match between the replica and the filter OTA.
 
-A copy of the deck that writes the comparator's nodes shows the cause. The StrongARM resolves correctly within 0.3 ns of the strobe. Its kickback pulls both preamp outputs down by about 0.35 V, and because they float on the coupling capacitors they recover unevenly and cross about 9 ns later. With the strobe held through phase 1, the StrongARM then sat resolved against a reversed input, and a single time step of 0.37 ns across that state let ngspice land it on the other side. With breakpoints 50 ps apart at that edge the latch held. Both parts are now mended. The strobe ends when p2d falls, about 3 ns after it starts, before the inputs can cross, and every bench that runs the comparator places breakpoints 0.1 ns apart from 2.6 to 6.6 ns after each rising clock edge. The earlier trial of the same strobe window (above) was made without those breakpoints. The forced decisions are now 0 and 3 at ss, 85 C (sim cal_forced ss_cold --at temp=85), the search picks code 7 at tt as the schematic did, and ota_gain_mismatch reads 96.57 to 107.06 over its 10 samples at tt (sim cal tt --samples 10, extracted OTA, bias and trim_load).
+A copy of the deck that writes the comparator's nodes shows the cause. The StrongARM resolves correctly within 0.3 ns of the strobe. Its kickback pulls both preamp outputs down by about 0.35 V, and because they float on the coupling capacitors they recover unevenly and cross about 9 ns later. With the strobe held through phase 1, the StrongARM then sat resolved against a reversed input, and a single time step of 0.37 ns across that state let ngspice land it on the other side. With breakpoints 50 ps apart at that edge the latch held. Both parts are now mended. The strobe ends when p2d falls, about 3 ns after it starts, before the inputs can cross, and every bench that runs the comparator places breakpoints 0.1 ns apart from 2.6 to 6.6 ns after each rising clock edge (2.6 to 6.8 ns since all of them take those sources from benches/time_steps.inc). The earlier trial of the same strobe window (above) was made without those breakpoints. The forced decisions are now 0 and 3 at ss, 85 C (sim cal_forced ss_cold --at temp=85), the search picks code 7 at tt as the schematic did, and ota_gain_mismatch reads 96.57 to 107.06 over its 10 samples at tt (sim cal tt --samples 10, extracted OTA, bias and trim_load).
 
 ## Whole-filter run time
 
