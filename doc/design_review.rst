@@ -189,8 +189,11 @@ name their bench. Finding 19 is covered by the offset bench, which is not built 
      - The filter bench prints the settled mean of vout (offset_mv).
      - The offset bench is not built. With the product ladder only integrator 6 reaches vout
        at DC. The estimate is 0.04, -0.28 and 0.55 mV at tt, ss_cold and ff_hot against
-       settled means of 0.90, 0.94 and 4.42 mV in the whole filter (CI run of 2026-12-23 on a
-       clean clone of 8c47561), within 2 mV except at ff_hot; listed.
+       settled means of 0.90, 0.94 and 4.42 mV in the whole filter with Gear integration (CI
+       run of 2026-12-23 on a clean clone of 8c47561) and 1.58, 1.26 and 1.74 mV with the
+       trapezoidal deck (CI run of 03e7365). The integration settings alone move that mean
+       by up to 3.5 mV (doc/failures.md), so the whole filter does not decide the check;
+       listed.
    * - 20
      - The replica's chord gain is 1.9 % above the filter OTA's small-signal gain at ss_cold.
      - costs margin of ota_gain

@@ -25,13 +25,13 @@ Every coupling is a switched capacitor between a Ki-89 integrator (KI, charge ta
 
 ## Results
 
-The transistor figures are from `signoff run signoff/empal.toml` in the CI run of 2026-12-23 on a clean clone of commit 8c47561, which took 41.1 min on eight cores and ended SIGNOFF OPEN for empal and SIGNOFF PASS for empal_core. The rows of the whole filter (tone_error, gain_1k_transistor and power) are from `signoff sim signoff/empal.toml filter` at each corner with the faster deck of commit 7e04e49, each run alone on the machine on 2026-12-23. In those runs the OTA, bias, trim_load and ng_switches are simulated from their extracted layouts (capacitance only) and every other cell from its schematic, which the Source column gives as "extracted core". The model figures are from `python3 -m empal.swing` (ideal-capacitor model), which is not yet the model bench of the specification, so its rows stay open. Block figures are in `doc/blocks.md`, the drawn core in `doc/layout.md`, the crossings and mismatch runs in `doc/corners.md`, the ladder in `doc/ladder.md`, the design review in `doc/design_review.rst` and the design failures in `doc/failures.md`.
+The transistor figures are from `signoff run signoff/empal.toml` and `signoff run signoff/empal_core.toml` in the CI run of 2026-12-23 on a clean clone of commit 03e7365, which took 25.2 min on eight cores and ended SIGNOFF OPEN for empal and SIGNOFF PASS for empal_core (the run of 8c47561 before it took 41.1 min). That run prints power and gain_1k_transistor at tt only; their ss_cold and ff_hot figures are from `signoff sim signoff/empal.toml filter` at each corner at commit 7e04e49, each run alone on the machine, whose filter deck places the same breakpoints and gives the same tt figures. In these runs the OTA, bias, trim_load and ng_switches are simulated from their extracted layouts (capacitance only) and every other cell from its schematic, which the Source column gives as "extracted core". The model figures are from `python3 -m empal.swing` (ideal-capacitor model), which is not yet the model bench of the specification, so its rows stay open. Block figures are in `doc/blocks.md`, the drawn core in `doc/layout.md`, the crossings and mismatch runs in `doc/corners.md`, the ladder in `doc/ladder.md`, the design review in `doc/design_review.rst` and the design failures in `doc/failures.md`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| tone_error_tt, tone_error: last-period amplitude against the ideal ladder (dB) | -1 to 1 | +0.013 | -0.032 | +0.023 | extracted core, sim filter at 7e04e49 |
-| gain_1k_transistor: 1 kHz gain (dB) | stretch | -5.98 | -6.02 | -5.97 | extracted core, sim filter at 7e04e49 |
-| power (mW) | 0.9 at tt | 0.60 | 0.40 | 0.88 | extracted core, sim filter at 7e04e49 |
+| tone_error_tt, tone_error: last-period amplitude against the ideal ladder (dB) | -1 to 1 | +0.013 | -0.032 | +0.023 | extracted core |
+| gain_1k_transistor: 1 kHz gain (dB) | stretch | -5.98 | -6.02 | -5.97 | extracted core; ss_cold and ff_hot from sim filter at 7e04e49 |
+| power (mW) | 0.9 at tt | 0.60 | 0.40 | 0.88 | extracted core; ss_cold and ff_hot from sim filter at 7e04e49 |
 | ota_gain: filter OTA at the chosen code | 92 to 108 | 100.0 | 100.5 | 99.5 | extracted core |
 | ota_gain_mismatch: 10 samples at tt | 92 to 108 | 96.6 to 107.1 | | | extracted core |
 | cal_cycles: reset release to cal_done | 40 | 17 | 17 | 17 | extracted core |
@@ -39,7 +39,7 @@ The transistor figures are from `signoff run signoff/empal.toml` in the CI run o
 | core_phase_margin, empal_core (deg) | 60 or more | 64.8 | 64.2 | 64.2 | extracted core |
 | bias_startup (us) | 20 | 13.8 | 16.1 | 12.5 | extracted core |
 | switch_charge_offset, project row (mV) | -15 to 15 | 0.04 | -0.28 | 0.55 | extracted core and model |
-| ota_gain_ramp, project row | 92 to 108 | 99.5 | 101.0 | 99.5 | extracted core |
+| ota_gain_ramp, project row | 92 to 108 | 100.3 | 101.0 | 99.5 | extracted core |
 | ota_gain_restart, project row | 92 to 108 | 100.3 | 101.0 | 99.5 | extracted core |
 | ki89_ratio, project row (%) | -0.1 to 0.1 | -0.0023 | -0.0020 | -0.0025 | extracted core |
 | integrator_settling, project row (us) | 4 | 1.90 | 1.54 | 1.57 | extracted core |

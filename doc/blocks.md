@@ -79,10 +79,10 @@ At ss_cold the search picks code 8, and the replica's chord gain (100.4) differs
 
 The cal_restart bench pulses rst_n low for 5 us in the second comparison, from 125 us (its autozero phase) to 130 us (its step phase), with the supply and references steady. The search restarts from that release, and the filter OTA is then read at the chosen code as in cal_ramp. After that reading the deck resets once more and runs a search without a pulse, whose code the stretch row cal_code_restart compares. The d_cosim model of trim_search cannot be run twice in one ngspice session, nor loaded twice in one deck (Icarus answers that the VVP simulation has already run), so the search without a pulse follows in the same transient rather than in a second analysis. The deck shares its bias, phases, calibrator, search logic and filter OTA with cal_ramp through benches/cal_search.inc.
 
-| Corner (sim cal_restart) | Cycles from the last release | Code | Code without the pulse | OTA gain |
+| Corner (CI run of 03e7365) | Cycles from the last release | Code | Code without the pulse | OTA gain |
 |---|---|---|---|---|
-| tt | 17 | 7 | 7 | 99.49 |
+| tt | 17 | 7 | 7 | 100.26 |
 | ss_cold | 17 | 8 | 8 | 101.03 |
 | ff_hot | 17 | 7 | 7 | 99.49 |
 
-The OTA gain is read from the crossing times of a slow input ramp, as in cal_ramp, and that reading moves by about 0.8 % between the two benches at the same code (100.26 in sim cal_ramp tt). One run takes 2.3 min on one thread.
+The OTA gain is read from the crossing times of a slow input ramp, as in cal_ramp, and cal_ramp reads the same gains at each corner (CI run of 03e7365). Before the two benches took their breakpoint sources from benches/time_steps.inc with a set cycle count, the reading at tt was 100.26 in cal_restart and 99.49 in cal_ramp at the same code (sim cal_restart tt and sim cal_ramp tt at a3910d4), so it moves by about 0.8 % with the time steps. One run takes 2.3 min on one thread.
