@@ -51,7 +51,8 @@ def _groups(network, phase):
 
 def matrices(network, gain):
     """E, F, g, H with E w(n) = F w(n-1) + g vin(n) + H vos; w holds the group voltages of
-    phase 1 then phase 2 of period n. Also returns the node-to-column maps of both phases."""
+    phase 1 then phase 2 of period n. Also returns the node-to-column maps of both phases.
+    gain is one OTA gain for all, or one for each OTA in the order they were added."""
     maps, sizes = zip(*(_groups(network, p) for p in (1, 2)))
     offset = (0, sizes[0])
     width = sizes[0] + sizes[1]
@@ -59,7 +60,7 @@ def matrices(network, gain):
     F = np.zeros((width, width))
     g = np.zeros(width)
     H = np.zeros((width, len(network.otas)))
-    inv = 0.0 if np.isinf(gain) else 1.0 / gain
+    inverse = inverse_gains(gain, len(network.otas))
 
     def column(node, phase):
         return offset[phase - 1] + maps[phase - 1][node]
@@ -86,7 +87,7 @@ def matrices(network, gain):
                 j = driven[0]
                 inp, inn, _ = network.otas[j]
                 # inv * V = vin+ + vos - vin-
-                E[row, row] += inv
+                E[row, row] += inverse[j]
                 E[row, column(inp, phase)] -= 1.0
                 E[row, column(inn, phase)] += 1.0
                 H[row, j] = 1.0
@@ -112,6 +113,14 @@ def matrices(network, gain):
                 F[row, :] = 0.0
                 E[row, row] = 1.0
     return E, F, g, H, maps
+
+
+def inverse_gains(gain, count):
+    """1/A for each OTA, from one gain for all or one gain each (inf for an ideal OTA)."""
+    gains = np.broadcast_to(np.asarray(gain, float), (count,))
+    if np.any(gains <= 0) or np.any(np.isnan(gains)):
+        raise ValueError("OTA gains must be positive")
+    return np.where(np.isinf(gains), 0.0, 1.0 / gains)
 
 
 def column_of(maps, node, phase):

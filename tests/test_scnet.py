@@ -29,7 +29,9 @@ def steps(net, gain, vin, vos=0.0, count=3):
     w = np.zeros(E.shape[0])
     out = []
     for _ in range(count):
-        w = np.linalg.solve(E, F @ w + g * vin + H @ np.array([vos]))
+        offsets = np.zeros(H.shape[1])
+        offsets[0] = vos
+        w = np.linalg.solve(E, F @ w + g * vin + H @ offsets)
         out.append(w[scnet.column_of(maps, "o", 2)])
     return np.array(out)
 
@@ -72,3 +74,24 @@ def test_shorted_outputs_fail():
     net.switch("o", "p", [1])
     with pytest.raises(ValueError):
         scnet.matrices(net, 100.0)
+
+
+def test_one_gain_each_matches_one_for_all():
+    net = integrator("D")
+    assert steps(net, [100.0], 0.1) == pytest.approx(steps(net, 100.0, 0.1), rel=1e-12)
+
+
+def test_gain_each_belongs_to_its_ota():
+    # The second OTA is a unity buffer of the first integrator's output, so only the
+    # first gain acts on the integrator's step.
+    net = integrator("D")
+    net.ota("o", "b", "b")
+    first = steps(net, [100.0, 1e6], 0.1, count=1)[0]
+    assert first == pytest.approx(-0.025 / (1 + 1.25 / 100), rel=1e-9)
+    assert steps(net, [1e6, 100.0], 0.1, count=1)[0] == pytest.approx(-0.025 / (1 + 1.25 / 1e6), rel=1e-9)
+
+
+@pytest.mark.parametrize("gain", [[100.0, 50.0], [0.0], [-100.0], [np.nan]])
+def test_bad_gains_fail(gain):
+    with pytest.raises(ValueError):
+        scnet.matrices(integrator("D"), gain)
