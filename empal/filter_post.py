@@ -15,6 +15,23 @@ from .waveform import deck_params, read_wrdata
 STIMULUS = ("tone_start", "tone_freq", "tone_amp", "fclk")
 
 
+def last_period_offset(measured, ideal, count):
+    """Mean of the measured output less the ideal ladder's over the last count samples.
+
+    The ideal ladder's own last-period mean is not zero, because its 268 Hz pole pair
+    still holds the tone's start transient after 2 ms, so it is taken out.
+    """
+    measured, ideal = np.asarray(measured, float), np.asarray(ideal, float)
+    if measured.shape != ideal.shape or measured.ndim != 1:
+        raise ValueError("measured and ideal records differ in length")
+    if count < 1 or len(measured) < count:
+        raise ValueError(f"{len(measured)} samples are shorter than one period of {count}")
+    difference = measured[-count:] - ideal[-count:]
+    if not np.all(np.isfinite(difference)):
+        raise ValueError("the output record holds a value that is not a number")
+    return float(np.mean(difference))
+
+
 def figures(folder, ladder_file="cells/ladder.spice"):
     folder = Path(folder)
     params = deck_params(folder / "run.sp", STIMULUS)
@@ -70,7 +87,8 @@ def figures(folder, ladder_file="cells/ladder.spice"):
         "gain_1k_db": error_db(measured, source),
         "ideal_gain_1k_db": error_db(reference, source),
         "vout_amplitude_mv": 1e3 * measured,
-        "offset_mv": 1e3 * float(np.mean(v_out[-last:])),
+        "offset_mv": 1e3 * last_period_offset(v_out, ideal, last),
+        "ideal_mean_mv": 1e3 * float(np.mean(ideal[-last:])),
         "power_mw": 1e3 * power,
         "trim_code": code,
         "cal_done_us": 1e6 * time[done[0]],

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from empal.filter_post import last_period_offset
 from empal.measure import MeasureError, error_db, last_period_amplitude, sample_at_falling, tone_fit
 
 RATE, FREQ = 100e3, 1e3
@@ -66,3 +67,34 @@ def test_drift_is_not_amplitude():
     record = tone(0.1, periods=1) + np.linspace(0, 0.05, 100)
     assert last_period_amplitude(record, RATE, FREQ, drift=True) == pytest.approx(0.1, rel=1e-9)
     assert abs(last_period_amplitude(record, RATE, FREQ) - 0.1) > 1e-3
+
+
+# LAST-PERIOD OFFSET OF THE FILTER BENCH
+
+def ideal_with_transient():
+    t = np.arange(200) / RATE
+    return 0.05 * np.sin(2 * np.pi * FREQ * t) + 0.004 * np.exp(-t / 2e-3) * np.cos(2 * np.pi * 268 * t)
+
+
+def test_offset_takes_out_the_ideal_mean():
+    ideal = ideal_with_transient()
+    assert abs(np.mean(ideal[-100:])) > 1e-3
+    assert last_period_offset(ideal + 0.002, ideal, 100) == pytest.approx(0.002, abs=1e-12)
+    assert last_period_offset(ideal - 0.0015, ideal, 100) == pytest.approx(-0.0015, abs=1e-12)
+
+
+def test_offset_reads_only_the_last_period():
+    ideal = ideal_with_transient()
+    measured = ideal + np.concatenate([np.full(100, 0.01), np.full(100, 0.001)])
+    assert last_period_offset(measured, ideal, 100) == pytest.approx(0.001, abs=1e-12)
+
+
+@pytest.mark.parametrize("measured, ideal, count", [
+    (np.zeros(200), np.zeros(199), 100),
+    (np.zeros(50), np.zeros(50), 100),
+    (np.full(200, np.nan), np.zeros(200), 100),
+    (np.zeros(200), np.zeros(200), 0),
+])
+def test_offset_of_a_garbled_record_fails(measured, ideal, count):
+    with pytest.raises(ValueError):
+        last_period_offset(measured, ideal, count)
