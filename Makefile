@@ -58,8 +58,12 @@ plot: $(layout_cells:%=build/gds/%.gds)
 crossings:
 	$(PYTHON) -m empal.crossings build/crossings/empal_crossings.toml
 
+# ERROR-AND-NOISE MODEL AT ONE CORNER
+model: rtl layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(corner_name) $(if $(TEMP),--at temp=$(TEMP))
+
 # NOT BUILT YET (signoff/pending)
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

@@ -126,8 +126,14 @@ def response(ladder, freqs, fs, gain=np.inf, style="goc", phase=None, node=None)
     return np.array([np.linalg.solve(E - F / zk, g)[column] for zk in z])
 
 
-def simulate(ladder, vin, gain=np.inf, vos=None, style="goc", phase=None):
-    """Output samples for input samples vin (one a period), from rest."""
+def simulate(ladder, vin, gain=np.inf, vos=None, style="goc", phase=None, remainder=None):
+    """Output samples for input samples vin (one a period), from rest.
+
+    remainder, one function for all OTAs or one each, gives the input error of an OTA
+    beyond output/gain as a function of its output, so that the input error is
+    output/gain + remainder(output). It is solved by fixed-point iteration, which
+    converges because its slope is far below 1/gain's share of the summing node.
+    """
     E, F, g, H, maps = _solved(ladder, gain, style)
     vos = np.zeros(ladder.size) if vos is None else np.asarray(vos, float)
     step = np.linalg.solve(E, F)
@@ -136,10 +142,62 @@ def simulate(ladder, vin, gain=np.inf, vos=None, style="goc", phase=None):
     column = _out_column(ladder, maps, phase)
     w = np.zeros(E.shape[0])
     out = np.empty(len(vin))
+    if remainder is None:
+        for k, u in enumerate(vin):
+            w = step @ w + drive * u + bias
+            out[k] = w[column]
+        return out
+
+    # OTA output rows of both phases, with the remainder of the OTA that drives each
+    functions = list(remainder) if isinstance(remainder, (list, tuple)) else [remainder] * ladder.size
+    if len(functions) != ladder.size:
+        raise ValueError(f"{ladder.size} remainder functions are needed")
+    rows = np.array([scnet.column_of(maps, f"o{j}", p) for j in range(ladder.size) for p in (1, 2)])
+    owners = [functions[j] for j in range(ladder.size) for _ in (1, 2)]
+    correction = np.linalg.inv(E)[:, rows]
     for k, u in enumerate(vin):
-        w = step @ w + drive * u + bias
+        linear = step @ w + drive * u + bias
+        guess = linear
+        for _ in range(100):
+            error = np.array([f(v) for f, v in zip(owners, guess[rows])])
+            update = linear - correction @ error
+            if np.max(np.abs(update - guess)) < 1e-13:
+                break
+            guess = update
+        else:
+            raise ArithmeticError("the OTA transfer curve did not converge in a period")
+        w = update
         out[k] = w[column]
     return out
+
+
+def transfer(ladder, freqs, fs, inputs, gain=np.inf):
+    """Output per unit of each input, once a period, at each frequency (rows).
+
+    inputs names what enters: ("charge", i) is charge (Cu V) into the summing node of
+    integrator i at the start of its transfer phase, ("offset", j, p) an input voltage
+    of OTA j during phase p alone.
+    """
+    E, F, g, H, maps = _solved(ladder, gain, "goc")
+    net = network(ladder, "goc")
+    columns = []
+    for item in inputs:
+        if item[0] == "charge":
+            i = item[1]
+            columns.append(scnet.charge_inputs(net, maps, [(f"ci{i}", ladder.integrators[i].transfer)])[:, 0])
+        elif item[0] == "offset":
+            j, p = item[1], item[2]
+            first = 0 if p == 1 else max(maps[0].values()) + 1
+            last = first + max(maps[p - 1].values()) + 1
+            column = np.zeros(E.shape[0])
+            column[first:last] = H[first:last, j]
+            columns.append(column)
+        else:
+            raise ValueError(f"unknown input {item!r}")
+    B = np.column_stack(columns)
+    out = _out_column(ladder, maps)
+    z = np.exp(2j * np.pi * np.asarray(freqs, float) / fs)
+    return np.array([np.linalg.solve(E - F / zk, B)[out] for zk in z])
 
 
 def charge_weights(ladder, gain):

@@ -61,3 +61,44 @@ def sample_at_falling(time, clock, signal, threshold):
         instants.append(t_cross)
         values.append(np.interp(t_cross, time, signal))
     return np.array(instants), np.array(values)
+
+
+def harmonics(samples, rate, freq, count):
+    """Amplitudes of the tone and its harmonics up to count times its frequency, fitted
+    with a constant over whole periods of a sampled record."""
+    samples = np.asarray(samples, float)
+    per_period = rate / freq
+    if abs(per_period - round(per_period)) > 1e-9:
+        raise MeasureError("the tone period is not a whole number of samples")
+    if samples.ndim != 1 or len(samples) < round(per_period) or len(samples) % round(per_period):
+        raise MeasureError("harmonics need a record of whole tone periods")
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("samples hold a value that is not a number")
+    if count < 1 or count * freq >= rate / 2:
+        raise MeasureError(f"harmonic {count} lies at or above half the sample rate")
+    t = np.arange(len(samples)) / rate
+    columns = [np.ones_like(t)]
+    for k in range(1, count + 1):
+        columns += [np.sin(2 * np.pi * k * freq * t), np.cos(2 * np.pi * k * freq * t)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
+    return np.hypot(fit[1::2], fit[2::2])
+
+
+def passband_figures(freqs, gains_db, band=(300.0, 3400.0), points=(100.0, 1e3, 10e3)):
+    """Ripple between the band edges, and attenuation at the low and high points relative
+    to the middle point, from a response sampled on a rising frequency grid (dB)."""
+    freqs, gains_db = np.asarray(freqs, float), np.asarray(gains_db, float)
+    if freqs.ndim != 1 or freqs.shape != gains_db.shape or len(freqs) < 3:
+        raise MeasureError("frequencies and gains must be equal, one-dimensional and long enough")
+    if np.any(np.diff(freqs) <= 0) or not np.all(np.isfinite(gains_db)):
+        raise MeasureError("the frequency grid must rise and the gains must be finite")
+    low, middle, high = points
+    if freqs[0] > min(low, band[0]) or freqs[-1] < max(high, band[1]):
+        raise MeasureError("the response does not cover the band and the attenuation points")
+    inside = (freqs >= band[0]) & (freqs <= band[1])
+    if inside.sum() < 20:
+        raise MeasureError("fewer than 20 points inside the band")
+    edges = np.interp(np.log(band), np.log(freqs), gains_db)
+    passband = np.concatenate([gains_db[inside], edges])
+    at = np.interp(np.log(points), np.log(freqs), gains_db)
+    return float(passband.max() - passband.min()), float(at[1] - at[0]), float(at[1] - at[2])

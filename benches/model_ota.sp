@@ -1,0 +1,131 @@
+Model blocks: trim code by the search's rule, OTA gain, transfer curve and input noise at that code
+
+* SUPPLY AND COMMON MODE
+Vdd vdd 0 {vdd}
+Vcm vcm_source 0 {vcm}
+Rcm vcm_source vcm 100
+Rcm_input vcm_source vcm_input 100
+
+* TRIM BITS
+Vt3 t3 0 0
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
+
+* BIAS, OTA, LOAD
+* The output carries the integrator's 1 pF compensation capacitor and the wire
+* estimate, which set the unity-gain frequency that folds the noise.
+Xbias vbn vbp vcn vcp vdd 0 bias
+Xota vcm_input inn out vdd vbn vbp vcn vcp vdd 0 ota
+Xload out vcm t3 t2 t1 t0 vdd 0 trim_load
+XCcomp out 0 sky130_fd_pr__cap_mim_m3_1 w=22.195 l=22.195
+Cwire out 0 30f
+
+* DC FEEDBACK, AC INJECTION
+* The inductor closes the loop at DC, so the output sits at vcm plus the shift
+* source, and the capacitor opens it for AC and noise.
+Vshift out sense 0
+Lbreak sense inn 1T
+Cbreak inn drive 1T
+Vdrive drive 0 dc 0 ac 1
+
+.options reltol=1e-6 vntol=1e-10
+
+.control
+let threshold = 102
+let calibration_step = 0.25
+let supply = 0
+let code = 8
+let trial = 8
+let bits = 0
+let level = 0
+let input_vcm = 0
+let input_step = 0
+let output_vcm = 0
+let chord = 0
+let replica_chords = vector(4)*0
+let offset_mv = 0
+let gain = 0
+let index = 0
+op
+let supply = v(vdd)
+
+* SEARCH
+* The search's own rule on this OTA as the replica: MSB first, a bit is kept
+* while the gain over the calibration step is below the divider's 102. The
+* preamp and StrongARM residuals are not part of this emulation.
+while trial >= 1
+  let bits = code
+  let level = floor(bits/8)*supply
+  alter vt3 dc = $&level
+  let bits = bits - 8*floor(bits/8)
+  let level = floor(bits/4)*supply
+  alter vt2 dc = $&level
+  let bits = bits - 4*floor(bits/4)
+  let level = floor(bits/2)*supply
+  alter vt1 dc = $&level
+  let bits = bits - 2*floor(bits/2)
+  let level = bits*supply
+  alter vt0 dc = $&level
+  alter vshift dc = 0
+  op
+  let input_vcm = v(vcm_input) - v(inn)
+  let output_vcm = v(out)
+  alter vshift dc = $&calibration_step
+  op
+  let input_step = v(vcm_input) - v(inn)
+  let chord = (v(out) - output_vcm)/(input_step - input_vcm)
+  let replica_chords[index] = chord
+  if chord >= threshold
+    let code = code - trial
+  end
+  let trial = floor(trial/2)
+  let code = code + trial
+  let index = index + 1
+end
+print replica_chords
+
+* GAIN AT THE CHOSEN CODE
+let bits = code
+let level = floor(bits/8)*supply
+alter vt3 dc = $&level
+let bits = bits - 8*floor(bits/8)
+let level = floor(bits/4)*supply
+alter vt2 dc = $&level
+let bits = bits - 4*floor(bits/4)
+let level = floor(bits/2)*supply
+alter vt1 dc = $&level
+let bits = bits - 2*floor(bits/2)
+let level = bits*supply
+alter vt0 dc = $&level
+alter vshift dc = 0
+op
+let offset_mv = 1e3*(v(inn) - v(vcm_input))
+ac lin 1 10 10
+let gain = real(-v(out)/v(inn))
+echo "code = $&code"
+echo "gain = $&gain"
+echo "offset_mv = $&offset_mv"
+
+* TRANSFER CURVE
+dc vshift -0.5 0.5 0.01
+let output = v(out) - v(vcm)
+let error = v(vcm_input) - v(inn)
+set wr_singlescale
+set wr_vecnames
+wrdata transfer.dat output error
+
+* UNITY-GAIN FREQUENCY
+ac dec 50 1k 1G
+let loop = -v(out)/v(inn)
+let loop_db = db(loop)
+meas ac unity_hz when loop_db=0 fall=1
+
+* INPUT NOISE
+* The noise analysis leaves the integrated noise as the current plot and the
+* spectra in the plot before it.
+noise v(out) vdrive dec 20 1 1G
+setplot previous
+wrdata noise.dat inoise_spectrum
+.endc
+.end
