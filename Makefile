@@ -6,6 +6,8 @@ CONFIG ?= signoff/empal.toml
 CORNER ?= tt
 TEMP ?=
 
+unexport TEMP
+
 corner_name = $(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
 configs = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 layout_cells = ng_switches ota bias trim_load
