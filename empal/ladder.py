@@ -131,8 +131,7 @@ def simulate(ladder, vin, gain=np.inf, vos=None, style="goc", phase=None, remain
 
     remainder, one function for all OTAs or one each, gives the input error of an OTA
     beyond output/gain as a function of its output, so that the input error is
-    output/gain + remainder(output). It is solved by fixed-point iteration, which
-    converges because its slope is far below 1/gain's share of the summing node.
+    output/gain + remainder(output), solved by Newton's method on the OTA outputs.
     """
     E, F, g, H, maps = _solved(ladder, gain, style)
     vos = np.zeros(ladder.size) if vos is None else np.asarray(vos, float)
@@ -154,19 +153,28 @@ def simulate(ladder, vin, gain=np.inf, vos=None, style="goc", phase=None, remain
         raise ValueError(f"{ladder.size} remainder functions are needed")
     rows = np.array([scnet.column_of(maps, f"o{j}", p) for j in range(ladder.size) for p in (1, 2)])
     owners = [functions[j] for j in range(ladder.size) for _ in (1, 2)]
+
+    def curve(v):
+        return np.array([f(x) for f, x in zip(owners, v)])
+
     correction = np.linalg.inv(E)[:, rows]
+    coupling = correction[rows]
+    identity = np.eye(len(rows))
+    step_v = 1e-6
     for k, u in enumerate(vin):
         linear = step @ w + drive * u + bias
-        guess = linear
-        for _ in range(100):
-            error = np.array([f(v) for f, v in zip(owners, guess[rows])])
-            update = linear - correction @ error
-            if np.max(np.abs(update - guess)) < 1e-13:
+        # Newton on the OTA outputs alone: v = linear_rows - coupling r(v)
+        v = linear[rows].copy()
+        for _ in range(50):
+            residual = v - linear[rows] + coupling @ curve(v)
+            slope = (curve(v + step_v) - curve(v - step_v)) / (2 * step_v)
+            change = np.linalg.solve(identity + coupling * slope, residual)
+            v -= change
+            if np.max(np.abs(change)) < 1e-13:
                 break
-            guess = update
         else:
             raise ArithmeticError("the OTA transfer curve did not converge in a period")
-        w = update
+        w = linear - correction @ curve(v)
         out[k] = w[column]
     return out
 

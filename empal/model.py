@@ -114,6 +114,19 @@ def read_blocks(folder, log):
 
 # OTA TRANSFER CURVE
 
+class Remainder:
+    """Input error beyond output/gain: the fitted polynomial over the swept outputs, and
+    beyond them a straight continuation of its ends."""
+
+    def __init__(self, polynomial, low, high):
+        self.polynomial, self.slope = polynomial, polynomial.deriv()
+        self.low, self.high = low, high
+
+    def __call__(self, v):
+        edge = np.clip(v, self.low, self.high)
+        return self.polynomial(edge) + self.slope(edge) * (v - edge)
+
+
 def transfer_fit(output, error, degree=7):
     """Small-signal gain at vcm and the remainder of the input error beyond output/gain."""
     output, error = np.asarray(output, float), np.asarray(error, float)
@@ -126,7 +139,7 @@ def transfer_fit(output, error, degree=7):
     gain = 1.0 / slope
     linear = np.polynomial.Polynomial([0.0, slope])
     remainder = polynomial - linear.convert(domain=polynomial.domain, window=polynomial.window)
-    return gain, remainder
+    return gain, Remainder(remainder, output[0], output[-1])
 
 
 # CAPACITOR MISMATCH
