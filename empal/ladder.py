@@ -179,6 +179,12 @@ def simulate(ladder, vin, gain=np.inf, vos=None, style="goc", phase=None, remain
     return out
 
 
+def pole_radius(ladder, gain=np.inf, style="goc"):
+    """Largest pole magnitude of the period-to-period state update; 1 or more is unstable."""
+    E, F, g, H, maps = _solved(ladder, gain, style)
+    return float(np.max(np.abs(np.linalg.eigvals(np.linalg.solve(E, F)))))
+
+
 def transfer(ladder, freqs, fs, inputs, gain=np.inf):
     """Output per unit of each input, once a period, at each frequency (rows).
 

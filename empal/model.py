@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .ladder import response, simulate, transfer
+from .ladder import pole_radius, response, simulate, transfer
 from .measure import MeasureError, error_db, harmonics, last_period_amplitude, passband_figures
 from .netlist import read_ladder
 from .waveform import read_wrdata
@@ -228,6 +228,9 @@ def distortion(ladder, gain, remainder, offsets):
 
 def figures(blocks, ladder, temperature_c):
     gain, remainder = transfer_fit(blocks.output, blocks.error)
+    radius = pole_radius(ladder, gain)
+    if radius >= 1:
+        raise ModelError(f"the ladder is unstable at A = {gain:.4g}, with a pole at radius {radius:.6f}")
     offsets = np.random.default_rng(OFFSET_SEED).normal(0.0, OFFSET_SIGMA_MV * 1e-3, ladder.size)
 
     freqs = np.unique(np.concatenate([np.geomspace(10, 50e3, 600), [100.0, BAND[0], 1e3, BAND[1], 10e3]]))
@@ -249,6 +252,7 @@ def figures(blocks, ladder, temperature_c):
         "ota_gain_curve": gain,
         "ota_offset_mv": blocks.offset_mv,
         "unity_mhz": blocks.unity_hz / 1e6,
+        "pole_radius": radius,
         "ripple_db": float(drawn[:, 0].max()),
         "ripple_nominal_db": ripple,
         "atten_100_db": float(drawn[:, 1].min()),

@@ -173,3 +173,14 @@ def test_curvature_distorts_and_grows_with_it():
     small = model.distortion(ladder, 100.0, lambda v: 1e-3 * v**3, np.zeros(6))[2]
     large = model.distortion(ladder, 100.0, lambda v: 4e-3 * v**3, np.zeros(6))[2]
     assert large - small == pytest.approx(20 * np.log10(4), abs=0.2)
+
+
+def test_unstable_ladder_is_refused(tmp_path):
+    # c65 sampled in phase 1 turns the last delayed coupling into a direct one
+    text = (ROOT / "cells/ladder.spice").read_text()
+    text = text.replace("xs65 vout l65 p2d p2db", "xs65 vout l65 p1d p1db").replace("xr65 vcm l65 p1d p1db", "xr65 vcm l65 p2d p2db")
+    (tmp_path / "ladder.spice").write_text(text)
+    blocks = model.Blocks(7, 100.0, 0.0, 2e7, np.linspace(-0.5, 0.5, 51), np.linspace(-0.5, 0.5, 51) / 100,
+                          np.geomspace(1, 1e9, 100), np.full(100, 4e-8))
+    with pytest.raises(model.ModelError):
+        model.figures(blocks, read_ladder(tmp_path / "ladder.spice"), 27.0)
