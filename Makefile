@@ -64,9 +64,14 @@ crossings:
 model: rtl layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(corner_name) $(if $(TEMP),--at temp=$(TEMP))
 
-# NOT BUILT YET (signoff/pending)
-datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+# DATASHEET
+# It is written from the last sign-off run of each configuration, so a clean clone
+# runs them first (about 30 min on eight cores).
+build/signoff/%/report.json: | rtl layout
+	$(SIGNOFF) run signoff/$*.toml
+
+datasheet: build/signoff/empal/report.json build/signoff/empal_core/report.json
+	$(PYTHON) -m empal.datasheet
 
 clean:
 	rm -rf build

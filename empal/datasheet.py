@@ -1,0 +1,384 @@
+"""Writes doc/datasheet.md and its plots from a sign-off run's spec tables and run folders."""
+
+import argparse
+import csv
+import datetime
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from .waveform import read_wrdata
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNER_TEXT = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss, 1.7 V, -40 C, R and C high",
+               "ff_hot": "ff, 1.9 V, 85 C, R and C low"}
+CONFIGS = ("signoff/empal.toml", "signoff/empal_core.toml")
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+# SIGN-OFF RESULTS
+
+def spec_rows(config):
+    """[[spec]] rows of a configuration and the files it includes, in order."""
+    rows, path = [], Path(config)
+    while True:
+        data = tomllib.loads(path.read_text())
+        rows = data.get("spec", []) + rows
+        if "include" not in data:
+            return rows
+        path = Path(data["include"])
+
+
+def read_values(folder):
+    path = Path(folder) / "spec" / "values.csv"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing: run `signoff run` on the configuration first")
+    with path.open() as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or set(rows[0]) != {"row", "where", "value", "unit", "netlist"}:
+        raise DatasheetError(f"{path} is not a spec value table")
+    values = {}
+    for row in rows:
+        try:
+            value = float(row["value"])
+        except ValueError:
+            raise DatasheetError(f"{path}: {row['row']} at {row['where']} is {row['value']!r}") from None
+        values.setdefault(row["row"], []).append((row["where"], value, row["netlist"]))
+    return values
+
+
+def read_status(folder):
+    """Status of each row of table.md, by its description."""
+    path = Path(folder) / "spec" / "table.md"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    status = {}
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise DatasheetError(f"{path}: cannot read {line!r}")
+        status[cells[0]] = cells[7]
+    return status
+
+
+def run_figures(folder, bench, corner, names):
+    """Figures that a bench printed at one corner, from its run folder's logs."""
+    place = Path(folder) / "spec" / bench / corner
+    text = "".join(log.read_text(errors="replace") for log in sorted(place.glob("*.log")) if log.is_file())
+    found = {}
+    for name in names:
+        values = re.findall(rf"(?m)^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", text)
+        if not values:
+            raise DatasheetError(f"{place} holds no {name}")
+        found[name] = float(values[-1])
+    return found
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"{row['min']:g} or more")
+    if "max" in row:
+        parts.append(f"{row['max']:g} or less")
+    text = " and ".join(parts) if parts else "recorded"
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def source_text(row, netlists):
+    bench = row["figure"].split(".")[0]
+    if bench == "model":
+        return "model"
+    if bench == "offset":
+        return "extracted core under mismatch, model weights"
+    if bench == "logic":
+        return "RTL in Icarus"
+    if bench == "flow":
+        return "routed layout"
+    return "extracted layout" if set(netlists) == {"layout"} else "extracted core"
+
+
+def corner_cells(row, entries):
+    """Text of each corner's column: one value, or the spread and statistic of samples."""
+    cells = {}
+    for corner in CORNERS:
+        mine = [(where, value) for where, value, _ in entries if where == corner or where.startswith(corner + " ")]
+        if not mine:
+            continue
+        if len(mine) == 1 and mine[0][0] == corner:
+            cells[corner] = f"{mine[0][1]:.4g}"
+        else:
+            values = [value for _, value in mine]
+            statistic = row.get("statistic")
+            cells[corner] = (f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)" if statistic is None
+                             else f"{values[0]:.4g} ({statistic} of {row['samples']} samples)")
+    return cells
+
+
+def results_table(run_folders):
+    lines = ["| Row | Limit | Unit | tt | ss_cold | ff_hot | Status | Source |", "|---|---|---|---|---|---|---|---|"]
+    for config, folder in zip(CONFIGS, run_folders):
+        values, status = read_values(folder), read_status(folder)
+        for row in spec_rows(config):
+            entries = values.get(row["name"], [])
+            cells = corner_cells(row, entries)
+            state = status.get(row.get("about", ""), "not run")
+            source = source_text(row, [netlist for _, _, netlist in entries]) if entries else ""
+            lines.append(f"| {row['name']}: {row.get('about', '')} | {limit_text(row)} | {row.get('unit', '')} | "
+                         + " | ".join(cells.get(corner, "") for corner in CORNERS) + f" | {state} | {source} |")
+    return "\n".join(lines)
+
+
+# PLOTS
+
+def plot_response(folder, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (wide, narrow) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
+    for corner, style in zip(CORNERS, ("-", "--", ":")):
+        path = Path(folder) / "spec" / "model" / corner / "response.csv"
+        if not path.is_file():
+            raise DatasheetError(f"{path} is missing")
+        freq, gain = np.loadtxt(path, delimiter=",", skiprows=1, unpack=True)
+        point = run_figures(folder, "filter", corner, ["gain_1k_db"])["gain_1k_db"]
+        for axes in (wide, narrow):
+            line, = axes.semilogx(freq, gain, style, label=f"{corner} model")
+            axes.plot([1e3], [point], "o", color=line.get_color(), label=f"{corner} transistors, 2 ms tone")
+    wide.set_xlim(10, 50e3)
+    wide.set_ylim(-80, 0)
+    narrow.set_xlim(200, 5e3)
+    narrow.set_ylim(-7, -5)
+    for axes in (wide, narrow):
+        axes.set_xlabel("frequency (Hz)")
+        axes.grid(True, which="both", alpha=0.3)
+    wide.set_ylabel("gain (dB)")
+    narrow.legend(fontsize=6, loc="lower center")
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def plot_trim(folder, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    codes = np.arange(16)
+    for corner, marker in zip(CORNERS, ("o", "s", "^")):
+        gains = run_figures(folder, "ota_codes", corner, [f"gain_code{code}" for code in codes])
+        axes.plot(codes, [gains[f"gain_code{code}"] for code in codes], marker=marker, ms=4, label=corner)
+    axes.axhline(102, color="k", lw=0.8, ls="--", label="search threshold 102")
+    axes.axhspan(92, 108, color="0.9", label="limit 92 to 108")
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("OTA DC gain")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def calibration_trace(folder, corner):
+    wave = read_wrdata(Path(folder) / "spec" / "filter" / corner / "filter.dat")
+    supply = wave["vd"][-1]
+    code = sum(weight * (wave[bit] > 0.5 * supply) for weight, bit in ((8, "b3"), (4, "b2"), (2, "b1"), (1, "b0")))
+    return wave["time"], code, wave["done"] > 0.5 * supply
+
+
+def plot_calibration(folder, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in CORNERS:
+        time, code, done = calibration_trace(folder, corner)
+        keep = time < 240e-6
+        line, = axes.step(1e6 * time[keep], code[keep], where="post", label=f"trim code, {corner}")
+        first = np.argmax(done)
+        axes.axvline(1e6 * time[first], color=line.get_color(), lw=0.8, ls=":")
+    axes.set_xlabel("time from supply on (us); dotted: cal_done")
+    axes.set_ylabel("trim code")
+    axes.set_yticks(range(0, 16, 2))
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+# DOCUMENT
+
+def run_name(folder):
+    report = Path(folder) / "report.json"
+    if not report.is_file():
+        raise DatasheetError(f"{report} is missing: run `signoff run` first")
+    date = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc).date()
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                             text=True).stdout.strip()
+    return f"`signoff run` of {date} on commit {commit or 'unknown'}" + (" with local changes" if changed else "")
+
+
+def calibration_table(folder):
+    lines = ["| Corner | Cycles from reset release to cal_done | Chosen code | Filter OTA gain at that code |",
+             "|---|---|---|---|"]
+    for corner in CORNERS:
+        found = run_figures(folder, "cal", corner, ["cycles", "code", "ota_gain"])
+        lines.append(f"| {corner} | {found['cycles']:.0f} | {found['code']:.0f} ({int(found['code']):04b}) "
+                     f"| {found['ota_gain']:.1f} |")
+    return "\n".join(lines)
+
+
+def model_table(folder):
+    names = ["code", "ota_gain", "ripple_db", "atten_100_db", "atten_10k_db", "thd_dbc", "noise_uv", "dr_db",
+             "gain_1k_db"]
+    lines = ["| Corner | Code | OTA gain | Ripple (dB) | 100 Hz (dB) | 10 kHz (dB) | THD (dBc) "
+             "| Output noise (uV rms) | Dynamic range (dB) | 1 kHz gain, 2 ms tone (dB) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        found = run_figures(folder, "model", corner, names)
+        lines.append(f"| {corner} | {found['code']:.0f} | {found['ota_gain']:.1f} | {found['ripple_db']:.3f} "
+                     f"| {found['atten_100_db']:.1f} | {found['atten_10k_db']:.1f} | {found['thd_dbc']:.0f} "
+                     f"| {found['noise_uv']:.0f} | {found['dr_db']:.1f} | {found['gain_1k_db']:.2f} |")
+    return "\n".join(lines)
+
+
+def write(run_folders, doc):
+    doc = Path(doc)
+    main_run, core_run = run_folders
+    plots = {"response": plot_response, "trim": plot_trim, "calibration": plot_calibration}
+    for name, plot in plots.items():
+        plot(main_run, doc / f"datasheet_{name}.png")
+    text = TEMPLATE.format(
+        run=run_name(main_run), core_run=run_name(core_run), results=results_table(run_folders),
+        calibration=calibration_table(main_run), model=model_table(main_run))
+    (doc / "datasheet.md").write_text(text)
+
+
+TEMPLATE = """\
+# EMPAL datasheet
+
+Generated by `make datasheet` (empal/datasheet.py) from the spec tables and run folders of {run} (signoff/empal.toml) and {core_run} (signoff/empal_core.toml). Edit the generator, not this file. The plots beside it are written by the same command.
+
+EMPAL is a self-calibrating sixth-order switched-capacitor bandpass filter for the voice band of a telephony codec, on SKY130. It passes 300 to 3400 Hz at a 100 kHz clock from one 1.7 to 1.9 V supply. The filter is a two-phase leapfrog of the doubly terminated third-order 0.25 dB Chebyshev bandpass, built from gain- and offset-compensated integrators: Ki-89 integrators at the odd positions and Nagaraj-86 integrators at the even ones, sized with the A0 = 100 corrections of Radev, Ivanov and Stanchev, "Right-Direct (BI) Type Wide Bandpass SC Ladder Filter with Compensation for Finite Amplifier Gain and Offset Voltage" (section 3). Each OTA is a folded cascode whose gain of about 100 is set by a trimmed res_high_po load, and a start-up calibration chooses the trim code that all seven OTAs share.
+
+## Block diagram
+
+```
+ clk, rst_n --> nonoverlap --> p1, p1d, p2, p2d (and complements) to every switch
+                    |
+                    v
+               trim_search (RTL) <-- strongarm <-- preamp <-- replica ota + 1 Cu : 101 Cu divider
+                    |                                               ^ vref, vcm
+                    +-- trim[3:0] to the trim_load of all seven OTAs
+
+ vin --> KI1 (V1) <--> NG2 (IL1)
+           ^
+           +----> NG4 (I2) <--> KI3 (VC2)
+                     ^
+                     +----> KI5 (V3) <--> NG6 (IL3)      vout = output of KI5 (load termination)
+
+ bias (constant-gm with start-up) --> vbn, vbp, vcn, vcp to the seven OTAs and the preamp
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V | the one analog supply |
+| vcm | input | vdd/2 | signal ground and OTA load return, from a source of 100 ohm or less |
+| vref | input | vcm + 0.25 V | calibration reference |
+| clk | input | 100 kHz, 50 % duty, CMOS | master clock |
+| rst_n | input | CMOS | low holds the filter and the search in reset. It must stay low until vdd is inside 1.7 to 1.9 V with the clock running. Calibration starts nine clock cycles after its rise, and a later low pulse recalibrates. |
+| vin | input | vcm +- 0.5 V | filter input, sampled by the input capacitor of integrator 1 at the end of p1d |
+| vout | output | vcm +- 0.25 V at 0.5 Vpp | output of integrator 5, a sampled output that is valid at the end of phase 2, where the filter bench reads it. It is loaded by 5 pF in every run. |
+| trim[3:0] | output | CMOS | the chosen trim code, for test |
+| cal_done | output | CMOS | high once the search has ended |
+
+## Operating conditions
+
+| Item | Range |
+|---|---|
+| supply | 1.7 to 1.9 V |
+| temperature | -40 to 85 C |
+| clock | 100 kHz |
+| input swing | 1 Vpp for 0.5 Vpp output (the passband gain is -6 dB) |
+| output load | 5 pF |
+| source impedances in every run | vin 1 kohm, vcm and vref 100 ohm, clk 50 ohm with 5 ns edges |
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low).
+
+## Calibration
+
+After rst_n rises, trim_search waits nine clock cycles so that the bias has settled. Each of the four comparisons then takes two cycles, MSB first. In the first cycle the replica OTA is autozeroed while the divider's free plate sits at vref, and in the second the plate falls to vcm and the preamp's reference input rises to vref, so the preamp's input changes sign where the replica's gain over the 0.25 V step equals 102. The StrongARM decides at the end of that phase, and the search keeps the trial bit while the gain is below 102. cal_done rises 17 clock cycles after rst_n (the specification's limit is 40), the replica, preamp and comparator are then disabled and the integrators are released.
+
+| Step | Cycles |
+|---|---|
+| wait after rst_n rises | 9 |
+| four comparisons, two cycles each | 8 |
+| cal_done | at the 17th rising clock edge |
+
+From the cal bench of the same run:
+
+{calibration}
+
+![Trim code during calibration in the whole-filter run at each corner](datasheet_calibration.png)
+
+![OTA gain against trim code at each corner (ota_codes bench)](datasheet_trim.png)
+
+## Results
+
+Every row of the specification and of the project, from the run named above. A source of "extracted core" means that the OTA, bias, trim_load and ng_switches were simulated from their extracted layouts (capacitance only) and the other cells from their schematics, "model" the error-and-noise model fitted to the OTA's runs at that corner, and "extracted layout" the drawn core alone. Rows marked stretch gate nothing.
+
+{results}
+
+The model, at each corner (model bench of the same run):
+
+{model}
+
+The noise figures are estimates. ngspice has no periodic noise analysis, so the model adds kT/C of every switched capacitor to the OTA's input noise from .noise, folded into the band by the OTA's unity-gain bandwidth with its compensation capacitor. The dynamic range is the 0.5 Vpp output over that in-band noise.
+
+![Filter response at each corner: model, with the transistor-level 1 kHz gain of the 2 ms tone](datasheet_response.png)
+
+## Layout
+
+The drawn core is one OTA with its bias and trim_load, and the switches of one Nagaraj-86 integrator (doc/layout.md).
+
+![The four drawn cells: ota, bias, trim_load, ng_switches](core_layout.png)
+
+## Deviations from the specification
+
+- The load termination is on the fifth integrator (a Ki-89), not the sixth. The prototype is of odd order, so both end tanks sit on integrators of one parity, and a damped sixth integrator would drop a transmission zero at DC.
+- The ladder is the leapfrog member of the reference's family of decompositions, not the right-direct (BI) member. The right-direct form of this prototype closes a capacitive loop between two OTAs that take charge in the same phase, which cannot settle in a phase and ripples 0.87 dB at A = 92.
+- There is no unswitched loop capacitor to split. The split-capacitor correction applies instead to the branches that sample a Ki-89 output in its hold phase.
+- The switch set of the Ki-Temes Ki-89 circuit was not available. The ki89 cell reproduces the property the reference uses (its equation (4)), and the ki89 bench shows it on transistors.
+"""
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default="build/signoff/empal")
+    parser.add_argument("--core-run", default="build/signoff/empal_core")
+    parser.add_argument("--doc", default="doc")
+    args = parser.parse_args(argv)
+    try:
+        write((args.run, args.core_run), args.doc)
+    except (OSError, ValueError, KeyError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {Path(args.doc) / 'datasheet.md'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
