@@ -263,6 +263,7 @@ def figures(blocks, ladder, temperature_c):
         "hd2_dbc": hd2,
         "hd3_dbc": hd3,
         "thd_output_mv": 1e3 * fundamental,
+        "ota_sample_uv": 1e6 * np.sqrt(ota_variance),
         "noise_ktc_uv": 1e6 * ktc_rms,
         "noise_ota_uv": 1e6 * ota_rms,
         "noise_uv": 1e6 * noise_rms,
