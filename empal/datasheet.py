@@ -82,6 +82,8 @@ def run_figures(folder, bench, corner, names):
 
 
 def limit_text(row):
+    if "min" in row and row.get("min") == row.get("max"):
+        return f"exactly {row['min']:g}" + (" (stretch)" if row.get("stretch") else "")
     parts = []
     if "min" in row:
         parts.append(f"{row['min']:g} or more")
@@ -121,6 +123,18 @@ def corner_cells(row, entries):
     return cells
 
 
+def goal_text(folder):
+    """The model agreement: the model's 1 kHz gain against the transistors', at tt."""
+    values = read_values(folder)
+    try:
+        model = dict((where, value) for where, value, _ in values["gain_1k_model"])["tt"]
+        transistor = dict((where, value) for where, value, _ in values["gain_1k_transistor"])["tt"]
+    except KeyError as error:
+        raise DatasheetError(f"the run holds no tt value of {error}") from None
+    return (f"The model's 1 kHz gain ({model:.3f} dB) lies {abs(model - transistor):.3f} dB from the transistors' "
+            f"({transistor:.3f} dB) at tt, against the specification's 0.5 dB (goal model_agreement_db).")
+
+
 def results_table(run_folders):
     lines = ["| Row | Limit | Unit | tt | ss_cold | ff_hot | Status | Source |", "|---|---|---|---|---|---|---|---|"]
     for config, folder in zip(CONFIGS, run_folders):
@@ -141,25 +155,33 @@ def plot_response(folder, out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import matplotlib.ticker
 
     figure, (wide, narrow) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
+    limit = None
     for corner, style in zip(CORNERS, ("-", "--", ":")):
         path = Path(folder) / "spec" / "model" / corner / "response.csv"
         if not path.is_file():
             raise DatasheetError(f"{path} is missing")
         freq, gain = np.loadtxt(path, delimiter=",", skiprows=1, unpack=True)
         point = run_figures(folder, "filter", corner, ["gain_1k_db"])["gain_1k_db"]
+        limit = np.interp(np.log(1e3), np.log(freq), gain) - 26 if limit is None else limit
         for axes in (wide, narrow):
             line, = axes.semilogx(freq, gain, style, label=f"{corner} model")
             axes.plot([1e3], [point], "o", color=line.get_color(), label=f"{corner} transistors, 2 ms tone")
     wide.set_xlim(10, 50e3)
     wide.set_ylim(-80, 0)
-    narrow.set_xlim(200, 5e3)
-    narrow.set_ylim(-7, -5)
+    wide.plot([100, 10e3], [limit, limit], "k|", ms=8)
+    narrow.set_xlim(250, 4e3)
+    narrow.set_ylim(-6.6, -5.7)
+    narrow.set_xticks([300, 500, 1000, 2000, 3400])
+    narrow.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    narrow.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     for axes in (wide, narrow):
         axes.set_xlabel("frequency (Hz)")
         axes.grid(True, which="both", alpha=0.3)
     wide.set_ylabel("gain (dB)")
+    wide.set_title("bars: 26 dB below the 1 kHz gain", fontsize=8)
     narrow.legend(fontsize=6, loc="lower center")
     figure.tight_layout()
     figure.savefig(out)
@@ -187,11 +209,15 @@ def plot_trim(folder, out):
     plt.close(figure)
 
 
-def calibration_trace(folder, corner):
+def calibration_trace(folder, corner, step=1e-6, end=240e-6):
+    """Trim code and cal_done on a grid of step, 0.5 us off the clock edges so no bit is
+    caught switching."""
     wave = read_wrdata(Path(folder) / "spec" / "filter" / corner / "filter.dat")
     supply = wave["vd"][-1]
-    code = sum(weight * (wave[bit] > 0.5 * supply) for weight, bit in ((8, "b3"), (4, "b2"), (2, "b1"), (1, "b0")))
-    return wave["time"], code, wave["done"] > 0.5 * supply
+    time = np.arange(0.5e-6, end, step)
+    level = {name: np.interp(time, wave["time"], wave[name]) > 0.5 * supply for name in ("b3", "b2", "b1", "b0", "done")}
+    code = 8 * level["b3"] + 4 * level["b2"] + 2 * level["b1"] + level["b0"]
+    return time, code, level["done"]
 
 
 def plot_calibration(folder, out):
@@ -202,10 +228,9 @@ def plot_calibration(folder, out):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner in CORNERS:
         time, code, done = calibration_trace(folder, corner)
-        keep = time < 240e-6
-        line, = axes.step(1e6 * time[keep], code[keep], where="post", label=f"trim code, {corner}")
-        first = np.argmax(done)
-        axes.axvline(1e6 * time[first], color=line.get_color(), lw=0.8, ls=":")
+        line, = axes.step(1e6 * time, code, where="post", label=f"trim code, {corner}")
+        if done.any():
+            axes.axvline(1e6 * time[np.argmax(done)], color=line.get_color(), lw=0.8, ls=":")
     axes.set_xlabel("time from supply on (us); dotted: cal_done")
     axes.set_ylabel("trim code")
     axes.set_yticks(range(0, 16, 2))
@@ -261,7 +286,7 @@ def write(run_folders, doc):
         plot(main_run, doc / f"datasheet_{name}.png")
     text = TEMPLATE.format(
         run=run_name(main_run), core_run=run_name(core_run), results=results_table(run_folders),
-        calibration=calibration_table(main_run), model=model_table(main_run))
+        calibration=calibration_table(main_run), model=model_table(main_run), goal=goal_text(main_run))
     (doc / "datasheet.md").write_text(text)
 
 
@@ -341,6 +366,8 @@ From the cal bench of the same run:
 Every row of the specification and of the project, from the run named above. A source of "extracted core" means that the OTA, bias, trim_load and ng_switches were simulated from their extracted layouts (capacitance only) and the other cells from their schematics, "model" the error-and-noise model fitted to the OTA's runs at that corner, and "extracted layout" the drawn core alone. Rows marked stretch gate nothing.
 
 {results}
+
+{goal}
 
 The model, at each corner (model bench of the same run):
 

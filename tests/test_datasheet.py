@@ -54,3 +54,11 @@ def test_bench_figures_from_the_run_folder(tmp_path):
 def test_limits_read_both_ways():
     assert datasheet.limit_text({"min": 92, "max": 108}) == "92 or more and 108 or less"
     assert datasheet.limit_text({"max": 0.35, "stretch": True}) == "0.35 or less (stretch)"
+    assert datasheet.limit_text({"min": 0, "max": 0}) == "exactly 0"
+
+
+def test_model_agreement(tmp_path):
+    run = write_run(tmp_path, VALUES + "gain_1k_model,tt,-5.959,dB,configured\ngain_1k_transistor,tt,-5.978,dB,configured\n")
+    assert "0.019 dB from the transistors'" in datasheet.goal_text(run)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.goal_text(write_run(tmp_path / "other"))
