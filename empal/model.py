@@ -30,7 +30,7 @@ CAP_SEED = 20261224
 
 # OTA input offsets of the six filter OTAs: sigma from the offset bench's 30 samples at tt
 # (doc/offset.md), drawn here with a fixed seed.
-OFFSET_SIGMA_MV = 3.5
+OFFSET_SIGMA_MV = 2.4
 OFFSET_SEED = 7
 
 # Filter bench stimulus, for gain_1k_db: 200 mVpp at 1 kHz for 2 ms from rest, the input

@@ -24,7 +24,7 @@ OTAS = 6
 # Residual charge of integrator 6 a cycle (fC), nominal devices, from the
 # switch_charge bench at each corner (doc/offset.md). A transient of integrator 6
 # fine enough to resolve it takes minutes, so the offset bench does not rerun it.
-SWITCH_CHARGE_FC = {"tt": 0.0219535, "ss_cold": None, "ff_hot": None}
+SWITCH_CHARGE_FC = {"tt": 0.0219535, "ss_cold": -0.13904, "ff_hot": 0.27305}
 
 TRIALS = [f"trial_{kind}_{k}" for k in range(1, 5) for kind in ("code", "chord")]
 NAMES = TRIALS + ["code", "replica_chord", "replica_gain"] + \

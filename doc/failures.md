@@ -96,3 +96,11 @@ Full-length development copies of the filter deck (2.26 ms, not kept) at tt, thr
 | trapezoidal, xtrtol 25 | 19,777 | 368 | +0.013 | 1.58 | 7 |
 
 The settings with reltol 2e-3 or bypass moved tone_error by 0.018 to 0.069 dB from the committed deck, so neither was kept. Trapezoidal integration alone moved it by 0.007 dB, and with xtrtol at 14 and 25 the figure stayed at +0.013 dB while the rejected points fell from 4,674 to 368. The filter bench now uses trapezoidal integration with `xtrtol=25` and the breakpoints of the search only. It takes 19,777 accepted time points and 10.7 min of analysis at tt (sim filter tt, alone on the machine), with tone_error +0.0126 dB, 0.011 dB from the committed deck. At ss_cold and ff_hot the same deck gives -0.032 and +0.023 dB against +0.024 and +0.014 dB with the Gear deck (sim filter at each corner, commit 7e04e49, against the CI run of 8c47561), a shift of 0.056 dB at ss_cold; the 0.02 dB bound was held at tt. The run takes 10.7, 11.0 and 12.2 min of analysis at tt, ss_cold and ff_hot (README). The mean of vout over the last tone period (offset_mv) went from 0.90 mV with Gear to 1.58 to 4.35 mV with the other settings, so the integration settings alone move it by as much as the 2 mV agreement that the switch-charge check (signoff/pending) asks for.
+
+## Settled mean of vout against the switch-charge estimate
+
+The filter bench printed the mean of vout over the last tone period as its offset, 1.58, 1.26 and 1.74 mV at tt, ss_cold and ff_hot, against 0.04, -0.28 and 0.55 mV that the switch charge of integrator 6 gives through the charge equations. The two differed by 1.2 to 1.5 mV with that deck and by up to 3.9 mV with the Gear deck before it, so the check could not be decided.
+
+The cause is that the ideal ladder's own output has a mean of 2.98 mV over that period. The tone starts from rest 2 ms before, and the 268 Hz pole pair still rings, so a period of vout does not average to zero even in a perfect filter. The bench now subtracts the ideal ladder's output, sample by sample, before it takes the mean (`last_period_offset` in `empal/filter_post.py`). With the committed deck this gives -1.40, -1.72 and -1.24 mV at tt, ss_cold and ff_hot (sim filter at each corner, commit 7d4215a with the subtraction), which lie 1.44, 1.44 and 1.78 mV from the switch-charge estimate, inside the 2 mV of the check. The raw mean had come close to the estimate only because the ideal mean of +2.98 mV and the filter's own -1.4 mV partly cancelled.
+
+The remaining -1.2 to -1.7 mV has the same sign at every corner and was not traced. Its size is that of the shift the integration settings alone cause in the same mean (table above), and charge injection that depends on the tone's level at the switches would also give a DC part that the switch_charge bench, run at vcm, cannot see. The output_offset row is taken from the offset bench (doc/offset.md), not from this mean.
