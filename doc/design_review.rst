@@ -83,7 +83,10 @@ A covering run that has not been made yet is marked *not run*, and its item stan
        15 mV on 5 to 16 % of seeds.
      - costs margin
      - OTA input offset sigma of 3.5 mV or less.
-     - offset bench *not run* (not built).
+     - ``empal/offset.py`` (row output_offset), 30 samples at tt with the core extracted:
+       OTA offset sigma 2.42 mV, output_offset -0.004 to 0.101 mV as mean +- 3 sigma
+       (doc/offset.md). With the product ladder only OTA 6 reaches vout, with a weight of
+       -0.0099.
    * - 9
      - CI time. A deck whose step is tied to the 5 ns edges needs 500k points, about 25 min a
        corner, and 2-core machines double the total.
@@ -107,8 +110,9 @@ A covering run that has not been made yet is marked *not run*, and its item stan
        corner and carried through the ladder's charge equations.
      - ``benches/switch_charge.sp`` measures each integrator's charge a cycle with zero
        input, and its post script carries it through the charge equations. The project row
-       switch_charge_offset gives 5.1 mV at tt, 4.2 mV at ss_cold and 6.0 mV at ff_hot. The
-       offset bench with mismatch, which must add this, is not built (signoff/pending).
+       switch_charge_offset gave 5.1 mV at tt, 4.2 mV at ss_cold and 6.0 mV at ff_hot on
+       the reference ladder, and gives 0.04, -0.28 and 0.55 mV on the product ladder. The
+       offset bench adds the tt figure to every mismatch sample (doc/offset.md).
    * - 12
      - Unsettled bias at calibration. If rst_n rises while the supply is still ramping, the
        first decisions are taken on a half-current replica and a high-gain part keeps a code
@@ -125,7 +129,7 @@ Second round
 
 The plan was changed to the product ladder and read again (findings 13 to 22). Model figures
 are from ``python3 -m empal.swing`` and ``python3 -m pytest -q tests``; transistor figures
-name their bench. Finding 19 is covered by the offset bench, which is not built yet.
+name their bench.
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +148,8 @@ name their bench. Finding 19 is covered by the offset bench, which is not built 
        (``empal/synthesis.py``, ``cells/ladder.spice``). The reference ladder is a test case
        in ``tests/cases/``.
      - ``tests/test_product_ladder.py``: 29.9 dB at 100 Hz, 28.7 dB at 10 kHz, 60.9 dB a
-       decade below 100 Hz with ideal amplifiers. The model bench rows are not built.
+       decade below 100 Hz with ideal amplifiers. The model bench (rows atten_100, atten_10k)
+       gives 29.84 and 28.69 dB at tt with the OTA from transistor runs (doc/model.md).
    * - 14
      - The right-direct form closes a capacitive loop between two phase-2 OTAs with a 10.7 us
        mode at ss_cold and ripples 0.87 dB at A = 92.
@@ -157,7 +162,7 @@ name their bench. Finding 19 is covered by the offset bench, which is not built 
      - The load termination cannot damp the sixth integrator without losing a zero at DC.
      - deviation
      - Load termination on integrator 5, stated in ``doc/ladder.md``.
-     - the ideal response tests above. The datasheet is not built.
+     - the ideal response tests above, and the deviations of ``doc/datasheet.md``.
    * - 16
      - The odd integrators were the Nagaraj-86 core with C_h = C_int, and nothing showed the
        reference's equation (4) on transistors.
@@ -187,13 +192,12 @@ name their bench. Finding 19 is covered by the offset bench, which is not built 
      - The switch-charge offset estimate did not match the settled mean of vout.
      - blocks output_offset
      - The filter bench prints the settled mean of vout (offset_mv).
-     - The offset bench is not built. With the product ladder only integrator 6 reaches vout
-       at DC. The estimate is 0.04, -0.28 and 0.55 mV at tt, ss_cold and ff_hot against
-       settled means of 0.90, 0.94 and 4.42 mV in the whole filter with Gear integration (CI
-       run of 2026-12-23 on a clean clone of 8c47561) and 1.58, 1.26 and 1.74 mV with the
-       trapezoidal deck (CI run of 03e7365). The integration settings alone move that mean
-       by up to 3.5 mV (doc/failures.md), so the whole filter does not decide the check;
-       listed.
+     - The filter bench's mean had kept the ideal ladder's own last-period mean of 2.98 mV,
+       the ring of its 268 Hz pole pair. Less that, the filter gives -1.40, -1.72 and -1.24 mV
+       at tt, ss_cold and ff_hot (sim filter at each corner, commit 7d4215a), within 1.44,
+       1.44 and 1.78 mV of the switch-charge estimate of 0.04, -0.28 and 0.55 mV. The
+       common -1.4 mV is not traced (doc/failures.md). The row output_offset comes from the
+       offset bench (finding 8).
    * - 20
      - The replica's chord gain is 1.9 % above the filter OTA's small-signal gain at ss_cold.
      - costs margin of ota_gain
@@ -211,5 +215,6 @@ name their bench. Finding 19 is covered by the offset bench, which is not built 
      - The leapfrog still couples ripple to gain and capacitor matching.
      - costs margin of ripple
      - LDI termination fix and the A0 = 100 corrections.
-     - ``tests/test_product_ladder.py`` at A = 92 to 108 (0.302 dB or less). Capacitor
-       mismatch in the model bench is not built.
+     - ``tests/test_product_ladder.py`` at A = 92 to 108 (0.302 dB or less). The model
+       bench draws the kit's MIM matching 100 times and the ripple stays at 0.303 dB at every
+       corner and crossing (doc/model.md, doc/corners.md).

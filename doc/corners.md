@@ -97,6 +97,20 @@ These are the runs with the comparator strobe that ends with p2d and with the dr
 | ss, low passives | 97.99 | 0.98998 | 0.99000 | -0.0017 % | pass |
 | ff, high passives | 107.93 | 0.99089 | 0.99090 | -0.0012 % | pass |
 
+## Error-and-noise model
+
+`signoff sim CONFIG model SUFFIX` at commit db7a242 (doc/model.md; rows ripple, atten_100, atten_10k, thd and the stretch row dynamic_range):
+
+| Crossing | Code | A | Ripple (dB) | 100 Hz (dB) | 10 kHz (dB) | THD (dBc) | DR (dB) | 1 kHz gain (dB) | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| slow, hot | 8 | 101.8 | 0.303 | 29.85 | 28.68 | -98 | 50.3 | -5.960 | pass |
+| fast, cold | 7 | 102.0 | 0.303 | 29.85 | 28.68 | -112 | 50.9 | -5.960 | pass |
+| fast, hot, 1.7 V | 8 | 99.7 | 0.303 | 29.84 | 28.69 | -90 | 49.0 | -5.959 | pass |
+| ss, low passives | 9 | 101.2 | 0.303 | 29.85 | 28.68 | -106 | 50.9 | -5.959 | pass |
+| ff, high passives | 6 | 101.2 | 0.303 | 29.85 | 28.68 | -112 | 50.3 | -5.960 | pass |
+
+The GOC corrections hold the response within 0.001 dB of the corners at every crossing. The distortion rises most at the fast, hot crossing with the 1.7 V supply, where the OTA's output headroom is least, and stays 30 dB inside the row. The dynamic range misses the 60 dB stretch row at every crossing, as at the corners.
+
 ## Calibration under mismatch
 
 `signoff sim signoff/empal.toml cal --corner ss_cold --samples 10` and the same with `--corner ff_hot` (rows ota_gain_mismatch, 92 to 108, and cal_cycles), with the OTA, bias and trim_load extracted and the comparator strobe that ends with p2d. Each sample draws mismatch between the replica and the filter OTA with the fixed seeds of the configuration. The nominal run of each corner is listed first.

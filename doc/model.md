@@ -49,13 +49,15 @@ The output noise density is the sum over all sources of their variance times |H(
 
 ## Results
 
-From `signoff sim signoff/empal.toml model --corner C` at commit 8476760, with the drawn cells extracted:
+From `signoff sim signoff/empal.toml model --corner C` at commit db7a242, with the drawn cells extracted:
 
 | Corner | Code | A | Ripple (dB) | 100 Hz (dB) | 10 kHz (dB) | THD (dBc) | kT/C noise (uV) | OTA noise (uV) | DR (dB) | 1 kHz gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 7 | 100.0 | 0.303 | 29.84 | 28.69 | -110 | 85 | 527 | 50.4 | -5.959 |
-| ss_cold | 8 | 100.6 | 0.303 | 29.84 | 28.69 | -105 | 75 | 435 | 52.1 | -5.959 |
-| ff_hot | 7 | 99.6 | 0.303 | 29.84 | 28.69 | -107 | 92 | 630 | 48.9 | -5.959 |
+| ss_cold | 8 | 100.6 | 0.303 | 29.85 | 28.69 | -105 | 75 | 435 | 52.1 | -5.959 |
+| ff_hot | 7 | 99.6 | 0.303 | 29.84 | 28.69 | -107 | 92 | 630 | 48.9 | -5.958 |
+
+The crossings of doc/corners.md are in its model section.
 
 Every binding row of the model is met with margin. The transistor filter bench gives -5.98 dB for the 1 kHz gain at tt, so the model agrees within 0.03 dB (goal model_agreement_db, 0.5 dB).
 
