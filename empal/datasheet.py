@@ -110,16 +110,24 @@ def corner_cells(row, entries):
     """Text of each corner's column: one value, or the spread and statistic of samples."""
     cells = {}
     for corner in CORNERS:
-        mine = [(where, value) for where, value, _ in entries if where == corner or where.startswith(corner + " ")]
+        mine = [(where, value) for where, value, _ in entries if re.split(r"[ ,]", where)[0] == corner]
         if not mine:
             continue
-        if len(mine) == 1 and mine[0][0] == corner:
-            cells[corner] = f"{mine[0][1]:.4g}"
+        if "samples" not in row:
+            cells[corner] = "; ".join(f"{value:.4g}" if where == corner else f"{value:.4g} ({where[len(corner):].strip()})"
+                                      for where, value in mine)
         else:
+            # The values file gives a sampled row's extremes, or its statistic's bounds.
             values = [value for _, value in mine]
+            count = row.get("samples", len(values))
             statistic = row.get("statistic")
-            cells[corner] = (f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)" if statistic is None
-                             else f"{values[0]:.4g} ({statistic} of {row['samples']} samples)")
+            spread = f"{min(values):.4g} to {max(values):.4g}" if len(values) > 1 else f"{values[0]:.4g}"
+            if statistic is None:
+                cells[corner] = f"{spread} ({count} samples)"
+            elif statistic == "3sigma":
+                cells[corner] = f"{spread} (mean +- 3 sigma of {count} samples)"
+            else:
+                cells[corner] = f"{spread} ({statistic} of {count} samples)"
     return cells
 
 

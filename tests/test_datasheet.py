@@ -20,13 +20,22 @@ def test_values_by_row_and_corner(tmp_path):
     values = datasheet.read_values(write_run(tmp_path))
     assert values["ota_gain"] == [("tt", 100.0, "schematic"), ("ss_cold", 100.5, "schematic")]
     cells = datasheet.corner_cells({"name": "ota_gain_mismatch", "samples": 10}, values["ota_gain_mismatch"])
-    assert cells == {"tt": "98.5 to 107.1 (2 samples)"}
+    assert cells == {"tt": "98.5 to 107.1 (10 samples)"}
 
 
-def test_statistic_of_samples(tmp_path):
-    entries = [("tt sample 1", 3.2, "configured")]
+def test_statistic_of_samples():
+    entries = [("tt, 3sigma of 30 samples", -0.0037, "configured"), ("tt, 3sigma of 30 samples", 0.1008, "configured")]
     cells = datasheet.corner_cells({"samples": 30, "statistic": "3sigma"}, entries)
-    assert cells == {"tt": "3.2 (3sigma of 30 samples)"}
+    assert cells == {"tt": "-0.0037 to 0.1008 (mean +- 3 sigma of 30 samples)"}
+    cells = datasheet.corner_cells({"samples": 30, "statistic": "sigma"}, [("tt, sigma of 30 samples", 2.4, "configured")])
+    assert cells == {"tt": "2.4 (sigma of 30 samples)"}
+
+
+def test_corner_names_do_not_overlap():
+    entries = [("ss_cold", 1.0, "configured"), ("ss_cold temp=85.0", 2.0, "configured"), ("tt", 3.0, "configured")]
+    cells = datasheet.corner_cells({}, entries)
+    assert cells["tt"] == "3"
+    assert cells["ss_cold"] == "1; 2 (temp=85.0)"
 
 
 @pytest.mark.parametrize("text", [VALUES.replace("100.5", "none"), "row,value\nota_gain,1\n", ""])
