@@ -11,7 +11,7 @@ configs = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 layout_cells = ng_switches ota bias trim_load
 magicrc = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl sim test check signoff swing crossings model layout plot datasheet clean
+.PHONY: all rtl sim test check signoff swing crossings overload model layout plot datasheet clean
 
 all: rtl
 
@@ -57,6 +57,23 @@ plot: $(layout_cells:%=build/gds/%.gds)
 # PASSIVE CROSSINGS, OUTSIDE CI
 crossings:
 	$(PYTHON) -m empal.crossings build/crossings/empal_crossings.toml
+
+# OVERLOAD RECOVERY, OUTSIDE CI
+# The bench has no row, so it runs from a copy of signoff/empal.toml and signoff
+# run never sees it. Each corner gets its own name, because signoff sim empties
+# the run folder of its configuration and two corners may run at once.
+# AMPLITUDE sets the burst amplitude in volts (0.5 in the deck).
+overload_name = empal_overload_$(corner_name)$(if $(TEMP),_$(TEMP)C)$(if $(AMPLITUDE),_$(AMPLITUDE)V)
+overload_config = build/overload/$(overload_name).toml
+
+overload: rtl layout
+	mkdir -p build/overload
+	sed 's/^name = "empal"$$/name = "$(overload_name)"/' signoff/empal.toml >$(overload_config)
+	grep -q '^name = "$(overload_name)"$$' $(overload_config)
+	printf '%s\n' '' '# Written by make overload, for runs outside CI.' '[[bench]]' 'name = "overload"' \
+	  'deck = "benches/overload.sp"' 'post = "python3 -m empal.overload_post"' 'minutes = 60' >>$(overload_config)
+	$(SIGNOFF) sim $(overload_config) overload --corner $(corner_name) $(if $(TEMP),--at temp=$(TEMP)) \
+	  $(if $(AMPLITUDE),--at overload_amp=$(AMPLITUDE))
 
 # NOT BUILT YET (signoff/pending)
 model datasheet:
