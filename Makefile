@@ -6,6 +6,8 @@ CONFIG ?= signoff/empal.toml
 CORNER ?= tt
 TEMP ?=
 
+unexport TEMP
+
 corner_name = $(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
 configs = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 layout_cells = ng_switches ota bias trim_load
@@ -75,9 +77,18 @@ overload: rtl layout
 	$(SIGNOFF) sim $(overload_config) overload --corner $(corner_name) $(if $(TEMP),--at temp=$(TEMP)) \
 	  $(if $(AMPLITUDE),--at overload_amp=$(AMPLITUDE))
 
-# NOT BUILT YET (signoff/pending)
-model datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+# ERROR-AND-NOISE MODEL AT ONE CORNER
+model: rtl layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(corner_name) $(if $(TEMP),--at temp=$(TEMP))
+
+# DATASHEET
+# It is written from the last sign-off run of each configuration, so a clean clone
+# runs them first (about 30 min on eight cores).
+build/signoff/%/report.json: | rtl layout
+	$(SIGNOFF) run signoff/$*.toml
+
+datasheet: build/signoff/empal/report.json build/signoff/empal_core/report.json
+	$(PYTHON) -m empal.datasheet
 
 clean:
 	rm -rf build
