@@ -84,6 +84,10 @@ The limit is 60 deg. On the schematic the same deck gives 65.5 deg at tt (`signo
 | ota_codes: gm (uS) | 146.77 | 146.73 |
 | ota_codes: supply current (uA) | 51.26 | 51.25 |
 
+## Planted fault
+
+The planted fault `tests/faults/ng_switches_vcm_on_ci_track.patch` moves the vcm track of ng_switches to the height of the ci track. The vcm side of the y-to-vcm gate then drops its via2 onto the ci bar, and its metal3 pin overlaps that bar, so ci is shorted to vcm in a layout that is still free of DRC violations. It is declared in `signoff/empal_core.toml` and caught by LVS. In a patched copy of commit f48890c with ng_switches redrawn (`make build/gds/ng_switches.gds`), `signoff run signoff/empal_core.toml --only drc` passes on all four cells and `--only lvs` fails the item ng_switches with "the ports ci and vcm are shorted". Without the patch the same LVS run matches 8 devices and 13 ports. `signoff run signoff/empal_core.toml --only faults` at commit aa61e93 reports the fault caught by lvs:ng_switches.
+
 ## Open points
 
 - The mirror rows have no MOS dummies. Their cascodes stand at the row ends, so every mirror unit has a neighbour of its own row on both sides.
