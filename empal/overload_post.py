@@ -142,6 +142,7 @@ def figures(folder, ladder_file="cells/ladder.spice"):
         "gain_1k_db": error_db(amplitude, tone),
         "vout_amplitude_mv": 1e3 * amplitude,
         "offset_mv": 1e3 * float(np.mean(measured[-last:])),
+        "ideal_offset_mv": 1e3 * float(np.mean(reference[-last:])),
     }
     for number, error in enumerate(errors, start=1):
         result[f"error_db_period_{number}"] = error
