@@ -118,3 +118,44 @@ These are the runs with the comparator strobe that ends with p2d and with the dr
 Every search ends in 17 cycles. At ss_cold the replica's chord gain lies 0.9 to 2.7 % above its small-signal gain, against 0.5 % in the plan, and the filter OTA's gain at the chosen code spans 97.04 to 103.14. At ff_hot the chord gain lies 0.1 to 0.5 % below the small-signal gain, and the filter OTA spans 98.99 to 101.55. The same run at tt gives 96.57 to 107.06, where sample 9 holds its replica at 101.24 and its filter OTA at 107.06, the widest replica-to-OTA mismatch of the three corners. Every sample of ota_gain is inside 92 to 108 at every corner, so the chord-gain difference at ss_cold does not move a sample outside the row. The difference itself is not explained yet.
 
 Before the strobe was shortened, the same tt run on the extracted cells spread from 92.9 to 114.5, because the StrongARM flipped inside its strobe (failures.md).
+
+## Overload recovery
+
+The overload bench (`benches/overload.sp`) runs the whole filter on the extracted core through reset and calibration, as the filter bench does. From 260 us vin then carries 1 Vpp at 1 kHz for 0.5 ms, which is one positive half period, and at the zero crossing that ends it the amplitude drops to the 0.1 V tone, which runs for 2 ms. `empal/overload_post.py` reads vout 50 ns before the end of each phase 2 and compares it with the ladder at its design values with ideal amplifiers, fed from rest with the same input samples. We measure:
+
+- the amplitude error against the ideal ladder over the first whole tone period after the burst and over the last one
+- the recovery time, from the first output sample after the burst to the end of the first one-period window after which every window, moved one sample at a time, stays within 1 dB (or 0.1 dB) of the ideal ladder
+- the peak distance of each integrator output from vcm, and the time it spends beyond vcm +- 0.35 V
+- the supply current a clock period at a time, the trim code and whether cal_done stays asserted
+
+One tone period (1000 us) is the shortest recovery time. The 2 ms of tone hold 199 samples after the burst, so 1990 us is the longest the run can report. The burst is the full-scale input of the ladder's scaling (doc/ladder.md) and has a large low-frequency content, so it also excites the slow pole pair near 268 Hz. Both records still carry that transient at the end of the run, which is why the last tone period has a mean of about 26 mV in the ideal ladder too.
+
+The figures are from `make overload CORNER=tt`, `make overload CORNER=ss` (ss_cold) and `make overload CORNER=ff` (ff_hot) at commit e3112ad, three runs at once beside other jobs on the machine, each on one thread, taking 9.8, 10.9 and 10.0 min. The same runs at f48890c, before ideal_offset_mv was added, gave the same figures.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| error_db_period_1: first period after the burst (dB) | +0.037 | -0.090 | +0.059 |
+| error_db: last period (dB) | +0.073 | -0.008 | +0.091 |
+| recovery_1db_us (us) | 1000 | 1000 | 1000 |
+| recovery_0p1db_us (us) | 1000 | 1860 | 1210 |
+| gain_1k_db: last period (dB) | -6.11 | -6.19 | -6.09 |
+| vout_amplitude_mv: last period (mV) | 49.49 | 49.03 | 49.59 |
+| offset_mv: mean of vout, last period (mV) | 25.94 | 25.73 | 26.24 |
+| ideal_offset_mv: the same for the ideal ladder (mV) | 26.24 | 26.24 | 26.24 |
+| peak_o1_mv (mV) | 270.9 | 307.9 | 268.8 |
+| peak_o2_mv (mV) | 135.3 | 148.4 | 136.9 |
+| peak_o3_mv (mV) | 165.4 | 175.5 | 147.3 |
+| peak_o4_mv (mV) | 208.8 | 222.2 | 214.8 |
+| peak_o5_mv, vout (mV) | 182.6 | 180.3 | 182.2 |
+| peak_o6_mv (mV) | 140.5 | 145.7 | 142.7 |
+| outside_o1_us to outside_o6_us (us) | 0 | 0 | 0 |
+| supply_before_ua: before the burst (uA) | 334.42 | 233.50 | 461.82 |
+| supply_max_ua: largest clock-period mean after it (uA) | 334.44 | 233.50 | 461.85 |
+| supply_last_ua: last tone period (uA) | 334.42 | 233.50 | 461.82 |
+| power_mw: last tone period (mW) | 0.602 | 0.397 | 0.877 |
+| trim_code | 7 | 8 | 7 |
+| cal_done_held | 1 | 1 | 1 |
+
+The filter recovers at every corner. The first period after the burst is already within 0.1 dB of the ideal ladder, and the 1 dB band holds from there on. At ss_cold and ff_hot later windows leave the 0.1 dB band again, which puts their 0.1 dB recovery times at 1.86 ms and 1.21 ms. At ss_cold that is only 0.13 ms before the longest time the run can report, so a longer tone would be needed to show that the error stays inside 0.1 dB.
+
+No integrator output leaves vcm +- 0.35 V (the largest is integrator 1 at 308 mV at ss_cold), so the burst does not clip and these runs do not test recovery from clipping. A larger burst can be run with `make overload AMPLITUDE=...`. The supply current after the burst stays within 0.03 uA of its value before it, the trim codes are those of the cal bench at each corner, and cal_done stays asserted. The mean of vout over the last period is within 0.6 mV of the ideal ladder's, so the burst leaves no offset of its own.
