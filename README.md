@@ -66,28 +66,32 @@ These commands cover the work:
 
 ```
 make sim CORNER=tt TEMP=27    # the whole filter on transistors: reset, calibration, 2 ms of a 1 kHz tone
+make model CORNER=tt          # the error-and-noise model at one corner, from OTA runs at that corner (about 20 s)
+make overload CORNER=tt       # the whole filter with a 1 Vpp burst of 0.5 ms before the tone (doc/corners.md)
 make layout                   # draws the four core cells in Magic, matches them to their schematics and extracts them
 make crossings                # writes the configuration with the passive crossings, for the runs of doc/corners.md
 make check                    # builds the logic and the layout, runs the tests and signoff run on each configuration
+make datasheet                # writes doc/datasheet.md and its plots from the last signoff run of each configuration
 ```
 
-`make sim` also takes `CORNER=ss` (ss_cold) and `CORNER=ff` (ff_hot). `.ci/run` installs what the checks use and runs `make check`.
+`make sim`, `make model` and `make overload` also take `CORNER=ss` (ss_cold) and `CORNER=ff` (ff_hot). `make datasheet` runs `signoff run` on each configuration first where no report exists (about 30 min on eight cores). `.ci/run` installs what the checks use and runs `make check`.
 
 One whole-filter run (reset, calibration and 2 ms of tone, 2.26 ms in all) takes 10.9 min at tt, 11.2 min at ss_cold and 12.3 min at ff_hot on one thread (10.7, 11.0 and 12.2 min of analysis), with the drawn cells extracted and each run alone on the machine (`signoff sim signoff/empal.toml filter --corner CORNER` under `/usr/bin/time -v`, 2026-12-23, commit 7e04e49). That is 19,777, 20,812 and 19,689 accepted time points, against 62,613 at tt (41.3 min) with the Gear deck of commit 7295d3c and 107,517 for the first deck. The bench uses trapezoidal integration with `xtrtol=25`, and its breakpoint sources run through the 18 cycles of the search only. Against the Gear deck the tone error moved from +0.024 to +0.013 dB at tt, from +0.024 to -0.032 dB at ss_cold and from +0.014 to +0.023 dB at ff_hot (CI run of 8c47561 against the runs above). The settings tried and their tone errors are in `doc/failures.md` ("Whole-filter run time").
 
 ## Tools
 
-The project needs the sign-off command `signoff`, which is installed on the machine image. It runs the benches at the corners of `signoff/empal.limits.toml` and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic with the SKY130 kit under $PDK_ROOT, and Python 3 with numpy, scipy and pytest (`requirements.txt`).
+The project needs the sign-off command `signoff`, which is installed on the machine image. It runs the benches at the corners of `signoff/empal.limits.toml` and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic with the SKY130 kit under $PDK_ROOT, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (the flow bench), and Python 3 with numpy, scipy, matplotlib and pytest (`requirements.txt`).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE |
-| rtl/ | trim_search.sv, the calibration search and sequencer |
+| rtl/ | trim_search.sv, the calibration search and sequencer; rtl/tb/ its self-checking bench and reset test |
+| flow/ | the OpenROAD flow of trim_search on sky130hd, with its constraints and timing script |
 | benches/ | ngspice decks, one per bench of `signoff/empal.toml` |
-| empal/ | the ladder model, the post scripts and their measurements |
-| tests/ | tests of the model and the measurements |
+| empal/ | the ladder model, the error-and-noise model, the offset bench, the post scripts and the datasheet generator |
+| tests/ | tests of the models and the measurements; tests/cases/ the reference ladder, tests/faults/ the planted faults |
 | layout/ | Magic Tcl scripts of the drawn cells and the script of doc/core_layout.png |
-| doc/ | ladder notes, design review, design failures, block figures, layout notes |
-| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | datasheet, ladder notes, model, offset, logic, block figures, crossings, layout notes, design review, design failures |
+| signoff/ | the configurations, the locked limits and the pending list |

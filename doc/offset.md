@@ -17,7 +17,7 @@ The offset bench (`python3 -m empal.offset`, row output_offset) runs one ngspice
 - sets the six filter OTAs to that code and reads each input offset in unity feedback, as the output's distance from vcm times 1 + 1/A;
 - reads each OTA's gain by AC at 10 Hz.
 
-`empal/offset.py` checks that the printed trials follow the search rule, weights the six offsets at the six gains, and adds the switch charge of integrator 6 through its charge weight. That charge is the nominal figure of the switch_charge bench at the corner (0.022 fC a cycle at tt), because a transient fine enough to resolve it takes about 18 minutes. Mismatch in the switches' own charge is therefore not in the figure. A sample takes about 16 s.
+`empal/offset.py` checks that the printed trials follow the search rule, weights the six offsets at the six gains, and adds the switch charge of integrator 6 through its charge weight. That charge is the nominal figure of the switch_charge bench at the corner (0.022, -0.139 and 0.273 fC a cycle at tt, ss_cold and ff_hot, `signoff sim signoff/empal.toml switch_charge` at each corner, commit 7d4215a), because a transient fine enough to resolve it takes about 18 minutes. Mismatch in the switches' own charge is therefore not in the figure. A sample takes about 16 s.
 
 ## Results
 
