@@ -234,12 +234,15 @@ def plot_calibration(folder, out):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    styles = {"tt": ("-", 4.0), "ss_cold": ("--", 1.5), "ff_hot": ("-.", 1.5)}
     for corner in CORNERS:
         time, code, done = calibration_trace(folder, corner)
-        line, = axes.step(1e6 * time, code, where="post", label=f"trim code, {corner}")
+        style, width = styles.get(corner, ("-", 1.5))
+        line, = axes.step(1e6 * time, code, where="post", ls=style, lw=width, alpha=0.6 if width > 2 else 1.0,
+                          label=f"trim code, {corner}")
         if done.any():
             axes.axvline(1e6 * time[np.argmax(done)], color=line.get_color(), lw=0.8, ls=":")
-    axes.set_xlabel("time from supply on (us); dotted: cal_done")
+    axes.set_xlabel("time from supply on (us); thin dotted lines: cal_done")
     axes.set_ylabel("trim code")
     axes.set_yticks(range(0, 16, 2))
     axes.grid(True, alpha=0.3)
@@ -286,7 +289,26 @@ def model_table(folder):
     return "\n".join(lines)
 
 
-def write(run_folders, doc):
+def open_items(path):
+    """The pending list as a table: every row is a key, two or more spaces, and its reason."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    lines = ["| Item | Reason |", "|---|---|"]
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        parts = re.split(r"\s{2,}", line.strip(), maxsplit=1)
+        if len(parts) != 2:
+            raise DatasheetError(f"{path}: {line!r} has no reason")
+        key, reason = parts
+        lines.append(f"| {key} | {reason.strip()} |")
+    if len(lines) == 2:
+        return "Nothing is open."
+    return "\n".join(lines)
+
+
+def write(run_folders, doc, pending="signoff/pending"):
     doc = Path(doc)
     main_run, core_run = run_folders
     plots = {"response": plot_response, "trim": plot_trim, "calibration": plot_calibration}
@@ -294,7 +316,8 @@ def write(run_folders, doc):
         plot(main_run, doc / f"datasheet_{name}.png")
     text = TEMPLATE.format(
         run=run_name(main_run), core_run=run_name(core_run), results=results_table(run_folders),
-        calibration=calibration_table(main_run), model=model_table(main_run), goal=goal_text(main_run))
+        calibration=calibration_table(main_run), model=model_table(main_run), goal=goal_text(main_run),
+        open_items=open_items(pending))
     (doc / "datasheet.md").write_text(text)
 
 
@@ -397,6 +420,12 @@ The drawn core is one OTA with its bias and trim_load, and the switches of one N
 - The ladder is the leapfrog member of the reference's family of decompositions, not the right-direct (BI) member. The right-direct form of this prototype closes a capacitive loop between two OTAs that take charge in the same phase, which cannot settle in a phase and ripples 0.87 dB at A = 92.
 - There is no unswitched loop capacitor to split. The split-capacitor correction applies instead to the branches that sample a Ki-89 output in its hold phase.
 - The switch set of the Ki-Temes Ki-89 circuit was not available. The ki89 cell reproduces the property the reference uses (its equation (4)), and the ki89 bench shows it on transistors.
+
+## Open items
+
+These are the rows of `signoff/pending` when the datasheet was written: figures not met yet, and misses of the project's own tests.
+
+{open_items}
 """
 
 

@@ -71,3 +71,28 @@ def test_model_agreement(tmp_path):
     assert "0.019 dB from the transistors'" in datasheet.goal_text(run)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.goal_text(write_run(tmp_path / "other"))
+
+
+# OPEN ITEMS
+
+def test_open_items_from_the_pending_list(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("empal:spec:thd          -58 dBc at ff_hot\ntrim range    the codes span 0.77 to 1.26\n\n")
+    table = datasheet.open_items(pending).splitlines()
+    assert table[2] == "| empal:spec:thd | -58 dBc at ff_hot |"
+    assert table[3] == "| trim range | the codes span 0.77 to 1.26 |"
+
+
+def test_open_items_without_a_reason_or_list_fail(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("empal:spec:thd\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.open_items(pending)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.open_items(tmp_path / "absent")
+
+
+def test_empty_pending_list(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    assert datasheet.open_items(pending) == "Nothing is open."
