@@ -25,33 +25,38 @@ Every coupling is a switched capacitor between a Ki-89 integrator (KI, charge ta
 
 ## Results
 
-The transistor figures are from `signoff run signoff/empal.toml` and `signoff run signoff/empal_core.toml` in the CI run of 2026-12-23 on a clean clone of commit 03e7365, which took 25.2 min on eight cores and ended SIGNOFF OPEN for empal and SIGNOFF PASS for empal_core (the run of 8c47561 before it took 41.1 min). That run prints power and gain_1k_transistor at tt only; their ss_cold and ff_hot figures are from `signoff sim signoff/empal.toml filter` at each corner at commit 7e04e49, each run alone on the machine, whose filter deck places the same breakpoints and gives the same tt figures. In these runs the OTA, bias, trim_load and ng_switches are simulated from their extracted layouts (capacitance only) and every other cell from its schematic, which the Source column gives as "extracted core". The model figures are from `python3 -m empal.swing` (ideal-capacitor model), which is not yet the model bench of the specification, so its rows stay open. Block figures are in `doc/blocks.md`, the drawn core in `doc/layout.md`, the crossings and mismatch runs in `doc/corners.md`, the ladder in `doc/ladder.md`, the design review in `doc/design_review.rst` and the design failures in `doc/failures.md`.
+The figures are from `signoff run signoff/empal.toml` and `signoff run signoff/empal_core.toml` in the CI run of 2026-12-24 on a clean clone of commit bd399dd, which took 25 min on eight cores and ended SIGNOFF PASS for both configurations. That run prints power and gain_1k_transistor at tt only; their ss_cold and ff_hot figures are from `signoff sim signoff/empal.toml filter` at each corner at commit 7d4215a, whose filter deck is the one of the CI run. In these runs the OTA, bias, trim_load and ng_switches are simulated from their extracted layouts (capacitance only) and every other cell from its schematic, which the Source column gives as "extracted core". "Model" rows come from the error-and-noise model (`doc/model.md`), fitted to OTA runs at each corner. `doc/datasheet.md` holds every row of the same run. Block figures are in `doc/blocks.md`, the drawn core in `doc/layout.md`, the crossings, mismatch and overload runs in `doc/corners.md`, the ladder in `doc/ladder.md`, the offset in `doc/offset.md`, the logic and its flow in `doc/logic.md`, the design review in `doc/design_review.rst` and the design failures in `doc/failures.md`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | tone_error_tt, tone_error: last-period amplitude against the ideal ladder (dB) | -1 to 1 | +0.013 | -0.032 | +0.023 | extracted core |
-| gain_1k_transistor: 1 kHz gain (dB) | stretch | -5.98 | -6.02 | -5.97 | extracted core; ss_cold and ff_hot from sim filter at 7e04e49 |
-| power (mW) | 0.9 at tt | 0.60 | 0.40 | 0.88 | extracted core; ss_cold and ff_hot from sim filter at 7e04e49 |
+| gain_1k_transistor: 1 kHz gain (dB) | stretch | -5.98 | -6.02 | -5.97 | extracted core; ss_cold and ff_hot from sim filter at 7d4215a |
+| power (mW) | 0.9 at tt | 0.60 | 0.40 | 0.88 | extracted core; ss_cold and ff_hot from sim filter at 7d4215a |
+| ripple, 300 to 3400 Hz (dB) | 0.5 | 0.303 | 0.303 | 0.303 | model |
+| atten_100 (dB) | 26 or more | 29.84 | 29.84 | 29.84 | model |
+| atten_10k (dB) | 26 or more | 28.69 | 28.68 | 28.69 | model |
+| thd, 1 kHz at 0.5 Vpp output (dBc) | -60 | -110 | -105 | -107 | model |
+| dynamic_range (dB) | 60, stretch | 50.4 | 52.1 | 48.9 | model, missed |
+| gain_1k_model (dB) | stretch | -5.96 | | | model |
+| output_offset, mean +- 3 sigma of 30 samples (mV) | -15 to 15 | -0.004 to 0.101 | | | extracted core under mismatch, model weights |
 | ota_gain: filter OTA at the chosen code | 92 to 108 | 100.0 | 100.5 | 99.5 | extracted core |
 | ota_gain_mismatch: 10 samples at tt | 92 to 108 | 96.6 to 107.1 | | | extracted core |
 | cal_cycles: reset release to cal_done | 40 | 17 | 17 | 17 | extracted core |
 | ota_phase_margin (deg) | 60 or more | 64.7 | 64.5 | 64.1 | extracted core |
 | core_phase_margin, empal_core (deg) | 60 or more | 64.8 | 64.2 | 64.2 | extracted core |
 | bias_startup (us) | 20 | 13.8 | 16.1 | 12.5 | extracted core |
+| logic_failures, logic_reset_unknowns | 0 | 0, 0 | | | RTL in Icarus |
+| flow_setup_slack, flow_hold_slack (ns), flow_violations | 0 or more, 0 | 3997.8, 0.103, 0 | | | routed trim_search, slow and fast corners |
 | switch_charge_offset, project row (mV) | -15 to 15 | 0.04 | -0.28 | 0.55 | extracted core and model |
 | ota_gain_ramp, project row | 92 to 108 | 100.3 | 101.0 | 99.5 | extracted core |
 | ota_gain_restart, project row | 92 to 108 | 100.3 | 101.0 | 99.5 | extracted core |
 | ki89_ratio, project row (%) | -0.1 to 0.1 | -0.0023 | -0.0020 | -0.0025 | extracted core |
 | integrator_settling, project row (us) | 4 | 1.90 | 1.54 | 1.57 | extracted core |
 | cal_sign_high_hot, project row: decisions 'high' at 1111, 85 C | 3 | 3 | 3 | 3 | extracted core |
-| ripple, 300 to 3400 Hz (dB) | 0.5 | 0.290 | | | model, not signed off |
-| atten_100 (dB) | 26 or more | 29.9 | | | model, not signed off |
-| atten_10k (dB) | 26 or more | 28.7 | | | model, not signed off |
-| thd, output_offset, dynamic_range | | not built | | | |
 
-The model figures are those of the product ladder at its design values with ideal amplifiers. With the netlist's corrected values at A = 92 to 108 the ripple is 0.301 to 0.302 dB and the attenuation 29.8 to 29.9 dB at 100 Hz.
+The model's 1 kHz gain lies 0.020 dB from the transistor filter's at tt (goal model_agreement_db, 0.5 dB). The stretch row dynamic_range is missed by about 10 dB, because each OTA samples its white noise over its whole unity-gain bandwidth (`doc/model.md`). Four planted faults, each a patch applied to a copy by `signoff run`, are caught in the same run: a halved damping capacitor (row ripple), an inverted decision sense in trim_search (row logic_failures), the bias start-up injector's gate tied to the wrong node (row bias_startup), and a ci-to-vcm short in the drawn ng_switches (LVS of empal_core).
 
-Rows that are not met, and parts of the specification not built yet, are listed in `signoff/pending`, which CI prints. Because of them the sign-off ends in SIGNOFF OPEN, so EMPAL is not signed off yet.
+Rows that are not met, and the project's own open items, are listed in `signoff/pending`, which CI prints. Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 
 ## Deviations from the specification
 
