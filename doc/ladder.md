@@ -81,7 +81,7 @@ From `python3 -m empal.swing` (ideal capacitors, OTA gain as given, no offsets).
 | corrected | 100 | 0.302 | -5.97 | 29.9 | 28.7 | 60.9 |
 | corrected | 92 | 0.302 | -5.97 | 29.8 | 28.7 | 60.9 |
 
-The passband gain is -6 dB, as expected of a doubly terminated ladder, so 0.5 Vpp at the output takes about 1 Vpp at the input. The lower skirt falls 60.9 dB from 10 to 100 Hz, the three zeros at DC. These are model figures with ideal capacitors; the model bench, with capacitor mismatch and the corner's OTA, is not built yet.
+The passband gain is -6 dB, as expected of a doubly terminated ladder, so 0.5 Vpp at the output takes about 1 Vpp at the input. The lower skirt falls 60.9 dB from 10 to 100 Hz, the three zeros at DC. These are figures with ideal capacitors. The model bench adds capacitor mismatch and the OTA of each corner (doc/model.md).
 
 Peak of every integrator output from 100 Hz to 10 kHz at 0.5 Vpp output, with the offset and switch-charge weights at A = 100 (same command):
 
