@@ -25,7 +25,8 @@ build/rtl/trim_search.vvp: rtl/trim_search.sv
 rtl: build/rtl/trim_search.vvp
 
 # WHOLE FILTER AT ONE CORNER
-sim: rtl
+# The configuration simulates the drawn core from its extracted layout, so it is built first.
+sim: rtl layout
 	$(SIGNOFF) sim $(CONFIG) filter --corner $(corner_name) $(if $(TEMP),--at temp=$(TEMP))
 
 # MODEL TESTS AND SIGN-OFF
