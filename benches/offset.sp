@@ -1,8 +1,5 @@
 EMPAL offset bench: the replica's trim search, then six filter OTAs at the chosen code
 
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-
 * SUPPLY AND COMMON MODE
 * The inputs share one quiet vcm. Each load returns through its own resistor, so
 * the replica's load current in the chord and the loads' AC currents stay out of
@@ -79,7 +76,6 @@ cbreak6 inn6 drive 1T
 .options reltol=1e-6 vntol=1e-10
 
 .control
-set num_threads=1
 set numdgt=10
 
 * Vectors made after an analysis belong to its plot and vanish with the next,

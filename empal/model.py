@@ -1,8 +1,6 @@
 """Error-and-noise model of the filter at one corner, fitted to the OTA's own runs at that corner."""
 
 import os
-import re
-import subprocess
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -12,6 +10,7 @@ import numpy as np
 from .ladder import pole_radius, response, simulate, transfer
 from .measure import MeasureError, error_db, harmonics, last_period_amplitude, passband_figures
 from .netlist import read_ladder
+from .spice import read_printed, run_deck, write_deck
 from .waveform import read_wrdata
 
 FS = 100e3
@@ -65,43 +64,17 @@ class Blocks:
 
 # BLOCK RUNS
 
-def read_figures(text, names=FIGURES):
-    """Values of 'name = number' lines; each name must appear with one finite value."""
-    found = {}
-    for name in names:
-        values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", text)
-        if len(values) != 1:
-            raise ModelError(f"the block run printed {name} {len(values)} times")
-        try:
-            value = float(values[0])
-        except ValueError:
-            raise ModelError(f"the block run printed {name} = {values[0]}") from None
-        if not np.isfinite(value):
-            raise ModelError(f"the block run printed {name} = {values[0]}")
-        found[name] = value
-    return found
-
-
 def run_blocks(folder, header, netlist):
     """Simulates the OTA with its load and bias at the corner of the header."""
     folder = Path(folder)
-    title, body = DECK.read_text().split("\n", 1)
-    (folder / "blocks.sp").write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
     for stale in ("transfer.dat", "noise.dat"):
         (folder / stale).unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", "blocks.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "blocks.log").write_text(log)
-    if done.returncode != 0:
-        raise ModelError(f"ngspice stopped with code {done.returncode}, see {folder / 'blocks.log'}")
-    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
-    if errors:
-        raise ModelError(f"ngspice: {errors[0]}")
+    log = run_deck(write_deck(DECK, folder, header, netlist, "blocks.sp"))
     return read_blocks(folder, log)
 
 
 def read_blocks(folder, log):
-    figures = read_figures(log)
+    figures = read_printed(log, FIGURES)
     transfer_curve = read_wrdata(Path(folder) / "transfer.dat")
     noise = read_wrdata(Path(folder) / "noise.dat")
     for table, names in ((transfer_curve, ("output", "error")), (noise, ("frequency", "inoise_spectrum"))):

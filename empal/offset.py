@@ -1,9 +1,6 @@
 """Output offset of one mismatch sample: six OTA offsets at the code the replica's search picks."""
 
-import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +8,7 @@ import numpy as np
 
 from .ladder import charge_weights, offset_weights
 from .netlist import read_ladder
+from .spice import read_printed, run_deck, write_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "offset.sp"
@@ -29,7 +27,6 @@ SWITCH_CHARGE_FC = {"tt": 0.0219535, "ss_cold": -0.13904, "ff_hot": 0.27305}
 TRIALS = [f"trial_{kind}_{k}" for k in range(1, 5) for kind in ("code", "chord")]
 NAMES = TRIALS + ["code", "replica_chord", "replica_gain"] + \
     [f"offset_{k}_mv" for k in range(1, OTAS + 1)] + [f"gain_{k}" for k in range(1, OTAS + 1)]
-FAILURES = re.compile(r"^\s*error\b|aborted|timestep too small|singular matrix", re.I | re.M)
 
 
 class OffsetError(ValueError):
@@ -72,31 +69,6 @@ def check_search(values):
     return code
 
 
-# READING THE RUN
-
-def read_values(text):
-    """Every expected 'name = number' line of the ngspice log, each exactly once."""
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if not match or match.group(1) not in NAMES:
-            continue
-        name = match.group(1)
-        if name in found:
-            raise OffsetError(f"{name} is printed twice")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise OffsetError(f"cannot read {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise OffsetError(f"{name} is {value}")
-        found[name] = value
-    missing = [name for name in NAMES if name not in found]
-    if missing:
-        raise OffsetError(f"the run gives no {', '.join(missing)}")
-    return found
-
-
 # WEIGHTING
 
 def output_offset(ladder, offsets_v, gains, charge_fc):
@@ -132,36 +104,6 @@ def figures(values, corner, ladder):
 
 # RUN
 
-def write_deck(folder, header, netlist):
-    text = TEMPLATE.read_text()
-    for key, value in (("$SIGNOFF_HEADER", header), ("$SIGNOFF_NETLIST", netlist)):
-        if key not in text:
-            raise OffsetError(f"{TEMPLATE} has no {key}")
-        text = text.replace(key, str(value))
-    deck = Path(folder) / "offset.sp"
-    deck.write_text(text)
-    # ngspice reads this before the deck, so the run stays on one thread.
-    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
-    return deck
-
-
-def check_log(returncode, log):
-    if returncode != 0:
-        raise OffsetError(f"ngspice exited with {returncode} (offset.log)")
-    failure = FAILURES.search(log)
-    if failure:
-        raise OffsetError(f"ngspice reports {failure.group(0).strip()!r} (offset.log)")
-    return log
-
-
-def simulate(deck):
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                         capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (deck.parent / "offset.log").write_text(log)
-    return check_log(run.returncode, log)
-
-
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -171,7 +113,8 @@ def main():
         print(f"offset: {missing} is not set", file=sys.stderr)
         return 2
     try:
-        values = read_values(simulate(write_deck(folder, header, netlist)))
+        deck = write_deck(TEMPLATE, folder, header, netlist, "offset.sp")
+        values = read_printed(run_deck(deck), NAMES)
         result = figures(values, corner, read_ladder(LADDER))
     except (OSError, ValueError) as error:
         print(f"offset: {error}", file=sys.stderr)

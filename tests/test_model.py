@@ -94,17 +94,6 @@ def test_garbled_response_fails():
 LOG = "code = 7\ngain = 100.011\noffset_mv = -0.0469\nunity_hz            =  2.018049e+07\n"
 
 
-def test_block_figures_read():
-    assert model.read_figures(LOG) == {"code": 7, "gain": 100.011, "offset_mv": -0.0469, "unity_hz": 2.018049e7}
-
-
-@pytest.mark.parametrize("text", [LOG.replace("gain = 100.011\n", ""), LOG.replace("100.011", "nan"),
-                                  LOG + "code = 8\n", LOG.replace("-0.0469", "")])
-def test_garbled_or_missing_block_figures_fail(text):
-    with pytest.raises(model.ModelError):
-        model.read_figures(text)
-
-
 def test_missing_block_files_fail(tmp_path):
     with pytest.raises(ValueError):
         model.read_blocks(tmp_path, LOG)

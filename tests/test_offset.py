@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from empal.netlist import read_ladder
-from empal.offset import (NAMES, SWITCH_CHARGE_FC, OffsetError, TEMPLATE, THRESHOLD, check_log, check_search,
-                          figures, output_offset, read_values, search, write_deck)
+from empal.offset import (NAMES, SWITCH_CHARGE_FC, OffsetError, TEMPLATE, THRESHOLD, check_search, figures,
+                          output_offset, search)
 
 LADDER = read_ladder("cells/ladder.spice")
 
@@ -111,46 +111,3 @@ def test_unknown_corner_fails():
     code, trials = search(table(gains))
     with pytest.raises(OffsetError):
         figures(deck_values(code, trials), "nokit_corner", LADDER)
-
-
-# SIMULATOR OUTPUT
-
-def log_text(values):
-    return "Circuit: offset\n" + "".join(f"{name} = {value:.10e}\n" for name, value in values.items())
-
-
-def test_reads_every_value():
-    values = {name: float(k) for k, name in enumerate(NAMES)}
-    assert read_values(log_text(values)) == values
-
-
-@pytest.mark.parametrize("garble", [
-    lambda text: text.replace("gain_6 =", "gain_six ="),
-    lambda text: re.sub(r"offset_3_mv = \S+", "offset_3_mv = x2", text),
-    lambda text: text + "code = 7\n",
-    lambda text: re.sub(r"replica_chord = \S+", "replica_chord = nan", text),
-    lambda text: re.sub(r"gain_2 = \S+", "gain_2 = inf", text),
-    lambda text: "",
-])
-def test_garbled_or_missing_values_fail(garble):
-    values = {name: float(k + 1) for k, name in enumerate(NAMES)}
-    with pytest.raises(OffsetError):
-        read_values(garble(log_text(values)))
-
-
-@pytest.mark.parametrize("returncode, log", [
-    (1, "Circuit: offset\n"),
-    (0, "Error: measure  a6  find(AT) : out of interval\n"),
-    (0, "tran simulation(s) aborted\n"),
-    (0, "doAnalyses: TRAN:  Timestep too small\n"),
-])
-def test_failed_run_fails(returncode, log):
-    with pytest.raises(OffsetError):
-        check_log(returncode, log)
-
-
-def test_deck_takes_the_header_and_netlist(tmp_path):
-    deck = write_deck(tmp_path, "/run/header.spice", "/run/cells.spice").read_text()
-    assert ".include /run/header.spice" in deck and ".include /run/cells.spice" in deck
-    assert "$SIGNOFF" not in deck
-    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\n"
