@@ -32,6 +32,25 @@ def last_period_offset(measured, ideal, count):
     return float(np.mean(difference))
 
 
+def last_period_power(time, wave, freq):
+    """Supply power over the last tone period of the run."""
+    window = time >= time[-1] - 1 / freq
+    energy = np.trapezoid(wave["vd"][window] * wave["isup"][window], time[window])
+    return energy / (time[window][-1] - time[window][0])
+
+
+def calibration_state(time, wave, start):
+    """Trim code at the end of the run, and the index where cal_done first rose, which
+    must come before the stimulus starts."""
+    supply = wave["vd"][-1]
+    code = sum(weight * int(wave[bit][-1] > 0.5 * supply)
+               for weight, bit in ((8, "b3"), (4, "b2"), (2, "b1"), (1, "b0")))
+    done = np.nonzero(wave["done"] > 0.5 * supply)[0]
+    if len(done) == 0 or time[done[0]] > start:
+        raise ValueError("calibration did not finish before the stimulus started")
+    return code, done[0]
+
+
 def figures(folder, ladder_file="cells/ladder.spice"):
     folder = Path(folder)
     params = deck_params(folder / "run.sp", STIMULUS)
@@ -70,17 +89,7 @@ def figures(folder, ladder_file="cells/ladder.spice"):
     reference = last_period_amplitude(ideal, rate, freq, drift=True)
     source = last_period_amplitude(v_in, rate, freq, drift=True)
     last = int(round(rate / freq))
-    # supply power over the last tone period, and the state the calibration left
-    end = time[-1]
-    window = time >= end - 1 / freq
-    energy = np.trapezoid(wave["vd"][window] * wave["isup"][window], time[window])
-    power = energy / (time[window][-1] - time[window][0])
-    supply = wave["vd"][-1]
-    code = sum(weight * int(wave[bit][-1] > 0.5 * supply)
-               for weight, bit in ((8, "b3"), (4, "b2"), (2, "b1"), (1, "b0")))
-    done = np.nonzero(wave["done"] > 0.5 * supply)[0]
-    if len(done) == 0 or time[done[0]] > params["tone_start"]:
-        raise ValueError("calibration did not finish before the tone started")
+    code, done = calibration_state(time, wave, params["tone_start"])
 
     return {
         "error_db": error_db(measured, reference),
@@ -89,9 +98,9 @@ def figures(folder, ladder_file="cells/ladder.spice"):
         "vout_amplitude_mv": 1e3 * measured,
         "offset_mv": 1e3 * last_period_offset(v_out, ideal, last),
         "ideal_mean_mv": 1e3 * float(np.mean(ideal[-last:])),
-        "power_mw": 1e3 * power,
+        "power_mw": 1e3 * last_period_power(time, wave, freq),
         "trim_code": code,
-        "cal_done_us": 1e6 * time[done[0]],
+        "cal_done_us": 1e6 * time[done],
         "samples": count,
     }
 

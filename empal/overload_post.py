@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .filter_post import calibration_state, last_period_offset, last_period_power
 from .ladder import simulate
 from .measure import error_db, last_period_amplitude, sample_at_falling, tone_fit
 from .netlist import read_ladder
@@ -120,29 +121,21 @@ def figures(folder, ladder_file="cells/ladder.spice"):
     tone = last_period_amplitude(v_in[after:], rate, freq, drift=True)
 
     # state the calibration left, and whether the burst disturbed it
-    supply = wave["vd"][-1]
-    code = sum(weight * int(wave[bit][-1] > 0.5 * supply)
-               for weight, bit in ((8, "b3"), (4, "b2"), (2, "b1"), (1, "b0")))
-    high = wave["done"] > 0.5 * supply
-    done = np.nonzero(high)[0]
-    if len(done) == 0 or time[done[0]] > start:
-        raise ValueError("calibration did not finish before the burst started")
-    held = bool(np.all(high[done[0]:]))
+    code, done = calibration_state(time, wave, start)
+    held = bool(np.all(wave["done"][done:] > 0.5 * wave["vd"][-1]))
 
     # supply current, a clock period at a time, for signs of latch-up
     edges = np.arange(start - 4 / rate, time[-1], 1 / rate)
     means = clock_means(time, wave["isup"], edges)
     before = means[:4].mean()
     tail = edges[1:] > time[-1] - 1 / freq
-    window = time >= time[-1] - 1 / freq
-    energy = np.trapezoid(wave["vd"][window] * wave["isup"][window], time[window])
 
     result = {
         "error_db": error_db(amplitude, ideal_amplitude),
         "gain_1k_db": error_db(amplitude, tone),
         "vout_amplitude_mv": 1e3 * amplitude,
-        "offset_mv": 1e3 * float(np.mean(measured[-last:])),
-        "ideal_offset_mv": 1e3 * float(np.mean(reference[-last:])),
+        "offset_mv": 1e3 * last_period_offset(measured, reference, last),
+        "ideal_mean_mv": 1e3 * float(np.mean(reference[-last:])),
     }
     for number, error in enumerate(errors, start=1):
         result[f"error_db_period_{number}"] = error
@@ -161,7 +154,7 @@ def figures(folder, ladder_file="cells/ladder.spice"):
         "supply_before_ua": 1e6 * before,
         "supply_max_ua": 1e6 * means[4:].max(),
         "supply_last_ua": 1e6 * means[tail].mean(),
-        "power_mw": 1e3 * energy / (time[window][-1] - time[window][0]),
+        "power_mw": 1e3 * last_period_power(time, wave, freq),
         "trim_code": code,
         "cal_done_held": int(held),
         "samples": count,

@@ -74,7 +74,7 @@ def test_ideal_filter_recovers_at_once(tmp_path):
     found = figures(write_run(tmp_path), LADDER)
     assert found["error_db"] == pytest.approx(0, abs=1e-6)
     assert found["error_db_period_1"] == pytest.approx(0, abs=1e-6)
-    assert found["offset_mv"] == pytest.approx(found["ideal_offset_mv"], abs=1e-6)
+    assert found["offset_mv"] == pytest.approx(0.0, abs=1e-6)
     assert found["recovery_1db_us"] == pytest.approx(1000, abs=1e-3)
     assert found["recovery_0p1db_us"] == pytest.approx(1000, abs=1e-3)
     assert found["gain_1k_db"] == pytest.approx(-6.0, abs=0.1)
@@ -98,7 +98,7 @@ def test_error_sign_and_recovery(tmp_path, loss_db):
 def test_half_amplitude_is_six_db(tmp_path):
     found = figures(write_run(tmp_path, lambda ideal, k: 0.5 * ideal), LADDER)
     assert found["error_db"] == pytest.approx(-6.02, abs=0.01)
-    assert found["offset_mv"] == pytest.approx(0.5 * found["ideal_offset_mv"], rel=1e-6)
+    assert found["offset_mv"] == pytest.approx(-0.5 * found["ideal_mean_mv"], rel=1e-6)
     assert found["recovered_1db"] == 0
     assert "recovery_1db_us" not in found
 

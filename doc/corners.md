@@ -144,7 +144,7 @@ The overload bench (`benches/overload.sp`) runs the whole filter on the extracte
 
 One tone period (1000 us) is the shortest recovery time. The 2 ms of tone hold 199 samples after the burst, so 1990 us is the longest the run can report. The burst is the full-scale input of the ladder's scaling (doc/ladder.md) and has a large low-frequency content, so it also excites the slow pole pair near 268 Hz. Both records still carry that transient at the end of the run, which is why the last tone period has a mean of about 26 mV in the ideal ladder too.
 
-The figures are from `make overload CORNER=tt`, `make overload CORNER=ss` (ss_cold) and `make overload CORNER=ff` (ff_hot) at commit e3112ad, three runs at once beside other jobs on the machine, each on one thread, taking 9.8, 10.9 and 10.0 min. The same runs at f48890c, before ideal_offset_mv was added, gave the same figures.
+The figures are from `make overload CORNER=tt`, `make overload CORNER=ss` (ss_cold) and `make overload CORNER=ff` (ff_hot) at commit e3112ad, three runs at once beside other jobs on the machine, each on one thread, taking 9.8, 10.9 and 10.0 min. The same runs at f48890c, before the ideal mean was printed, gave the same figures. The post script now prints offset_mv as the mean of vout less the ideal ladder's over the last period, as the filter bench does, and the ideal mean as ideal_mean_mv. The table gives both from the runs at e3112ad, which printed the two means, and the post script of commit 27e997c, rerun on the tt run folder of `make overload CORNER=tt` at bd399dd, gives -0.29 mV for the new offset_mv at tt.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -154,8 +154,9 @@ The figures are from `make overload CORNER=tt`, `make overload CORNER=ss` (ss_co
 | recovery_0p1db_us (us) | 1000 | 1860 | 1210 |
 | gain_1k_db: last period (dB) | -6.11 | -6.19 | -6.09 |
 | vout_amplitude_mv: last period (mV) | 49.49 | 49.03 | 49.59 |
-| offset_mv: mean of vout, last period (mV) | 25.94 | 25.73 | 26.24 |
-| ideal_offset_mv: the same for the ideal ladder (mV) | 26.24 | 26.24 | 26.24 |
+| mean of vout, last period (mV) | 25.94 | 25.73 | 26.24 |
+| ideal_mean_mv: the same for the ideal ladder (mV) | 26.24 | 26.24 | 26.24 |
+| offset_mv: the difference of the two (mV) | -0.30 | -0.51 | 0.00 |
 | peak_o1_mv (mV) | 270.9 | 307.9 | 268.8 |
 | peak_o2_mv (mV) | 135.3 | 148.4 | 136.9 |
 | peak_o3_mv (mV) | 165.4 | 175.5 | 147.3 |
