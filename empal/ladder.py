@@ -200,11 +200,9 @@ def transfer(ladder, freqs, fs, inputs, gain=np.inf):
             i = item[1]
             columns.append(scnet.charge_inputs(net, maps, [(f"ci{i}", ladder.integrators[i].transfer)])[:, 0])
         elif item[0] == "offset":
-            j, p = item[1], item[2]
-            first = 0 if p == 1 else max(maps[0].values()) + 1
-            last = first + max(maps[p - 1].values()) + 1
+            j, rows = item[1], scnet.phase_columns(maps, item[2])
             column = np.zeros(E.shape[0])
-            column[first:last] = H[first:last, j]
+            column[rows] = H[rows, j]
             columns.append(column)
         else:
             raise ValueError(f"unknown input {item!r}")

@@ -123,8 +123,14 @@ def inverse_gains(gain, count):
     return np.where(np.isinf(gains), 0.0, 1.0 / gains)
 
 
+def phase_columns(maps, phase):
+    """The slice of w that holds the group voltages of one phase."""
+    first = 0 if phase == 1 else max(maps[0].values()) + 1
+    return slice(first, first + max(maps[phase - 1].values()) + 1)
+
+
 def column_of(maps, node, phase):
-    return (0 if phase == 1 else max(maps[0].values()) + 1) + maps[phase - 1][node]
+    return phase_columns(maps, phase).start + maps[phase - 1][node]
 
 
 def charge_inputs(network, maps, injections):
