@@ -159,11 +159,17 @@ def results_table(run_folders):
 
 # PLOTS
 
-def plot_response(folder, out):
+def pyplot():
+    """matplotlib's pyplot on a backend that needs no display."""
     import matplotlib
     matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    import matplotlib.pyplot
+    return matplotlib.pyplot
+
+
+def plot_response(folder, out):
     import matplotlib.ticker
+    plt = pyplot()
 
     figure, (wide, narrow) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
     limit = None
@@ -197,9 +203,7 @@ def plot_response(folder, out):
 
 
 def plot_trim(folder, out):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     codes = np.arange(16)
@@ -229,9 +233,7 @@ def calibration_trace(folder, corner, step=1e-6, end=240e-6):
 
 
 def plot_calibration(folder, out):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     styles = {"tt": ("-", 4.0), "ss_cold": ("--", 1.5), "ff_hot": ("-.", 1.5)}
