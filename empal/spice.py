@@ -17,8 +17,9 @@ def write_deck(template, folder, header, netlist, name):
     title, body = Path(template).read_text().split("\n", 1)
     deck = Path(folder) / name
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
-    # ngspice reads this before the deck, so the run stays on one thread.
-    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
+    # No .spiceinit is written here. One in the run folder would replace the start-up
+    # file that signoff names in SPICE_USERINIT_DIR, which holds the kit's ngbehavior
+    # and the single thread.
     return deck
 
 

@@ -65,4 +65,4 @@ def test_deck_takes_the_header_and_netlist(tmp_path, template):
     assert lines[0] == template.read_text().splitlines()[0]
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert "$SIGNOFF" not in deck
-    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\n"
+    assert not (tmp_path / ".spiceinit").exists()
