@@ -84,7 +84,7 @@ A covering run that has not been made yet is marked *not run*, and its item stan
      - costs margin
      - OTA input offset sigma of 3.5 mV or less.
      - ``empal/offset.py`` (row output_offset), 30 samples at tt with the core extracted:
-       OTA offset sigma 2.42 mV, output_offset -0.004 to 0.101 mV as mean +- 3 sigma
+       OTA offset sigma 2.39 mV, output_offset -0.031 to 0.116 mV as mean +- 3 sigma
        (doc/offset.md). With the product ladder only OTA 6 reaches vout, with a weight of
        -0.0099.
    * - 9

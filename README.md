@@ -38,7 +38,7 @@ The figures are from `signoff run signoff/empal.toml` and `signoff run signoff/e
 | thd, 1 kHz at 0.5 Vpp output (dBc) | -60 | -110 | -105 | -107 | model |
 | dynamic_range (dB) | 60, stretch | 50.4 | 52.1 | 48.9 | model, missed |
 | gain_1k_model (dB) | stretch | -5.96 | | | model |
-| output_offset, mean +- 3 sigma of 30 samples (mV) | -15 to 15 | -0.004 to 0.101 | | | extracted core under mismatch, model weights |
+| output_offset, mean +- 3 sigma of 30 samples (mV) | -15 to 15 | -0.031 to 0.116 | | | extracted core under mismatch, model weights; sim offset at 276b427 |
 | ota_gain: filter OTA at the chosen code | 92 to 108 | 100.0 | 100.5 | 99.5 | extracted core |
 | ota_gain_mismatch: 10 samples at tt | 92 to 108 | 96.6 to 107.1 | | | extracted core |
 | cal_cycles: reset release to cal_done | 40 | 17 | 17 | 17 | extracted core |

@@ -104,3 +104,7 @@ The filter bench printed the mean of vout over the last tone period as its offse
 The cause is that the ideal ladder's own output has a mean of 2.98 mV over that period. The tone starts from rest 2 ms before, and the 268 Hz pole pair still rings, so a period of vout does not average to zero even in a perfect filter. The bench now subtracts the ideal ladder's output, sample by sample, before it takes the mean (`last_period_offset` in `empal/filter_post.py`). With the committed deck this gives -1.40, -1.72 and -1.24 mV at tt, ss_cold and ff_hot (sim filter at each corner, commit 7d4215a with the subtraction), which lie 1.44, 1.44 and 1.78 mV from the switch-charge estimate, inside the 2 mV of the check. The raw mean had come close to the estimate only because the ideal mean of +2.98 mV and the filter's own -1.4 mV partly cancelled.
 
 The remaining -1.2 to -1.7 mV has the same sign at every corner and was not traced. Its size is that of the shift the integration settings alone cause in the same mean (table above), and charge injection that depends on the tone's level at the switches would also give a DC part that the switch_charge bench, run at vcm, cannot see. The output_offset row is taken from the offset bench (doc/offset.md), not from this mean.
+
+## Start-up file of the command benches
+
+The offset bench wrote a `.spiceinit` with `set num_threads=1` into its run folder, and the model bench took the same runner. ngspice then read that file in place of the start-up file that signoff names in SPICE_USERINIT_DIR, so the decks ran without `ngbehavior=hsa`. At tt the nominal figures moved only in the fifth digit, but at ss_cold the model's .noise analysis stopped on a BSIM4 parameter check of a pfet bin (Pclm not positive), and the offset bench's 30 mismatch samples chose other codes (7 in 10 samples instead of 17) and gave -0.004 to 0.101 mV instead of -0.031 to 0.116 mV for output_offset (sim offset tt --samples 30 at 7d4215a and at 276b427). The runner in `empal/spice.py` now writes no start-up file, and signoff's own file sets the kit's behaviour and the single thread.

@@ -21,19 +21,19 @@ The offset bench (`python3 -m empal.offset`, row output_offset) runs one ngspice
 
 ## Results
 
-From `signoff sim signoff/empal.toml offset --corner tt --samples 30` at commit 7d4215a, with the drawn cells extracted:
+From `signoff sim signoff/empal.toml offset --corner tt --samples 30` at commit 276b427, with the drawn cells extracted:
 
 | Figure | Value |
 |---|---|
-| OTA input offset, 180 OTAs | mean -0.18 mV, sigma 2.42 mV |
-| Filter OTA gain at the chosen code | mean 100.1, sigma 1.46 %, 95.7 to 103.0 |
-| Chosen codes | 6 (11 samples), 7 (10), 8 (8), 9 (1) |
-| OTA 6 share of output_mv | sigma 0.017 mV |
+| OTA input offset, 180 OTAs | mean 0.07 mV, sigma 2.39 mV |
+| Filter OTA gain at the chosen code | mean 100.8, sigma 1.45 %, 96.7 to 105.1 |
+| Chosen codes | 6 (4 samples), 7 (17), 8 (7), 9 (2) |
+| OTA 6 share of output_mv | sigma 0.025 mV |
 | Switch-charge share of output_mv | 0.044 mV |
-| output_mv | mean 0.049 mV, sigma 0.017 mV |
-| output_offset, mean +- 3 sigma | -0.004 to 0.101 mV, against +- 15 mV |
+| output_mv | mean 0.043 mV, sigma 0.025 mV |
+| output_offset, mean +- 3 sigma | -0.031 to 0.116 mV, against +- 15 mV |
 
-The nominal deck gives 0.044 mV at code 7. The error-and-noise model draws its six OTA offsets from the 2.4 mV sigma above (doc/model.md).
+The nominal deck gives 0.044 mV at code 7. An earlier version of the bench wrote its own start-up file and so ran without the kit's ngbehavior setting (doc/failures.md); its figures are not used. The error-and-noise model draws its six OTA offsets from the 2.4 mV sigma above (doc/model.md).
 
 ## Whole filter
 
