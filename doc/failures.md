@@ -107,4 +107,4 @@ The remaining -1.2 to -1.7 mV has the same sign at every corner and was not trac
 
 ## Start-up file of the command benches
 
-The offset bench wrote a `.spiceinit` with `set num_threads=1` into its run folder, and the model bench took the same runner. ngspice then read that file in place of the start-up file that signoff names in SPICE_USERINIT_DIR, so the decks ran without `ngbehavior=hsa`. At tt the nominal figures moved only in the fifth digit, but at ss_cold the model's .noise analysis stopped on a BSIM4 parameter check of a pfet bin (Pclm not positive), and the offset bench's 30 mismatch samples chose other codes (7 in 10 samples instead of 17) and gave -0.004 to 0.101 mV instead of -0.031 to 0.116 mV for output_offset (sim offset tt --samples 30 at 7d4215a and at 276b427). The runner in `empal/spice.py` now writes no start-up file, and signoff's own file sets the kit's behaviour and the single thread.
+The offset bench wrote a `.spiceinit` with `set num_threads=1` into its run folder, and the model bench took the same runner. ngspice then read that file in place of the start-up file that signoff names in SPICE_USERINIT_DIR, so the decks ran without `ngbehavior=hsa`. At tt the nominal figures moved only in the fifth digit, but at ss_cold the model's .noise analysis stopped on a BSIM4 parameter check of a pfet bin (Pclm not positive), and the offset bench's 30 mismatch samples chose other codes (code 7 in 10 samples, against 17 with the kit's setting) and gave -0.004 to 0.101 mV instead of -0.031 to 0.116 mV for output_offset (sim offset tt --samples 30 at 7d4215a and at 276b427). The runner in `empal/spice.py` now writes no start-up file, and signoff's own file sets the kit's behaviour and the single thread.
