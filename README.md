@@ -25,7 +25,7 @@ Every coupling is a switched capacitor between a Ki-89 integrator (KI, charge ta
 
 ## Results
 
-The figures are from `signoff run signoff/empal.toml` and `signoff run signoff/empal_core.toml` in the CI run of 2026-12-24 on a clean clone of commit bd399dd, which took 25 min on eight cores and ended SIGNOFF PASS for both configurations. That run prints power and gain_1k_transistor at tt only; their ss_cold and ff_hot figures are from `signoff sim signoff/empal.toml filter` at each corner at commit 7d4215a, whose filter deck is the one of the CI run. In these runs the OTA, bias, trim_load and ng_switches are simulated from their extracted layouts (capacitance only) and every other cell from its schematic, which the Source column gives as "extracted core". "Model" rows come from the error-and-noise model (`doc/model.md`), fitted to OTA runs at each corner. `doc/datasheet.md` holds every row of the same run. Block figures are in `doc/blocks.md`, the drawn core in `doc/layout.md`, the crossings, mismatch and overload runs in `doc/corners.md`, the ladder in `doc/ladder.md`, the offset in `doc/offset.md`, the logic and its flow in `doc/logic.md`, the design review in `doc/design_review.rst` and the design failures in `doc/failures.md`.
+The figures are from `signoff run signoff/empal.toml` and `signoff run signoff/empal_core.toml` in the CI run of 2026-12-24 on a clean clone of commit e48329d, which took 20 min on eight cores and ended SIGNOFF PASS for both configurations. That run prints power and gain_1k_transistor at tt only; their ss_cold and ff_hot figures are from `signoff sim signoff/empal.toml filter` at each corner at commit 7d4215a, whose filter deck is the one of the CI run. In these runs the OTA, bias, trim_load and ng_switches are simulated from their extracted layouts (capacitance only) and every other cell from its schematic, which the Source column gives as "extracted core". "Model" rows come from the error-and-noise model (`doc/model.md`), fitted to OTA runs at each corner. `doc/datasheet.md` holds every row of the same run. Block figures are in `doc/blocks.md`, the drawn core in `doc/layout.md`, the crossings, mismatch and overload runs in `doc/corners.md`, the ladder in `doc/ladder.md`, the offset in `doc/offset.md`, the logic and its flow in `doc/logic.md`, the design review in `doc/design_review.rst` and the design failures in `doc/failures.md`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -38,7 +38,7 @@ The figures are from `signoff run signoff/empal.toml` and `signoff run signoff/e
 | thd, 1 kHz at 0.5 Vpp output (dBc) | -60 | -110 | -105 | -107 | model |
 | dynamic_range (dB) | 60, stretch | 50.4 | 52.1 | 48.9 | model, missed |
 | gain_1k_model (dB) | stretch | -5.96 | | | model |
-| output_offset, mean +- 3 sigma of 30 samples (mV) | -15 to 15 | -0.031 to 0.116 | | | extracted core under mismatch, model weights; sim offset at 276b427 |
+| output_offset, mean +- 3 sigma of 30 samples (mV) | -15 to 15 | -0.031 to 0.116 | | | extracted core under mismatch, model weights |
 | ota_gain: filter OTA at the chosen code | 92 to 108 | 100.0 | 100.5 | 99.5 | extracted core |
 | ota_gain_mismatch: 10 samples at tt | 92 to 108 | 96.6 to 107.1 | | | extracted core |
 | cal_cycles: reset release to cal_done | 40 | 17 | 17 | 17 | extracted core |
