@@ -26,8 +26,11 @@ rtl: build/rtl/trim_search.vvp
 
 # WHOLE FILTER AT ONE CORNER
 # The configuration simulates the drawn core from its extracted layout, so it is built first.
+# The run has its own folder, because signoff run empties build/signoff/empal and CI runs both at once.
+sim_name = $(corner_name)$(if $(TEMP),_$(TEMP)C)
+
 sim: rtl layout
-	$(SIGNOFF) sim $(CONFIG) filter --corner $(corner_name) $(if $(TEMP),--at temp=$(TEMP))
+	$(SIGNOFF) sim $(CONFIG) filter --corner $(corner_name) $(if $(TEMP),--at temp=$(TEMP)) --out build/sim/$(sim_name)
 
 # MODEL TESTS AND SIGN-OFF
 test:
@@ -50,8 +53,12 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(magicrc) $< </dev/null >build/gds/$*.log 2>&1
 	@test -s $@ || { tail -20 build/gds/$*.log >&2; echo "make: $@ was not written" >&2; exit 1; }
 
-layout: $(layout_cells:%=build/gds/%.gds)
-	$(SIGNOFF) extract signoff/empal_core.toml $(layout_cells)
+# Each cell is matched to its schematic and extracted once for each new GDS.
+build/extracted/%.spice: build/gds/%.gds cells/%.spice
+	$(SIGNOFF) extract signoff/empal_core.toml $*
+	@test -s $@ || { echo "make: $@ was not written" >&2; exit 1; }
+
+layout: $(layout_cells:%=build/extracted/%.spice)
 
 # KLayout's Python module renders the cells for doc/core_layout.png
 plot: $(layout_cells:%=build/gds/%.gds)
