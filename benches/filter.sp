@@ -45,7 +45,7 @@ cload vout 0 5p
 * "Whole-filter run time").
 .options method=trap klu
 
-.save v(xdut.p2) v(xdut.p1d) v(vout) v(vcm) v(vdd) i(vsup) v(cal_done) v(t3) v(t2) v(t1) v(t0)
+.save v(clk) v(xdut.p2) v(xdut.p1d) v(vout) v(vcm) v(vdd) i(vsup) v(cal_done) v(t3) v(t2) v(t1) v(t0)
 * Steps up to 1 us through the quiet part of each phase.
 .tran 200n {tstop} 0 1u
 
@@ -56,6 +56,7 @@ cload vout 0 5p
 set xtrtol=25
 run
 rusage all
+let ck = v(clk)
 let p2 = v(xdut.p2)
 let p1d = v(xdut.p1d)
 let vo = v(vout)
@@ -69,6 +70,6 @@ let b1 = v(t1)
 let b0 = v(t0)
 set wr_singlescale
 set wr_vecnames
-wrdata filter.dat p2 p1d vo vc vd isup done b3 b2 b1 b0
+wrdata filter.dat ck p2 p1d vo vc vd isup done b3 b2 b1 b0
 .endc
 .end

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .measure import crossings
 from .waveform import read_wrdata
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -254,6 +255,42 @@ def plot_calibration(folder, out):
     plt.close(figure)
 
 
+def plot_output(folder, out):
+    """vout over the last two clock periods of the whole-filter run at each corner."""
+    plt = pyplot()
+
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for corner in CORNERS:
+        wave = read_wrdata(Path(folder) / "spec" / "filter" / corner / "filter.dat")
+        time, clock = wave["time"], wave["ck"]
+        rises = crossings(time, clock, 0.5 * wave["vd"][-1], True)
+        if len(rises) < 3:
+            raise DatasheetError(f"the filter run at {corner} holds fewer than two clock periods")
+        start, end = rises[-3], rises[-1]
+        keep = (time >= start) & (time <= end)
+        axes.plot(1e6 * (time[keep] - start), 1e3 * (wave["vo"] - wave["vc"])[keep], lw=1, label=corner)
+    for low in (5, 15):
+        axes.axvspan(low, low + 5, color="0.92")
+    axes.set_xlabel("time from a rising clock edge (us); shaded: clk low, phase 2")
+    axes.set_ylabel("vout - vcm (mV)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def output_window_text(folder):
+    """vout's glitch and valid window at the corners, from the filter bench's post figures."""
+    names = ["vout_glitch_p2_mv", "vout_glitch_p1_mv", "vout_valid_us"]
+    found = {corner: run_figures(folder, "filter", corner, names) for corner in CORNERS}
+    glitch = max(max(abs(f["vout_glitch_p2_mv"]), abs(f["vout_glitch_p1_mv"])) for f in found.values())
+    valid = max(f["vout_valid_us"] for f in found.values())
+    return (f"It is a sampled output: after each clock edge it deviates by up to {glitch:.0f} mV from its settled value, "
+            f"and it is valid (within 1 mV of its value at the end of phase 2) from {valid:.2f} us after clk falls until "
+            f"clk rises, at every corner of the whole-filter run. It is loaded by 5 pF in every run.")
+
+
 # DOCUMENT
 
 def run_name(folder):
@@ -313,13 +350,13 @@ def open_items(path):
 def write(run_folders, doc, pending="signoff/pending"):
     doc = Path(doc)
     main_run, core_run = run_folders
-    plots = {"response": plot_response, "trim": plot_trim, "calibration": plot_calibration}
+    plots = {"response": plot_response, "trim": plot_trim, "calibration": plot_calibration, "output": plot_output}
     for name, plot in plots.items():
         plot(main_run, doc / f"datasheet_{name}.png")
     text = TEMPLATE.format(
         run=run_name(main_run), core_run=run_name(core_run), results=results_table(run_folders),
         calibration=calibration_table(main_run), model=model_table(main_run), goal=goal_text(main_run),
-        open_items=open_items(pending))
+        open_items=open_items(pending), output_window=output_window_text(main_run))
     (doc / "datasheet.md").write_text(text)
 
 
@@ -359,9 +396,11 @@ EMPAL is a self-calibrating sixth-order switched-capacitor bandpass filter for t
 | clk | input | 100 kHz, 50 % duty, CMOS | master clock |
 | rst_n | input | CMOS | low holds the filter and the search in reset. It must stay low until vdd is inside 1.7 to 1.9 V with the clock running. Calibration starts nine clock cycles after its rise, and a later low pulse recalibrates. |
 | vin | input | vcm +- 0.5 V | filter input, sampled by the input capacitor of integrator 1 at the end of p1d |
-| vout | output | vcm +- 0.25 V at 0.5 Vpp | output of integrator 5, a sampled output that is valid at the end of phase 2, where the filter bench reads it. It is loaded by 5 pF in every run. |
+| vout | output | vcm +- 0.25 V at 0.5 Vpp | output of integrator 5, read by the filter bench at the end of phase 2 (clk low). {output_window} |
 | trim[3:0] | output | CMOS | the chosen trim code, for test |
 | cal_done | output | CMOS | high once the search has ended |
+
+![vout over the last two clock periods of the whole-filter run at each corner](datasheet_output.png)
 
 ## Operating conditions
 

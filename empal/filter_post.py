@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .ladder import simulate
-from .measure import error_db, last_period_amplitude, sample_at_falling
+from .measure import error_db, last_period_amplitude, phase_windows, sample_at_falling
 from .netlist import read_ladder
 from .synthesis import design_values
 from .post import run
@@ -51,11 +51,31 @@ def calibration_state(time, wave, start):
     return code, done[0]
 
 
+def output_window(time, wave, start, tolerance=1e-3, guard=10e-9):
+    """Glitch of vout after each clock edge and the time after the falling clock edge
+    (the start of phase 2) from which vout stays within tolerance of its value at the
+    end of phase 2, over every whole period after start.
+
+    The value at the end of a phase is read a guard time before the next clock edge,
+    because vout kicks at the edge itself."""
+    keep = time > start
+    supply = wave["vd"][-1]
+    phase2 = supply - wave["ck"][keep]
+    _, glitch2, valid, glitch1 = phase_windows(time[keep], phase2, (wave["vo"] - wave["vc"])[keep],
+                                               0.5 * supply, tolerance, guard)
+    return {
+        "vout_glitch_p2_mv": 1e3 * float(glitch2[np.argmax(np.abs(glitch2))]),
+        "vout_glitch_p1_mv": 1e3 * float(glitch1[np.argmax(np.abs(glitch1))]),
+        "vout_valid_us": 1e6 * float(valid.max()),
+        "vout_valid_median_us": 1e6 * float(np.median(valid)),
+    }
+
+
 def figures(folder, ladder_file="cells/ladder.spice"):
     folder = Path(folder)
     params = deck_params(folder / "run.sp", STIMULUS)
     wave = read_wrdata(folder / "filter.dat")
-    for name in ("time", "p2", "p1d", "vo", "vc", "vd", "isup", "done", "b3", "b2", "b1", "b0"):
+    for name in ("time", "ck", "p2", "p1d", "vo", "vc", "vd", "isup", "done", "b3", "b2", "b1", "b0"):
         if name not in wave:
             raise KeyError(f"filter.dat has no column {name}")
     time = wave["time"]
@@ -102,6 +122,7 @@ def figures(folder, ladder_file="cells/ladder.spice"):
         "trim_code": code,
         "cal_done_us": 1e6 * time[done],
         "samples": count,
+        **output_window(time, wave, params["tone_start"]),
     }
 
 

@@ -63,6 +63,69 @@ def sample_at_falling(time, clock, signal, threshold):
     return np.array(instants), np.array(values)
 
 
+def crossings(time, clock, threshold, rising):
+    """Instants where a clock crosses a threshold, linearly interpolated."""
+    above = clock > threshold
+    edges = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    frac = (threshold - clock[edges]) / (clock[edges + 1] - clock[edges])
+    return time[edges] + frac * (time[edges + 1] - time[edges])
+
+
+def phase_windows(time, clock, signal, threshold, tolerance, guard=0.0):
+    """Glitch and settling of a signal in each high phase of a clock and in the low phase after it.
+
+    For every whole high phase, the signal's final value is its value a guard time before
+    the falling edge, so that the edge's own kick is left out.
+    The glitch is its largest deviation from that value inside the phase, and the valid
+    time is how long after the rising edge it enters a band of tolerance about that value
+    for good. The low phase that follows is held to its own final value, at the next rising
+    edge. Returns arrays of the rising instants, the high-phase glitches, the valid times
+    and the low-phase glitches, each signed as signal less final value."""
+    time, clock, signal = (np.asarray(x, float) for x in (time, clock, signal))
+    if not (len(time) == len(clock) == len(signal)) or len(time) < 2:
+        raise MeasureError("waveforms of unequal or too short length")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    if not np.all(np.isfinite(signal)):
+        raise MeasureError("the signal holds a value that is not a number")
+    rises = crossings(time, clock, threshold, True)
+    falls = crossings(time, clock, threshold, False)
+
+    def deviation(start, end):
+        end = end - guard
+        inside = (time > start) & (time < end)
+        points = np.concatenate([[start], time[inside], [end]])
+        values = np.interp(points, time, signal) - np.interp(end, time, signal)
+        return points, values
+
+    starts, high_glitch, valid, low_glitch = [], [], [], []
+    for start in rises:
+        later_falls = falls[falls > start]
+        if len(later_falls) == 0:
+            break
+        end = later_falls[0]
+        next_rises = rises[rises > end]
+        if len(next_rises) == 0:
+            break
+        points, values = deviation(start, end)
+        outside = np.nonzero(np.abs(values) > tolerance)[0]
+        if len(outside) == 0:
+            entry = start
+        else:
+            k = outside[-1]
+            # the band is entered between point k and the next, where |deviation| falls to the tolerance
+            edge = np.sign(values[k]) * tolerance
+            entry = points[k] + (edge - values[k]) / (values[k + 1] - values[k]) * (points[k + 1] - points[k])
+        _, low_values = deviation(end, next_rises[0])
+        starts.append(start)
+        high_glitch.append(values[np.argmax(np.abs(values))])
+        valid.append(entry - start)
+        low_glitch.append(low_values[np.argmax(np.abs(low_values))])
+    if not starts:
+        raise MeasureError("no whole phase of the clock in the record")
+    return np.array(starts), np.array(high_glitch), np.array(valid), np.array(low_glitch)
+
+
 def harmonics(samples, rate, freq, count):
     """Amplitudes of the tone and its harmonics up to count times its frequency, fitted
     with a constant over whole periods of a sampled record."""

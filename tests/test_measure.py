@@ -98,3 +98,37 @@ def test_offset_reads_only_the_last_period():
 def test_offset_of_a_garbled_record_fails(measured, ideal, count):
     with pytest.raises(ValueError):
         last_period_offset(measured, ideal, count)
+
+
+def test_phase_window_of_a_known_glitch():
+    # a 10 mV spike decaying at 0.2 us after each rise of a 5 us phase, settled by the fall
+    time = np.linspace(0, 30e-6, 30001)
+    clock = (np.floor(time / 5e-6) % 2 == 1).astype(float)
+    since_rise = np.mod(time - 5.01e-6, 10e-6)
+    signal = 0.3 + 0.01 * np.exp(-since_rise / 0.2e-6) * (since_rise < 4e-6)
+    from empal.measure import phase_windows
+    starts, glitch, valid, low = phase_windows(time, clock, signal, 0.5, 1e-3)
+    assert starts == pytest.approx([5e-6, 15e-6], abs=2e-9)
+    assert glitch == pytest.approx([0.01, 0.01], rel=0.01)
+    assert valid == pytest.approx(0.01e-6 + 0.2e-6 * np.log(10), rel=0.01)
+    assert low == pytest.approx([0, 0], abs=1e-6)
+
+
+def test_phase_window_needs_a_whole_phase():
+    from empal.measure import phase_windows
+    time = np.linspace(0, 4e-6, 401)
+    with pytest.raises(MeasureError):
+        phase_windows(time, np.ones_like(time), time, 0.5, 1e-3)
+
+
+def test_output_window_follows_the_falling_clock_edge():
+    from empal.filter_post import output_window
+    time = np.linspace(0, 40e-6, 40001)
+    clock = 1.8 * (np.mod(time, 10e-6) < 5e-6)
+    since_fall = np.mod(time - 5.01e-6, 10e-6)
+    vout = 0.9 + 0.02 * np.exp(-since_fall / 0.1e-6) * (since_fall < 4e-6)
+    wave = {"ck": clock, "vd": np.full_like(time, 1.8), "vo": vout, "vc": np.full_like(time, 0.9)}
+    window = output_window(time, wave, 2e-6)
+    assert window["vout_glitch_p2_mv"] == pytest.approx(20, rel=0.01)
+    assert window["vout_glitch_p1_mv"] == pytest.approx(0, abs=1e-3)
+    assert window["vout_valid_us"] == pytest.approx(0.01 + 0.1 * np.log(20), rel=0.02)

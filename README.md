@@ -23,6 +23,12 @@ EMPAL is hard IP for the voice-band interface of a telephony codec on SKY130: a 
 
 Every coupling is a switched capacitor between a Ki-89 integrator (KI, charge taken in phase 2) and a Nagaraj-86 integrator (NG, phase 1). Each integrator has its own OTA, trimmed load, switch set and capacitors, and the Ki-89 cell is the Nagaraj-86 core with its hold capacitor equal to its integrating capacitor. The ladder, its synthesis and its corrections are in `doc/ladder.md`. The reference paper's own ladder has a single transmission zero at DC and attenuates only 3.5 dB at 100 Hz, so it is kept as a test case of the model (`tests/cases/`) and is not the product.
 
+## Start-up and output timing
+
+rst_n must stay low until vdd is inside 1.7 to 1.9 V with the clock running. The search begins nine clock cycles after rst_n rises and raises cal_done after the 17th, and a later low pulse on rst_n recalibrates. A reset released while the supply is still ramping is outside this rule, because the search then compares on a low supply and can keep a code far from the right one (`doc/corners.md`, "Start-up with a slow supply").
+
+vout is a sampled output, read at the end of phase 2 (clk low). It kicks at every clock edge and is valid late in phase 2, and its glitch and valid window at each corner are in the datasheet's pin table and in `doc/blocks.md`.
+
 ## Results
 
 The figures are from `signoff run signoff/empal.toml` and `signoff run signoff/empal_core.toml` in the CI run of 2026-12-24 on a clean clone of commit e48329d, which took 20 min on eight cores and ended SIGNOFF PASS for both configurations. That run prints power and gain_1k_transistor at tt only; their ss_cold and ff_hot figures are from `signoff sim signoff/empal.toml filter` at each corner at commit 7d4215a, whose filter deck is the one of the CI run. In these runs the OTA, bias, trim_load and ng_switches are simulated from their extracted layouts (capacitance only) and every other cell from its schematic, which the Source column gives as "extracted core". "Model" rows come from the error-and-noise model (`doc/model.md`), fitted to OTA runs at each corner. `doc/datasheet.md` holds every row of the same run. Block figures are in `doc/blocks.md`, the drawn core in `doc/layout.md`, the crossings, mismatch and overload runs in `doc/corners.md`, the ladder in `doc/ladder.md`, the offset in `doc/offset.md`, the logic and its flow in `doc/logic.md`, the design review in `doc/design_review.rst` and the design failures in `doc/failures.md`.
@@ -70,7 +76,7 @@ Rows that are not met, and the project's own open items, are listed in `signoff/
 These commands cover the work:
 
 ```
-make sim CORNER=tt TEMP=27    # the whole filter on transistors: reset, calibration, 2 ms of a 1 kHz tone
+make sim CORNER=ss TEMP=-40   # the whole filter on transistors: reset, calibration, 2 ms of a 1 kHz tone
 make model CORNER=tt          # the error-and-noise model at one corner, from OTA runs at that corner (about 20 s)
 make overload CORNER=tt       # the whole filter with a 1 Vpp burst of 0.5 ms before the tone (doc/corners.md)
 make layout                   # draws the four core cells in Magic, matches them to their schematics and extracts them
@@ -79,7 +85,7 @@ make check                    # builds the logic and the layout, runs the tests 
 make datasheet                # writes doc/datasheet.md and its plots from the last signoff run of each configuration
 ```
 
-`make sim`, `make model` and `make overload` also take `CORNER=ss` (ss_cold) and `CORNER=ff` (ff_hot). `make datasheet` runs `signoff run` on each configuration first where no report exists (about 30 min on eight cores). `.ci/run` installs what the checks use and runs `make check`.
+`make sim`, `make model` and `make overload` take `CORNER=tt`, `CORNER=ss` (ss_cold) or `CORNER=ff` (ff_hot), and `TEMP` in degrees C in place of the corner's own temperature. With no arguments they run tt at 27 C. `make sim` builds the logic and the drawn cells first and writes its run to build/sim/, where `signoff run` does not empty it. `make datasheet` runs `signoff run` on each configuration first where no report exists (about 30 min on eight cores). `.ci/run` installs what the checks use, runs `make check`, and runs `make sim CORNER=ss TEMP=-40` beside it.
 
 One whole-filter run (reset, calibration and 2 ms of tone, 2.26 ms in all) takes 10.9 min at tt, 11.2 min at ss_cold and 12.3 min at ff_hot on one thread (10.7, 11.0 and 12.2 min of analysis), with the drawn cells extracted and each run alone on the machine (`signoff sim signoff/empal.toml filter --corner CORNER` under `/usr/bin/time -v`, 2026-12-23, commit 7e04e49). That is 19,777, 20,812 and 19,689 accepted time points, against 62,613 at tt (41.3 min) with the Gear deck of commit 7295d3c and 107,517 for the first deck. The bench uses trapezoidal integration with `xtrtol=25`, and its breakpoint sources run through the 18 cycles of the search only. Against the Gear deck the tone error moved from +0.024 to +0.013 dB at tt, from +0.024 to -0.032 dB at ss_cold and from +0.014 to +0.023 dB at ff_hot (CI run of 8c47561 against the runs above). The settings tried and their tone errors are in `doc/failures.md` ("Whole-filter run time").
 
