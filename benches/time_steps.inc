@@ -1,7 +1,7 @@
 * Time-step breakpoints for the benches that run the comparator on the 100 kHz
 * clock. The including deck sets bp_start, the first rising clock edge to cover,
 * and bp_cycles, the clock periods covered. Included by filter, cal, cal_forced,
-* cal_ramp and cal_restart.
+* cal_ramp, cal_slow_ramp and cal_restart.
 
 * BREAKPOINTS ACROSS THE PHASE EDGES
 * These sources only place breakpoints 2 ns apart through the 46 ns after
