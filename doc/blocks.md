@@ -71,7 +71,7 @@ The switches on ci, x and y are small so that the charge they leave on C_int sta
 
 The StrongARM is strobed from the end of p2 to the end of p2d, about 3 ns, while the preamp output still holds the comparison, and its SR latch holds the decision until the next strobe. trim_search samples that latch on the falling clock edge. The benches that run the comparator hold the time step to 0.1 ns across the strobe, because longer steps let the regenerating latch land on the wrong side.
 
-With the code forced, the comparator decides "low" three times out of three at 0000 and "high" three times at 1111, with the preamp output at -410 mV and +425 mV before the strobe (sim cal_forced tt). With rst_n released at the end of a 10 us supply ramp the search picks the same code in 17 cycles (sim cal_ramp tt).
+With the code forced, the comparator decides "low" three times out of three at 0000 and "high" three times at 1111, with the preamp output at -410 mV and +425 mV before the strobe (sim cal_forced tt). With rst_n released at the end of a 10 us supply ramp the search picks the same code in 17 cycles (sim cal_ramp tt). The start-up rule is that rst_n stays low until vdd is inside 1.7 to 1.9 V with the clock running. With rst_n held low to the end of a 1 ms ramp, the search picks the codes of the cal bench at the three corners. Released halfway up a 300 us ramp, it picks code 8 at tt and 14 at ss_cold (sim cal_slow_ramp at commit 2ca758e, doc/corners.md, "Start-up with a slow supply").
 
 At ss_cold the search picks code 8, and the replica's chord gain (100.4) differs from its small-signal gain (98.6) by 1.9 %, more than the 0.5 % of the plan. At ff_hot it picks code 7 (signoff run, cal at each corner).
 

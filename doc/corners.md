@@ -174,3 +174,32 @@ The figures are from `make overload CORNER=tt`, `make overload CORNER=ss` (ss_co
 The filter recovers at every corner. The first period after the burst is already within 0.1 dB of the ideal ladder, and the 1 dB band holds from there on. At ss_cold and ff_hot later windows leave the 0.1 dB band again, which puts their 0.1 dB recovery times at 1.86 ms and 1.21 ms. At ss_cold that is only 0.13 ms before the longest time the run can report, so a longer tone would be needed to show that the error stays inside 0.1 dB.
 
 No integrator output leaves vcm +- 0.35 V (the largest is integrator 1 at 308 mV at ss_cold), so the burst does not clip and these runs do not test recovery from clipping. A larger burst can be run with `make overload AMPLITUDE=...`. The supply current after the burst stays within 0.03 uA of its value before it, the trim codes are those of the cal bench at each corner, and cal_done stays asserted. The mean of vout over the last period is within 0.6 mV of the ideal ladder's, so the burst leaves no offset of its own.
+
+## Start-up with a slow supply
+
+rst_n must stay low until vdd is inside 1.7 to 1.9 V with the clock running. trim_search counts its nine-cycle wait from the release, so the wait covers the bias after a release at the end of the supply ramp, but not a reset that rises with the supply. A later low pulse on rst_n holds the filter in reset and restarts the search from its first bit, so it recalibrates the part (cal_restart, doc/blocks.md). The datasheet gives the rule with rst_n in its pin table.
+
+The cal_slow_ramp bench (`benches/cal_slow_ramp.sp`) shows the rule. It ramps vdd from 0 to the corner's supply in 1 ms, with vcm, vref and the clock amplitude following the ramp and the clock running throughout, and releases rst_n at the end of the ramp. It shares the bias, phases, calibrator, search logic and filter OTA with cal_ramp through `benches/cal_search.inc`. The breakpoint sources of `benches/time_steps.inc` run from one clock period before the release to the end of the run, because the comparator is disabled while rst_n is low. The ramp adds about 10,400 time points to the 11,500 of cal_ramp, and about 2 min to its run time. The project rows ota_gain_slow_ramp (92 to 108) and cal_cycles_slow_ramp (40 cycles or less) judge its figures.
+
+The runs below were made with `signoff sim signoff/empal.toml cal_slow_ramp --corner CORNER` at commit 2ca758e under `/usr/bin/time -v`, each ngspice run on one thread, with the OTA, bias and trim_load extracted. The tt run was the only one of ours on the machine, and the ss_cold and ff_hot runs ran together. One run of cal_ramp at tt takes 1.7 min on its own (`signoff sim signoff/empal.toml cal_ramp --corner tt` at commit f6589c3).
+
+| Corner | Code | Filter OTA gain | Cycles from release to cal_done | Accepted time points | Run time (min) |
+|---|---|---|---|---|---|
+| tt | 7 | 100.30 | 17 | 21,930 | 3.5 |
+| ss_cold | 8 | 100.80 | 17 | 21,897 | 3.8 |
+| ff_hot | 7 | 99.63 | 17 | 22,661 | 3.7 |
+
+Every corner picks the code of cal and cal_ramp, in 17 cycles, and the supply is at its final value in all four step phases.
+
+The bench reads the filter OTA's input at the two output crossings with FIND ... WHEN. cal, cal_ramp and cal_restart take the crossing times first and read the input at them through `$&`, which keeps six significant digits. That is 1 ns near 180 us against about 130 ns between the crossings, so their gain readings move in steps of about 0.8 %, and at the 1.17 ms of this bench it would be 10 ns. With a 10 us ramp (`--at t_ramp=10u --at t_release=10u`, commit 2ca758e) this bench reads 100.21 at tt and 100.75 at ss_cold, where cal_ramp reads 100.26 and 101.03 at the same codes (commit f6589c3). A development copy of this bench with cal_ramp's reading gave 101.03 at ss_cold, so the difference comes from the reading alone.
+
+### Release outside the rule
+
+In the bench, a reset that rises with the supply is seen as released where the supply crosses the logic input's threshold, half the final supply. The same bench with a 300 us ramp and rst_n released at 150 us, where the supply crosses half its final value, therefore runs the wait and all four comparisons before the supply is up. The runs are `signoff sim signoff/empal.toml cal_slow_ramp --corner CORNER --at t_ramp=300u --at t_release=150u` at commit 2ca758e. The supply is read at the start of each step phase.
+
+| Corner | Code | Filter OTA gain | Supply, bit 3 | Supply, bit 2 | Supply, bit 1 | Supply, bit 0 |
+|---|---|---|---|---|---|---|
+| tt | 8 | 103.57 | 1.425 V | 1.545 V | 1.665 V | 1.785 V |
+| ss_cold | 14 | 120.28 | 1.346 V | 1.459 V | 1.573 V | 1.686 V |
+
+A trial bit is kept when the comparator decides that the replica's gain is low. Against the codes that the same corners choose under the rule (7 at tt and 8 at ss_cold), the decisions that differ are bit 3 at tt, taken at 1.43 V, and bits 2 and 1 at ss_cold, taken at 1.46 and 1.57 V. At ss_cold the filter OTA ends at 120.28, outside the 92 to 108 of ota_gain. Both searches still end in 17 cycles, so cal_done alone does not show the fault. The two runs took 1.5 min each, side by side.

@@ -108,3 +108,7 @@ The remaining -1.2 to -1.7 mV has the same sign at every corner and was not trac
 ## Start-up file of the command benches
 
 The offset bench wrote a `.spiceinit` with `set num_threads=1` into its run folder, and the model bench took the same runner. ngspice then read that file in place of the start-up file that signoff names in SPICE_USERINIT_DIR, so the decks ran without `ngbehavior=hsa`. At tt the nominal figures moved only in the fifth digit, but at ss_cold the model's .noise analysis stopped on a BSIM4 parameter check of a pfet bin (Pclm not positive), and the offset bench's 30 mismatch samples chose other codes (code 7 in 10 samples, against 17 with the kit's setting) and gave -0.004 to 0.101 mV instead of -0.031 to 0.116 mV for output_offset (sim offset tt --samples 30 at 7d4215a and at 276b427). The runner in `empal/spice.py` now writes no start-up file, and signoff's own file sets the kit's behaviour and the single thread.
+
+## Calibration with a reset that rises with the supply
+
+With a 300 us supply ramp and rst_n released at 150 us, where the supply crosses half its final value, the search ran its nine-cycle wait and all four comparisons before the supply was up (1.35 to 1.69 V at the step phases at ss_cold). It kept bits that it should have cleared and chose code 14 at ss_cold, where the filter OTA reads 120.28, and code 8 at tt (103.57, sim cal_slow_ramp with `--at t_ramp=300u --at t_release=150u` at commit 2ca758e). The wait is counted from the release, so it covers the bias after a release at the end of the ramp but not a reset tied to the supply. The fix is the start-up rule that the datasheet gives with rst_n. It must stay low until vdd is inside 1.7 to 1.9 V with the clock running, and a later low pulse recalibrates. The cal_slow_ramp bench follows the rule with a 1 ms ramp at every corner (rows ota_gain_slow_ramp and cal_cycles_slow_ramp, doc/corners.md, "Start-up with a slow supply"). A supply-ready condition inside the IP was not built.
