@@ -65,14 +65,15 @@ let level_low = vcm_level - 0.01
 let level_high = vcm_level + 0.01
 let t_low = 0
 let t_high = 0
+let vin_low = 0
+let vin_high = 1
 meas tran t_low when v(outm)=$&level_low rise=1 from=$&t_a
 meas tran t_high when v(outm)=$&level_high rise=1 from=$&t_a
-let crossed = (t_low gt t_a) and (t_high gt t_low)
-let t_low = crossed * t_low + (1 - crossed) * t_a
-let t_high = crossed * t_high + (1 - crossed) * t_read
-meas tran vin_low find input_diff at=$&t_low
-meas tran vin_high find input_diff at=$&t_high
-let ramp_ota_gain = valid * crossed * 0.02 / (vin_high - vin_low)
+meas tran vin_low find input_diff when v(outm)=$&level_low rise=1 from=$&t_a
+meas tran vin_high find input_diff when v(outm)=$&level_high rise=1 from=$&t_a
+let crossed = (t_low gt t_a) and (t_high gt t_low) and (vin_high gt vin_low)
+let slope = crossed * (vin_high - vin_low) + (1 - crossed)
+let ramp_ota_gain = valid * crossed * 0.02 / slope
 echo "ramp_ota_gain = $&ramp_ota_gain"
 .endc
 .end

@@ -70,22 +70,25 @@ echo "restart_cycles = $&restart_cycles"
 echo "restart_code = $&restart_code"
 
 * FILTER OTA
-* The slope is taken over vcm +- 10 mV. Crossing times start invalid, because a
-* failed measure keeps what was there.
+* The slope is taken over vcm +- 10 mV. The inputs are read at the crossings
+* themselves, because a crossing time passed on as $& keeps six digits, about
+* 1 ns here against the 0.13 us between the two crossings. Crossing times and
+* inputs start invalid, because a failed measure keeps what was there.
 meas tran vcm_level find v(vcm_meas) at=$&t_read
 let input_diff = v(inm) - v(vcm_meas)
 let level_low = vcm_level - 0.01
 let level_high = vcm_level + 0.01
 let t_low = 0
 let t_high = 0
+let vin_low = 0
+let vin_high = 1
 meas tran t_low when v(outm)=$&level_low rise=1 from=$&t_a
 meas tran t_high when v(outm)=$&level_high rise=1 from=$&t_a
-let crossed = (t_low gt t_a) and (t_high gt t_low)
-let t_low = crossed * t_low + (1 - crossed) * t_a
-let t_high = crossed * t_high + (1 - crossed) * t_read
-meas tran vin_low find input_diff at=$&t_low
-meas tran vin_high find input_diff at=$&t_high
-let restart_ota_gain = valid * crossed * 0.02 / (vin_high - vin_low)
+meas tran vin_low find input_diff when v(outm)=$&level_low rise=1 from=$&t_a
+meas tran vin_high find input_diff when v(outm)=$&level_high rise=1 from=$&t_a
+let crossed = (t_low gt t_a) and (t_high gt t_low) and (vin_high gt vin_low)
+let slope = crossed * (vin_high - vin_low) + (1 - crossed)
+let restart_ota_gain = valid * crossed * 0.02 / slope
 echo "restart_ota_gain = $&restart_ota_gain"
 
 * SEARCH WITHOUT A PULSE

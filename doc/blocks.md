@@ -85,4 +85,4 @@ The cal_restart bench pulses rst_n low for 5 us in the second comparison, from 1
 | ss_cold | 17 | 8 | 8 | 101.03 |
 | ff_hot | 17 | 7 | 7 | 99.49 |
 
-The OTA gain is read from the crossing times of a slow input ramp, as in cal_ramp, and cal_ramp reads the same gains at each corner (CI run of 03e7365). Before the two benches took their breakpoint sources from benches/time_steps.inc with a set cycle count, the reading at tt was 100.26 in cal_restart and 99.49 in cal_ramp at the same code (sim cal_restart tt and sim cal_ramp tt at a3910d4), so it moves by about 0.8 % with the time steps. One run takes 2.3 min on one thread.
+The OTA gain is read from the crossing times of a slow input ramp, as in cal_ramp, and cal_ramp reads the same gains at each corner (CI run of 03e7365). Before the two benches took their breakpoint sources from benches/time_steps.inc with a set cycle count, the reading at tt was 100.26 in cal_restart and 99.49 in cal_ramp at the same code (sim cal_restart tt and sim cal_ramp tt at a3910d4). That 0.8 % came mostly from the reading itself, which took the input at crossing times passed on through `$&` with six significant digits (1 ns near 180 us, against 0.13 us between the crossings). cal, cal_ramp, cal_restart and cal_slow_ramp now read the input at the crossings with FIND ... WHEN, and cal_ramp gives 100.21 at tt where it gave 100.26 (sim cal_ramp tt at b769f7f with this change). One run takes 2.3 min on one thread.

@@ -191,7 +191,7 @@ The runs below were made with `signoff sim signoff/empal.toml cal_slow_ramp --co
 
 Every corner picks the code of cal and cal_ramp, in 17 cycles, and the supply is at its final value in all four step phases.
 
-The bench reads the filter OTA's input at the two output crossings with FIND ... WHEN. cal, cal_ramp and cal_restart take the crossing times first and read the input at them through `$&`, which keeps six significant digits. That is 1 ns near 180 us against about 130 ns between the crossings, so their gain readings move in steps of about 0.8 %, and at the 1.17 ms of this bench it would be 10 ns. With a 10 us ramp (`--at t_ramp=10u --at t_release=10u`, commit 2ca758e) this bench reads 100.21 at tt and 100.75 at ss_cold, where cal_ramp reads 100.26 and 101.03 at the same codes (commit f6589c3). A development copy of this bench with cal_ramp's reading gave 101.03 at ss_cold, so the difference comes from the reading alone.
+The bench reads the filter OTA's input at the two output crossings with FIND ... WHEN. cal, cal_ramp and cal_restart first took the crossing times and read the input at them through `$&`, which keeps six significant digits. That is 1 ns near 180 us against about 130 ns between the crossings, so their gain readings moved in steps of about 0.8 %, and at the 1.17 ms of this bench it would be 10 ns. They now read it as this bench does. With a 10 us ramp (`--at t_ramp=10u --at t_release=10u`, commit 2ca758e) this bench reads 100.21 at tt and 100.75 at ss_cold, where cal_ramp reads 100.26 and 101.03 at the same codes (commit f6589c3). A development copy of this bench with cal_ramp's reading gave 101.03 at ss_cold, so the difference comes from the reading alone.
 
 ### Release outside the rule
 

@@ -112,3 +112,7 @@ The offset bench wrote a `.spiceinit` with `set num_threads=1` into its run fold
 ## Calibration with a reset that rises with the supply
 
 With a 300 us supply ramp and rst_n released at 150 us, where the supply crosses half its final value, the search ran its nine-cycle wait and all four comparisons before the supply was up (1.35 to 1.69 V at the step phases at ss_cold). It kept bits that it should have cleared and chose code 14 at ss_cold, where the filter OTA reads 120.28, and code 8 at tt (103.57, sim cal_slow_ramp with `--at t_ramp=300u --at t_release=150u` at commit 2ca758e). The wait is counted from the release, so it covers the bias after a release at the end of the ramp but not a reset tied to the supply. The fix is the start-up rule that the datasheet gives with rst_n. It must stay low until vdd is inside 1.7 to 1.9 V with the clock running, and a later low pulse recalibrates. The cal_slow_ramp bench follows the rule with a 1 ms ramp at every corner (rows ota_gain_slow_ramp and cal_cycles_slow_ramp, doc/corners.md, "Start-up with a slow supply"). A supply-ready condition inside the IP was not built.
+
+## Rounded crossing times in the OTA gain reading
+
+The cal, cal_ramp and cal_restart benches read the filter OTA's gain from the input at two output crossings 20 mV apart. They measured the crossing times first and passed them to `meas ... find ... at=$&t_low`, where `$&` prints six significant digits. Near 180 us that rounds a time to 1 ns, against 0.13 us between the crossings, so the gains fell on steps of about 0.8 % (99.49, 100.26, 101.03). The slow-ramp bench, whose release at 1.17 ms would round to 10 ns, showed it. Every bench now reads the input at the crossings with FIND ... WHEN. cal_ramp at tt moved from 100.26 to 100.21 and cal at tt from 100.02 to 100.00 (sim cal_ramp tt and sim cal tt, at b769f7f with the change).
