@@ -115,4 +115,4 @@ With a 300 us supply ramp and rst_n released at 150 us, where the supply crosses
 
 ## Rounded crossing times in the OTA gain reading
 
-The cal, cal_ramp and cal_restart benches read the filter OTA's gain from the input at two output crossings 20 mV apart. They measured the crossing times first and passed them to `meas ... find ... at=$&t_low`, where `$&` prints six significant digits. Near 180 us that rounds a time to 1 ns, against 0.13 us between the crossings, so the gains fell on steps of about 0.8 % (99.49, 100.26, 101.03). The slow-ramp bench, whose release at 1.17 ms would round to 10 ns, showed it. Every bench now reads the input at the crossings with FIND ... WHEN. cal_ramp at tt moved from 100.26 to 100.21 and cal at tt from 100.02 to 100.00 (sim cal_ramp tt and sim cal tt, at b769f7f with the change).
+The cal, cal_ramp and cal_restart benches read the filter OTA's gain from the input at two output crossings 20 mV apart. They measured the crossing times first and passed them to `meas ... find ... at=$&t_low`, where `$&` prints six significant digits. Near 180 us that rounds a time to 1 ns, against 0.13 us between the crossings, so the gains fell on steps of about 0.8 % (99.49, 100.26, 101.03). The slow-ramp bench, whose release at 1.17 ms would round to 10 ns, showed it. Every bench now reads the input at the crossings with FIND ... WHEN. cal_ramp at tt moved from 100.26 to 100.21 (sim cal_ramp tt, at b769f7f with the change), and the 10 samples of cal at tt span 96.65 to 107.24, against 96.57 to 107.06 before (sim cal tt --samples 10 with the change, CI run of e48329d before it).
