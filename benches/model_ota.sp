@@ -13,12 +13,12 @@ Vt1 t1 0 0
 Vt0 t0 0 0
 
 * BIAS, OTA, LOAD
-* The output carries the integrator's 1 pF compensation capacitor and the wire
+* The output carries the integrator's 1.3 pF compensation capacitor and the wire
 * estimate, which set the unity-gain frequency that folds the noise.
 Xbias vbn vbp vcn vcp vdd 0 bias
 Xota vcm_input inn out vdd vbn vbp vcn vcp vdd 0 ota
 Xload out vcm t3 t2 t1 t0 vdd 0 trim_load
-XCcomp out 0 sky130_fd_pr__cap_mim_m3_1 w=22.195 l=22.195
+XCcomp out 0 sky130_fd_pr__cap_mim_m3_1 w=25.33 l=25.33
 Cwire out 0 30f
 
 * DC FEEDBACK, AC INJECTION

@@ -14,9 +14,10 @@ xcint ci out sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*cint)-0.38)/2
 xchold x y sky130_fd_pr__cap_mim_m3_1 w={0.025+(sqrt(0.1444+2e15*chold)-0.38)/2} l={0.025+(sqrt(0.1444+2e15*chold)-0.38)/2}
 
 * COMPENSATION
-* The output's lightest load is in the hold phase, with C_int in series with C_h. This
-* capacitor keeps the phase margin above 60 deg there at ff_hot.
-xccomp out vss sky130_fd_pr__cap_mim_m3_1 w=22.195 l=22.195 $ 1 pF
+* The output's lightest load is in the hold phase, with C_int in series with C_h. There
+* the unity-gain frequency must stay well below the OTA's mirror pole (about 55 MHz),
+* also at -40 C with fast transistors and low passives, where gm is highest.
+xccomp out vss sky130_fd_pr__cap_mim_m3_1 w=25.33 l=25.33 $ 1.3 pF
 
 * WIRE LOAD ESTIMATES
 cwx x vss 3f
