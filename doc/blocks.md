@@ -1,6 +1,6 @@
 # Blocks at the typical corner
 
-Every figure below is from the schematic, made before `signoff/empal.toml` took the extracted layouts of the OTA, bias, trim_load and ng_switches (doc/layout.md compares the two). Runs are named as `sim BENCH CORNER`, short for `signoff sim signoff/empal.toml BENCH --corner CORNER`, and were made on 2026-12-23 with the cells as committed.
+The figures below are from the schematic, made before `signoff/empal.toml` took the extracted layouts of the OTA, bias, trim_load and ng_switches (doc/layout.md compares the two), except those of the phase margin and the integrator settling, which were remade with the drawn cells extracted as their sections say. Runs are named as `sim BENCH CORNER`, short for `signoff sim signoff/empal.toml BENCH --corner CORNER`, and were made on 2026-12-23 with the cells as committed unless a commit is named.
 
 ## OTA and trimmed load
 
@@ -21,7 +21,36 @@ The OTA is a single-ended folded cascode with an nfet_01v8_lvt input pair (two 4
 
 The span is 0.771 to 1.261 of the code-7 gain, a little short of the 0.78 to 1.28 that the plan asked for, because binary series segments cannot place both ends. The search threshold of 102 falls between codes 7 and 8, so the typical part calibrates to code 7.
 
-With the 1 pF compensation capacitor of each integrator and the 30 fF wire estimate as its only load, the phase margin in unity feedback is 65.4 deg at tt, 65.1 deg at ss_cold and 64.8 deg at ff_hot (sim stability at each corner).
+### Phase margin
+
+The lightest load of an OTA is its integrator's output in the hold phase, where the OTA sits in unity feedback. The stability bench loads it with the integrator's 1.3 pF compensation capacitor and the 30 fF wire estimate alone. The output node holds the dominant pole (below 0.3 MHz), so the margin is what is left of 90 deg after the phase that the signal current loses on its way to the output at the unity-gain frequency. That current takes two paths. The direct path crosses the fold node foldb, which carries the drains of four 50/2 PMOS sources and the source of a 50/1 cascode (0.8 to 0.9 pF against the cascode's 0.24 mS). The mirror path crosses folda, then the mirror node, which carries the gates of the four 15/2 mirror units (about 0.7 pF), and then the cascode source midb. The two paths carry equal halves of the current, so the output current lags by about the mean of their lags.
+
+We split the extracted OTA's output, mirror, fold and midb nets with zero-volt sources in a development copy of the stability deck (not kept) and read the phase of each stage's current ratio at the unity-gain frequency. With the first 1 pF capacitor, at commit f6589c3:
+
+| Stage | tt | ff, -40 C |
+|---|---|---|
+| unity-gain frequency | 20.2 MHz | 26.3 MHz |
+| gm of the OTA | 144 uS | 171 uS |
+| foldb, direct path | 12.6 deg (pole near 90 MHz) | 15.2 deg (97 MHz) |
+| folda | 13.2 deg (86 MHz) | 16.0 deg (92 MHz) |
+| mirror node | 21.3 deg (52 MHz) | 25.6 deg (55 MHz) |
+| midb | 3.1 deg (375 MHz) | 3.6 deg (419 MHz) |
+| mirror path, from the input pair | 41.1 deg | 48.7 deg |
+| output current | 26.2 deg | 31.3 deg |
+| phase margin | 64.7 deg | 59.6 deg |
+
+The mirror node is the lowest non-dominant pole and costs the most phase, and the two fold nodes follow. The unity-gain frequency is gm over the load, and the constant-gm bias sets gm by the res_high_po R_B, so gm follows the resistor corner and the temperature far more than the transistor corner (170 uS with ss transistors and low passives at -40 C, 124 uS with ff transistors and high passives at 85 C). Fast transistors at -40 C combine low resistors, the highest gm and the low MIM corner, which takes about 11 % off the load. From tt to that point the unity-gain frequency rises by 31 % while the mirror and fold poles rise by 6 to 8 %. Against ff_hot (85 C) the unity-gain frequency rises by 7 % and the same poles fall by 6 to 13 % (59 to 55 MHz for the mirror node). With 1 pF the extracted OTA therefore had 59.56 deg there, and the drawn core deck 59.74 deg.
+
+The mirror units are large for offset, so the mend is in the load. The compensation capacitor went from 1 pF to 1.3 pF, which lowers the unity-gain frequency by about 20 % at every corner and leaves the poles where they were. At ff, -40 C the output current then lags by 25.5 deg at 21.3 MHz, and the mirror node takes 20.6 deg of the mirror path's 39.4 deg. The project rows ota_phase_margin_cold and core_phase_margin_cold hold 62 deg there.
+
+| Corner | Phase margin, stability (deg) | Unity gain (MHz) | Phase margin, core_stability (deg) |
+|---|---|---|---|
+| tt | 69.71 | 16.15 | 69.75 |
+| ss_cold | 69.58 | 13.17 | 69.32 |
+| ff_hot | 69.08 | 19.77 | 69.17 |
+| ff_hot at -40 C | 65.28 | 21.28 | 65.40 |
+
+These are from `signoff sim signoff/empal.toml stability --corner C` and `signoff sim signoff/empal_core.toml stability --corner C` (with `--at temp=-40` on the last line), at commit 7498558 with the drawn cells extracted. With the first 1 pF capacitor the same runs at f6589c3 gave 64.73, 64.51 and 64.06 deg (stability) and 64.81, 64.23 and 64.20 deg (core_stability) at tt, ss_cold and ff_hot.
 
 ## Ki-89 integrator
 
@@ -39,17 +68,17 @@ The project row ki89_ratio holds the error within +-0.1 %. One run takes about 4
 
 ## Integrator settling
 
-Integrator 3 carries the largest capacitors, so its settling is judged from the closed-loop poles of its two connections. The settling bench holds the ki89 cell's phase pins at the rails, so the ng_switches devices of one phase are on at their real resistance, and swaps the levels between two AC runs. Every input branch reaches y through its own transmission gates (tgate), on to a source in the transfer phase and to vcm in the hold phase. The output carries the cell's 1 pF compensation capacitor, the 30 fF wire estimate and, through tgates, the branches of other integrators that sample it in that phase. The bias cell and the trim_load at code 1000 are included. The floating summing node and OTA input get 1e12 ohm DC paths for the operating point.
+Integrator 3 carries the largest capacitors, so its settling is judged from the closed-loop poles of its two connections. The settling bench holds the ki89 cell's phase pins at the rails, so the ng_switches devices of one phase are on at their real resistance, and swaps the levels between two AC runs. Every input branch reaches y through its own transmission gates (tgate), on to a source in the transfer phase and to vcm in the hold phase. The output carries the cell's 1.3 pF compensation capacitor, the 30 fF wire estimate and, through tgates, the branches of other integrators that sample it in that phase. The bias cell and the trim_load at code 1000 are included. The floating summing node and OTA input get 1e12 ohm DC paths for the operating point.
 
 The small input is the integrator's own vcm pin, which reaches the output in both phases. The post script (empal/settling_post.py) fits a rational function to the response from 10 kHz to 3 GHz by vector fitting, raising the order until the fit is within 1e-5 of the response. Of the modes inside that band whose step weight reaches 1e-4, it takes the slowest, and settle_us is its time constant times ln(1e4) for the slower of the two phases. Poles below 10 kHz are not resolved by the data and are dropped, because the DC paths place the floating nodes' own modes there.
 
 | Corner (sim settling) | Transfer tau | Hold tau | settle_us |
 |---|---|---|---|
-| tt | 10.9 ns | 207 ns | 1.90 |
-| ss_cold | 17.5 ns | 167 ns | 1.54 |
-| ff_hot | 11.7 ns | 171 ns | 1.57 |
+| tt | 9.4 ns | 208 ns | 1.92 |
+| ss_cold | 17.4 ns | 165 ns | 1.52 |
+| ff_hot | 11.0 ns | 173 ns | 1.59 |
 
-The deck carries integrator 3 of the product ladder (ci3 = C_h = 56.4 Cu, its input branch c34 and the hold-phase load c43) on one .param line, and tests/test_settling_deck.py holds those values to cells/ladder.spice. The hold phase is the slower one, where y returns to vcm and C_h recharges. The ki89 cell therefore resets y through a ladder tgate beside the core's minimum y-to-vcm switch (see failures.md). These figures are from `signoff sim signoff/empal.toml settling --corner C` on the schematic, made after that change.
+The deck carries integrator 3 of the product ladder (ci3 = C_h = 56.4 Cu, its input branch c34 and the hold-phase load c43) on one .param line, and tests/test_settling_deck.py holds those values to cells/ladder.spice. The hold phase is the slower one, where y returns to vcm and C_h recharges. The ki89 cell therefore resets y through a ladder tgate beside the core's minimum y-to-vcm switch (see failures.md). These figures are from `signoff sim signoff/empal.toml settling --corner C` at commit 7498558, with the OTA, bias, trim_load and ng_switches extracted and the 1.3 pF compensation capacitor. With 1 pF the same runs at f6589c3 gave 1.90, 1.54 and 1.57 us, so the larger capacitor moves the slower mode by 2 % or less at the three corners. At the slow, hot crossing (`--corner ss_cold --at temp=85`) the deck gives 2.34 us, and with slow transistors and low passives (`signoff sim build/crossings/empal_crossings.toml settling --corner ss_passive_low`) 1.17 us, at the same commit.
 
 ## Bias
 

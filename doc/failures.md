@@ -22,7 +22,7 @@ The first filter deck measured power with `meas ... from={tone_start+1e-3}` insi
 
 ## Phase margin at the lightest load
 
-The stability bench first loaded the OTA with 1.5 pF. In the hold phase of a Nagaraj-86 integrator the output sees only C_int in series with C_h (about 0.5 pF) at a feedback factor near 1, and there the OTA has 46.7 deg at ff_hot (0.5 pF, unity feedback). Each integrator now has a 1 pF MIM compensation capacitor on its output, and the bench loads the OTA with that capacitor and the 30 fF wire estimate alone, which gives 64.8 deg at ff_hot (sim stability ff_hot).
+The stability bench first loaded the OTA with 1.5 pF. In the hold phase of a Nagaraj-86 integrator the output sees only C_int in series with C_h (about 0.5 pF) at a feedback factor near 1, and there the OTA has 46.7 deg at ff_hot (0.5 pF, unity feedback). Each integrator now has a 1 pF MIM compensation capacitor on its output, and the bench loads the OTA with that capacitor and the 30 fF wire estimate alone, which gives 64.8 deg at ff_hot (sim stability ff_hot). The capacitor was raised to 1.3 pF later (below).
 
 ## Trim switches at ss_cold
 
@@ -108,3 +108,9 @@ The remaining -1.2 to -1.7 mV has the same sign at every corner and was not trac
 ## Start-up file of the command benches
 
 The offset bench wrote a `.spiceinit` with `set num_threads=1` into its run folder, and the model bench took the same runner. ngspice then read that file in place of the start-up file that signoff names in SPICE_USERINIT_DIR, so the decks ran without `ngbehavior=hsa`. At tt the nominal figures moved only in the fifth digit, but at ss_cold the model's .noise analysis stopped on a BSIM4 parameter check of a pfet bin (Pclm not positive), and the offset bench's 30 mismatch samples chose other codes (code 7 in 10 samples, against 17 with the kit's setting) and gave -0.004 to 0.101 mV instead of -0.031 to 0.116 mV for output_offset (sim offset tt --samples 30 at 7d4215a and at 276b427). The runner in `empal/spice.py` now writes no start-up file, and signoff's own file sets the kit's behaviour and the single thread.
+
+## Phase margin with fast transistors at -40 C
+
+With the drawn cells extracted and the 1 pF compensation capacitor, the OTA had 59.56 deg at its lightest load with fast transistors and low passives at -40 C, and the drawn core deck 59.74 deg (`signoff sim signoff/empal.toml stability --corner ff_hot --at temp=-40` and the same with signoff/empal_core.toml, commit f6589c3). The schematic had given 60.2 deg there. That crossing lies inside the ranges of the specification, so the 60 deg rows must hold there too.
+
+The cause is the unity-gain frequency against the OTA's non-dominant poles. The constant-gm bias sets gm by the res_high_po R_B, so gm is highest with low resistors at -40 C (171 uS against 144 uS at tt), and the low MIM corner lightens the load. The unity-gain frequency rose to 26.3 MHz, while the mirror node pole stayed near 55 MHz and the fold node poles near 95 MHz (doc/blocks.md). The compensation capacitor of each integrator is now 1.3 pF, which gives 65.28 and 65.40 deg there and 65.28 deg or more at every crossing of doc/corners.md, and the project rows ota_phase_margin_cold and core_phase_margin_cold hold 62 deg at ff_hot, -40 C (commit 7498558). Integrator 3 settles in 1.92 us at tt and 2.55 us at worst over the corners and crossings.

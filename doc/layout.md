@@ -60,19 +60,20 @@ The results below are from `signoff run signoff/empal_core.toml`, which ended in
 
 Antenna and density rules are not run, and wire resistance is not extracted (parasitics "c").
 
-The row core_phase_margin holds the extracted OTA with its extracted bias and trim_load in unity feedback at its lightest load (the 1 pF MIM compensation capacitor and the 30 fF wire estimate, which stay in the deck). The deck `benches/core_stability.sp` also puts an extracted ng_switches in its hold-phase connection, with the output returning to x through the ci to x gate inside the measured loop, so every drawn cell is simulated.
+The row core_phase_margin holds the extracted OTA with its extracted bias and trim_load in unity feedback at its lightest load (the 1.3 pF MIM compensation capacitor and the 30 fF wire estimate, which stay in the deck). The deck `benches/core_stability.sp` also puts an extracted ng_switches in its hold-phase connection, with the output returning to x through the ci to x gate inside the measured loop, so every drawn cell is simulated. The project row core_phase_margin_cold holds the same deck to 62 deg with fast transistors at -40 C.
 
 | Corner | Phase margin (deg) | Unity gain (MHz) |
 |---|---|---|
-| tt | 64.8 | 20.0 |
-| ss_cold | 64.2 | 16.3 |
-| ff_hot | 64.2 | 24.4 |
+| tt | 69.7 | 16.0 |
+| ss_cold | 69.3 | 13.1 |
+| ff_hot | 69.2 | 19.6 |
+| ff_hot at -40 C | 65.4 | 21.1 |
 
-The limit is 60 deg. On the schematic the same deck gives 65.5 deg at tt (`signoff sim signoff/empal_core.toml stability --corner tt --schematic`).
+The limit of core_phase_margin is 60 deg. On the schematic the same deck gives 70.5 deg at tt (`signoff sim signoff/empal_core.toml stability --corner tt --schematic`). These figures are from `signoff sim signoff/empal_core.toml stability --corner C` at commit 7498558. With the first 1 pF capacitor the deck gave 64.8, 64.2 and 64.2 deg at the three corners and 59.74 deg at ff_hot, -40 C (doc/blocks.md).
 
 ## Extracted cells in the whole filter
 
-`signoff/empal.toml` gives the four cells their layouts, so its benches simulate the extracted netlists. None of the four carried wire-load estimates. At tt, against the schematic (`signoff sim signoff/empal.toml BENCH --corner tt`, with and without `--schematic`):
+`signoff/empal.toml` gives the four cells their layouts, so its benches simulate the extracted netlists. None of the four carried wire-load estimates. At tt, against the schematic (`signoff sim signoff/empal.toml BENCH --corner tt`, with and without `--schematic`; the stability rows with the 1 pF compensation capacitor of that time):
 
 | Figure | Extracted | Schematic |
 |---|---|---|

@@ -4,7 +4,7 @@ The model bench (`python3 -m empal.model`, run by `make model` or by `signoff ru
 
 ## Block runs
 
-One ngspice deck (`benches/model_ota.sp`, with the corner's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`) holds the bias, one OTA with its trim_load, and the integrator's 1 pF compensation capacitor with the 30 fF wire estimate. The drawn OTA, bias and trim_load are simulated from their extracted layouts. The deck:
+One ngspice deck (`benches/model_ota.sp`, with the corner's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`) holds the bias, one OTA with its trim_load, and the integrator's 1.3 pF compensation capacitor with the 30 fF wire estimate. The drawn OTA, bias and trim_load are simulated from their extracted layouts. The deck:
 
 - takes the trim code by the search's own rule, with this OTA as the replica. The bits are tried MSB first, and a bit is kept while the gain over the 0.25 V calibration step is below the divider's 102. The preamp and StrongARM are not simulated here. The codes agree with the transistor search of the cal bench at the three corners (7, 8 and 7);
 - measures the DC gain at that code (AC at 10 Hz, output at vcm) and the systematic input offset;
@@ -49,18 +49,18 @@ The output noise density is the sum over all sources of their variance times |H(
 
 ## Results
 
-From `signoff sim signoff/empal.toml model --corner C` at commit db7a242, with the drawn cells extracted:
+From `signoff sim signoff/empal.toml model --corner C` at commit 7498558, with the drawn cells extracted and the 1.3 pF compensation capacitor:
 
 | Corner | Code | A | Ripple (dB) | 100 Hz (dB) | 10 kHz (dB) | THD (dBc) | kT/C noise (uV) | OTA noise (uV) | DR (dB) | 1 kHz gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7 | 100.0 | 0.303 | 29.84 | 28.69 | -110 | 85 | 527 | 50.4 | -5.959 |
-| ss_cold | 8 | 100.6 | 0.303 | 29.85 | 28.69 | -105 | 75 | 435 | 52.1 | -5.959 |
-| ff_hot | 7 | 99.6 | 0.303 | 29.84 | 28.69 | -107 | 92 | 630 | 48.9 | -5.958 |
+| tt | 7 | 100.0 | 0.303 | 29.84 | 28.69 | -110 | 85 | 452 | 51.7 | -5.959 |
+| ss_cold | 8 | 100.6 | 0.303 | 29.84 | 28.69 | -105 | 75 | 371 | 53.4 | -5.959 |
+| ff_hot | 7 | 99.6 | 0.303 | 29.84 | 28.69 | -107 | 92 | 543 | 50.1 | -5.958 |
 
-The crossings of doc/corners.md are in its model section.
+With the first 1 pF capacitor (commit db7a242) the OTA noise was 527, 435 and 630 uV and the dynamic range 50.4, 52.1 and 48.9 dB, and the other figures moved by 0.01 dB or less. The crossings of doc/corners.md are in its model section, from the 1 pF runs.
 
 Every binding row of the model is met with margin. The transistor filter bench gives -5.98 dB for the 1 kHz gain at tt, so the model agrees within 0.03 dB (goal model_agreement_db, 0.5 dB).
 
 The ripple is that of the LDI ladder (doc/ladder.md), and the kit's MIM matching moves it by 0.0015 dB at worst. The distortion is far below the -60 dBc row, because the GOC integrators correct the OTA's finite gain to first order and its gain changes by only 0.4 to 0.6 % across vcm +- 0.35 V at tt (sim ota_codes tt), so its curvature acts at second order. Switch nonlinearity and the capacitors' voltage coefficient are not in the model. The transistor deck cannot check this figure, since its own accuracy floor lies near -50 dBc (doc/failures.md).
 
-The dynamic range misses the 60 dB stretch row by about 10 dB. The OTA noise dominates, because each OTA samples its 41 nV/rtHz white noise over its whole unity-gain bandwidth (16 to 25 MHz with the 1 pF compensation capacitor). That gives 230 to 320 uV rms a sample, against 91 uV of kT/C for a unit capacitor. A 10 dB gain would need the OTA's sampled noise lowered about three times, with more compensation capacitance or a lower gm-to-load bandwidth, which costs settling time. The row is a stretch row and gates nothing.
+The dynamic range misses the 60 dB stretch row by 7 to 10 dB. The OTA noise dominates, because each OTA samples its 41 nV/rtHz white noise over its whole unity-gain bandwidth (13 to 20 MHz with the 1.3 pF compensation capacitor). That gives 224 to 329 uV rms a sample, against 91 uV of kT/C for a unit capacitor. A 10 dB gain would need the OTA's sampled noise lowered about three times, with more compensation capacitance or a lower gm-to-load bandwidth, which costs settling time. The row is a stretch row and gates nothing.
