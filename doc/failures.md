@@ -22,7 +22,7 @@ The first filter deck measured power with `meas ... from={tone_start+1e-3}` insi
 
 ## Phase margin at the lightest load
 
-The stability bench first loaded the OTA with 1.5 pF. In the hold phase of a Nagaraj-86 integrator the output sees only C_int in series with C_h (about 0.5 pF) at a feedback factor near 1, and there the OTA has 46.7 deg at ff_hot (0.5 pF, unity feedback). Each integrator now has a 1 pF MIM compensation capacitor on its output, and the bench loads the OTA with that capacitor and the 30 fF wire estimate alone, which gives 64.8 deg at ff_hot (sim stability ff_hot).
+The stability bench first loaded the OTA with 1.5 pF. In the hold phase of a Nagaraj-86 integrator the output sees only C_int in series with C_h (about 0.5 pF) at a feedback factor near 1, and there the OTA has 46.7 deg at ff_hot (0.5 pF, unity feedback). Each integrator now has a 1 pF MIM compensation capacitor on its output, and the bench loads the OTA with that capacitor and the 30 fF wire estimate alone, which gives 64.8 deg at ff_hot (sim stability ff_hot). The capacitor was raised to 1.3 pF later (below).
 
 ## Trim switches at ss_cold
 
@@ -116,3 +116,9 @@ With a 300 us supply ramp and rst_n released at 150 us, where the supply crosses
 ## Rounded crossing times in the OTA gain reading
 
 The cal, cal_ramp and cal_restart benches read the filter OTA's gain from the input at two output crossings 20 mV apart. They measured the crossing times first and passed them to `meas ... find ... at=$&t_low`, where `$&` prints six significant digits. Near 180 us that rounds a time to 1 ns, against 0.13 us between the crossings, so the gains fell on steps of about 0.8 % (99.49, 100.26, 101.03). The slow-ramp bench, whose release at 1.17 ms would round to 10 ns, showed it. Every bench now reads the input at the crossings with FIND ... WHEN. cal_ramp at tt moved from 100.26 to 100.21 (sim cal_ramp tt, at b769f7f with the change), and the 10 samples of cal at tt span 96.65 to 107.24, against 96.57 to 107.06 before (sim cal tt --samples 10 with the change, CI run of e48329d before it).
+
+## Phase margin with fast transistors at -40 C
+
+With the drawn cells extracted and the 1 pF compensation capacitor, the OTA had 59.56 deg at its lightest load with fast transistors and low passives at -40 C, and the drawn core deck 59.74 deg (`signoff sim signoff/empal.toml stability --corner ff_hot --at temp=-40` and the same with signoff/empal_core.toml, commit f6589c3). The schematic had given 60.2 deg there. That crossing lies inside the ranges of the specification, so the 60 deg rows must hold there too.
+
+The cause is the unity-gain frequency against the OTA's non-dominant poles. The constant-gm bias sets gm by the res_high_po R_B, so gm is highest with low resistors at -40 C (171 uS against 144 uS at tt), and the low MIM corner lightens the load. The unity-gain frequency rose to 26.3 MHz, while the mirror node pole stayed near 55 MHz and the fold node poles near 95 MHz (doc/blocks.md). The compensation capacitor of each integrator is now 1.3 pF, which gives 65.28 and 65.40 deg there and 65.28 deg or more at every crossing of doc/corners.md, and the project rows ota_phase_margin_cold and core_phase_margin_cold hold 62 deg at ff_hot, -40 C (commit 7498558). Integrator 3 settles in 1.92 us at tt and 2.55 us at worst over the corners and crossings.
