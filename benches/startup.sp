@@ -21,7 +21,7 @@ Xota7 vcm out7 out7 vdd vbn vbp vcn vcp vdd 0 ota
 * PREAMP TAIL
 * One tail unit on vbn stands for the preamp load, and its drain current is the branch current of the bias.
 Vbranch vcm tail 0
-XMtail tail vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ preamp tail unit
+XMtail tail vbn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ preamp tail unit
 
 * Gear integration, because the trapezoidal rule rings step by step on the bias supply current once the bias
 * has settled (seen at ss_cold) and the ringing reads as a late 5 % crossing.

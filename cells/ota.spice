@@ -12,10 +12,10 @@ XMnoff ngate enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as
 XMmoff mirror enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * TAIL
-XMtail1 tail ngate vss vss sky130_fd_pr__nfet_01v8 L=1 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ four units of the bias vbn diode, low Vdsat
-XMtail2 tail ngate vss vss sky130_fd_pr__nfet_01v8 L=1 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XMtail3 tail ngate vss vss sky130_fd_pr__nfet_01v8 L=1 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XMtail4 tail ngate vss vss sky130_fd_pr__nfet_01v8 L=1 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMtail1 tail ngate vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units of the bias vbn diode, long and at W/L 4 for current matching
+XMtail2 tail ngate vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMtail3 tail ngate vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMtail4 tail ngate vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * INPUT PAIR
 XMinp1 folda inp tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ units of the bias core device, area for offset

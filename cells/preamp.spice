@@ -1,7 +1,7 @@
 .subckt preamp inp inn outp outn en p1 p1b vrst vbn vdd vss
 
 * TAIL
-xtail tail vbn ten vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ one OTA tail unit, about 7 uA
+xtail tail vbn ten vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ one OTA tail unit, about 7 uA
 xen ten en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ disable switch
 
 * INPUT PAIR

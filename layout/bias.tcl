@@ -3,35 +3,44 @@ source layout/common.tcl
 load bias -silent
 
 # PLACEMENT
-# From the bottom: R_B, the core row, the PMOS mirror row, then the small
+# From the bottom: R_B, the two core rows, the PMOS mirror row, then the small
 # devices (diodes, cascode references and start-up) in two short rows.
 
 set res_y 13.765
-set core_y 32.0
-set mirror_y 50.5
-set small_n 73.0
-set small_p 84.4
+set core_b 34.0
+set core_a 44.3
+set mirror_y 77.3
+set small_n 116.5
+set small_p 129.1
 
 # R_B: five strings of three units between two dummies
 res_row XRb 0 $res_y 17 22.24
 
-# the core device among its five K units, a dummy at each end
-place_row nfet_01v8_lvt 0 $core_y 4 {
-    {XMdummy1 2 1} {XMcore2_1 2 1} {XMcore2_2 2 1} {XMcore1 2 1}
-    {XMcore2_3 2 1} {XMcore2_4 2 1} {XMcore2_5 2 1} {XMdummy2 2 1}
+# Each core device is two 8/8 halves. The halves of XMcore1 sit one place
+# apart in the two rows, so the core pair shares one centroid.
+place_row nfet_01v8_lvt 0 $core_a 8 {
+    {XMdummy1 8 1} {XMcore2_1a 8 1} {XMcore2_2a 8 1} {XMcore1_a 8 1}
+    {XMcore2_3a 8 1} {XMcore2_4a 8 1} {XMcore2_5a 8 1} {XMdummy2 8 1}
+}
+place_row nfet_01v8_lvt 0 $core_b 8 {
+    {XMdummy3 8 1} {XMcore2_1b 8 1} {XMcore2_2b 8 1} {XMcore2_3b 8 1}
+    {XMcore1_b 8 1} {XMcore2_4b 8 1} {XMcore2_5b 8 1} {XMdummy4 8 1}
 }
 
-# each 50 um device is two 25 um units, A B B A for the core pair
-place_row pfet_01v8 0 $mirror_y 25 {
-    {XMbn_src_a 2 1} {XMmir1_a 2 1} {XMmir2_a 2 1} {XMmir2_b 2 1}
-    {XMmir1_b 2 1} {XMbn_src_b 2 1} {XMcn_src 2 1}
+# Each mirror string is one device of three series fingers, drain on strip 0
+# and vdd on strip 3. The three strings of XMmir1 (A), XMmir2 (B) and
+# XMbn_src (C) are placed A B C C A B B C A, so the three share one centroid.
+place_row pfet_01v8 0 $mirror_y 50 {
+    {XMdummy5 2 1} {XMmir1_1 2 3} {XMmir2_1 2 3} {XMbn_src_1 2 3} {XMbn_src_2 2 3}
+    {XMmir1_2 2 3} {XMmir2_2 2 3} {XMmir2_3 2 3} {XMbn_src_3 2 3} {XMmir1_3 2 3}
+    {XMcn_src 2 2} {XMdummy6 2 1}
 }
 
-device XMbn nfet_01v8 -10.0 $small_n 7.5 1 1
-device XMcn nfet_01v8 -4.7 $small_n 1 4 1
-device XMcp_sink nfet_01v8_lvt 1.1 $small_n 2 2 1
+device XMcn nfet_01v8 -9.6 $small_n 1 4 1
+device XMcp_sink nfet_01v8_lvt -1.4 $small_n 8 8 1
 device XMst_sense nfet_01v8_lvt 5.4 $small_n 1 1 1
 device XMst_inject nfet_01v8 8.95 $small_n 1 0.5 1
+place_row nfet_01v8 19.5 $small_n 16 {{XMdummy7 4 1} {XMbn 4 1} {XMdummy8 4 1}}
 device XMcp pfet_01v8 -10.0 $small_p 1.5 2 1
 device XMst_load pfet_01v8 3.8 $small_p 0.42 20 1
 rect nwell [expr {[edge XMcp l] - 0.18}] [expr {[edge XMcp b] - 0.18}] \
@@ -67,58 +76,68 @@ for {set string 0} {$string < 5} {incr string} {
     via1 [unit XRb [expr {$first + 2}]] $res_vss_top v
 }
 
-# CORE ROW
+# CORE ROWS
 
 proc span {first last} {
     return [list [expr {[ringx $first l] - 0.2}] [expr {[ringx $last r] + 0.2}]]
 }
 
-set cores {XMdummy1 XMcore2_1 XMcore2_2 XMcore1 XMcore2_3 XMcore2_4 XMcore2_5 XMdummy2}
-set units {XMcore2_1 XMcore2_2 XMcore2_3 XMcore2_4 XMcore2_5}
-lassign [span XMdummy1 XMdummy2] left right
-set c(vss) [expr {$core_y + 1.4}]
-set c(core) [expr {$core_y + 0.45}]
-set c(vbp) [expr {$core_y - 0.45}]
-set c(degen) [expr {$core_y - 1.4}]
-foreach net {vss core vbp degen} {hwire metal2 $c($net) $left $right 0.4}
-ring_taps $c(vss) $cores
-taps XMcore1 $c(vss) 0
-taps XMdummy1 $c(vss) {0 1}
-taps XMdummy2 $c(vss) {0 1}
-dummy_gate XMdummy1 l
-dummy_gate XMdummy2 r
-taps XMcore1 $c(core) 1
-foreach name $units {
-    taps $name $c(degen) 0
-    taps $name $c(vbp) 1
+foreach row {a b} row_y [list $core_a $core_b] {
+    set names [list XMcore1_$row]
+    foreach k {1 2 3 4 5} {lappend names XMcore2_${k}$row}
+    set first [expr {$row eq "a" ? "XMdummy1" : "XMdummy3"}]
+    set last [expr {$row eq "a" ? "XMdummy2" : "XMdummy4"}]
+    lassign [span $first $last] left right
+    foreach {net offset} {vss 2.4 core 0.8 vbp -0.8 degen -2.4} {
+        set c($row,$net) [expr {$row_y + $offset}]
+        hwire metal2 $c($row,$net) $left $right 0.4
+    }
+    ring_taps $c($row,vss) [concat $first $names $last]
+    taps XMcore1_$row $c($row,vss) 0
+    taps XMcore1_$row $c($row,core) 1
+    foreach name [lrange $names 1 end] {
+        taps $name $c($row,degen) 0
+        taps $name $c($row,vbp) 1
+    }
+    foreach dummy [list $first $last] {taps $dummy $c($row,vss) {0 1}}
+    dummy_gate $first l
+    dummy_gate $last r
+    set c($row,gate) [gatey XMcore1_$row t]
+    hwire metal2 $c($row,gate) $left $right
+    foreach name $names {gate_vias $name t}
 }
-set c(gate) [gatey XMcore1 t]
-hwire metal2 $c(gate) $left $right
-foreach name [lrange $cores 1 end-1] {gate_vias $name t}
 
 # MIRROR ROW
 
-set pmos {XMbn_src_a XMmir1_a XMmir2_a XMmir2_b XMmir1_b XMbn_src_b XMcn_src}
-lassign [span XMbn_src_a XMcn_src] left right
-set rows {vdd_top 10.5 1.0 vbp 6.5 0.5 core 2.5 0.5 vbn -1.5 0.5 vcn -5.5 0.5 vdd_bottom -10.5 1.0}
+set strings {
+    XMmir1_1 vbp XMmir2_1 core XMbn_src_1 vbn XMbn_src_2 vbn XMmir1_2 vbp
+    XMmir2_2 core XMmir2_3 core XMbn_src_3 vbn XMmir1_3 vbp
+}
+lassign [span XMdummy5 XMdummy6] left right
+set rows {vdd_top 22 1.0 vbp 9 0.5 core 5 0.5 vbn 1 0.5 vcn -3 0.5 vdd_bottom -22 1.0}
 foreach {net offset width} $rows {
     set p($net) [expr {$mirror_y + $offset}]
     hwire metal2 $p($net) $left $right $width
 }
+set pmos {XMdummy5}
+foreach {name net} $strings {
+    lappend pmos $name
+    taps $name $p($net) 0
+}
+lappend pmos XMcn_src XMdummy6
+taps XMcn_src $p(vcn) 0
 foreach y [list $p(vdd_top) $p(vdd_bottom)] {
-    foreach name $pmos {taps $name $y 0}
+    foreach {name net} $strings {taps $name $y 3}
+    taps XMcn_src $y 2
+    taps XMdummy5 $y {0 1}
+    taps XMdummy6 $y {0 1}
     ring_taps $y $pmos
 }
-taps XMmir1_a $p(vbp) 1
-taps XMmir1_b $p(vbp) 1
-taps XMmir2_a $p(core) 1
-taps XMmir2_b $p(core) 1
-taps XMbn_src_a $p(vbn) 1
-taps XMbn_src_b $p(vbn) 1
-taps XMcn_src $p(vcn) 1
-set p(gate) [gatey XMmir1_a t]
+dummy_gate XMdummy5 l
+dummy_gate XMdummy6 r
+set p(gate) [gatey XMmir1_1 t]
 hwire metal2 $p(gate) $left $right
-foreach name $pmos {gate_vias $name t}
+foreach name [lrange $pmos 1 end-1] {gate_vias $name t}
 
 # TRUNKS
 
@@ -129,15 +148,16 @@ proc trunk {x ys} {
 }
 
 set x_vss -4.5
-trunk $x_vss [list $res_vss_bottom $res_vss_top $c(vss)]
-trunk -3.0 [list $res_degen $c(degen)]
-trunk 3.0 [list $c(core) $c(gate) $p(core)]
-trunk 4.5 [list $c(vbp) $p(vbp) $p(gate)]
+trunk $x_vss [list $res_vss_bottom $res_vss_top $c(a,vss) $c(b,vss)]
+trunk -3.0 [list $res_degen $c(a,degen) $c(b,degen)]
+trunk 3.0 [list $c(a,core) $c(b,core) $c(a,gate) $c(b,gate) $p(core)]
+trunk 4.5 [list $c(a,vbp) $c(b,vbp) $p(vbp) $p(gate)]
 
 # SMALL DEVICES
 
 set strips {
-    XMbn 0 vss XMbn 1 vbn XMcn 0 vss XMcn 1 vcn
+    XMbn 0 vss XMbn 1 vbn XMdummy7 0 vss XMdummy7 1 vss XMdummy8 0 vss XMdummy8 1 vss
+    XMcn 0 vss XMcn 1 vcn
     XMcp_sink 0 vss XMcp_sink 1 vcp XMst_sense 0 vss XMst_sense 1 kick
     XMst_inject 0 core XMst_inject 1 vbp
     XMcp 0 vdd XMcp 1 vcp XMst_load 0 vdd XMst_load 1 kick
@@ -146,13 +166,20 @@ set gates {
     XMbn b vbn XMcn b vcn XMcp_sink b core XMst_sense b core XMst_inject b kick
     XMcp t vcp XMst_load t vss
 }
-set tracks {vbn 78.3 vcn 79.0 vcp 79.7 kick 80.4 vbp 81.1 core 81.8}
-set gate_tracks {b,vbn 67.7 b,vcn 67.0 b,core 66.3 b,kick 65.6 t,vcp 86.6 t,vss 87.3}
+set tracks {}
+foreach {net offset} {vbn 5.3 vcn 6.0 vcp 6.7 kick 7.4 vbp 8.1 core 8.8} {
+    dict set tracks $net [expr {$small_n + $offset}]
+}
+set top [edge XMdummy5 t]
+set gate_tracks [list b,vbn [expr {$top + 3.8}] b,vcn [expr {$top + 3.1}] b,core [expr {$top + 2.4}] \
+    b,kick [expr {$top + 1.7}] t,vcp [expr {$small_p + 2.2}] t,vss [expr {$small_p + 2.9}]]
 
 wire_strips $strips $tracks {vss vdd}
 wire_gates $gates $gate_tracks
 
-set ring_names {XMbn XMcn XMcp_sink XMst_sense XMst_inject XMcp XMst_load}
+set ring_names {XMdummy7 XMbn XMdummy8 XMcn XMcp_sink XMst_sense XMst_inject XMcp XMst_load}
+dummy_gate XMdummy7 l
+dummy_gate XMdummy8 r
 foreach name $ring_names {
     stack [ringx $name l] $dev($name,y)
     stack [ringx $name r] $dev($name,y)
@@ -180,12 +207,12 @@ foreach {net x y} $links {
 }
 link -3.0 $small_p $p(vdd_top)
 via2 -3.0 $p(vdd_top) h
-link -1.5 $small_n $c(vss)
-via2 -1.5 $c(vss) h
+link -1.5 $small_n $c(a,vss)
+via2 -1.5 $c(a,vss) h
 
 foreach net {vbn vcn vcp kick vbp core} {track $net [dict get $tracks $net]}
 foreach key {b,vbn b,vcn b,core b,kick t,vcp t,vss} {track $key [dict get $gate_tracks $key]}
-hwire metal3 $small_n -16.2 [expr {[ringx XMst_inject r] + 0.3}] 0.4
+hwire metal3 $small_n -16.2 [expr {[ringx XMdummy8 r] + 0.3}] 0.4
 hwire metal3 $small_p [expr {[ringx XMcp l] - 0.3}] [expr {[ringx XMst_load r] + 0.3}] 0.4
 
 # PORTS
@@ -195,7 +222,7 @@ foreach net {vbn vcn vcp} {
     set x [lindex [lsort -real $reach($net)] 0]
     pin $net metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
 }
-lassign [span XMbn_src_a XMcn_src] left right
+lassign [span XMdummy5 XMdummy6] left right
 pin vbp metal2 $left [expr {$p(gate) - 0.15}] [expr {$left + 0.6}] [expr {$p(gate) + 0.15}]
 pin vdd metal2 $left [expr {$p(vdd_top) - 0.5}] [expr {$left + 1.0}] [expr {$p(vdd_top) + 0.5}]
 pin vss metal3 [expr {$x_vss - 0.2}] [expr {$res_vss_bottom - 0.3}] [expr {$x_vss + 0.2}] [expr {$res_vss_bottom + 0.3}]

@@ -6,14 +6,17 @@ load ota -silent
 # Rows from the bottom: tail, the input quad, the NMOS mirror, the PMOS
 # sources. Devices of a row share the sides of their guard rings.
 
-set tail_y 0
+set tail_x -6.5
+set tail_y -3.5
 set in2_y 9.0
 set in1_y 14.52
 set mirror_y 23.5
 set source_y 43.72
 
-place_row nfet_01v8 0 $tail_y 7.5 {
-    {XMtail1 1 1} {XMtail2 1 1} {XMtail3 1 1} {XMtail4 1 1}
+# The tail row sits left of centre, clear of the enable block, with a dummy
+# at each end like the bias vbn diode it copies.
+place_row nfet_01v8 $tail_x $tail_y 16 {
+    {XMdummy5 4 1} {XMtail1 4 1} {XMtail2 4 1} {XMtail3 4 1} {XMtail4 4 1} {XMdummy6 4 1}
 }
 
 # cross-coupled quad, A B over B A, with a dummy at each end of a row
@@ -45,16 +48,20 @@ proc span {first last} {
 }
 
 # tail row
-lassign [span XMtail1 XMtail4] left right
+lassign [span XMdummy5 XMdummy6] left right
 set y [expr {$tail_y + 1.5}]
 hwire metal2 $y $left $right 0.6
 foreach name $tails {taps $name $y 1}
 set y [expr {$tail_y - 1.5}]
 hwire metal2 $y $left $right 0.6
 foreach name $tails {taps $name $y 0}
-ring_taps $y $tails
+taps XMdummy5 $y {0 1}
+taps XMdummy6 $y {0 1}
+ring_taps $y [concat XMdummy5 $tails XMdummy6]
+dummy_gate XMdummy5 l
+dummy_gate XMdummy6 r
 set ngate_y [gatey XMtail1 t]
-hwire metal2 $ngate_y $left 6.4
+hwire metal2 $ngate_y [lindex [span XMtail1 XMtail4] 0] 6.4
 foreach name $tails {gate_vias $name t}
 
 # input quad: drains on the outer strips, the tail in the middle
