@@ -66,7 +66,7 @@ plot: $(layout_cells:%=build/gds/%.gds)
 
 # PASSIVE CROSSINGS, OUTSIDE CI
 crossings:
-	$(PYTHON) -m empal.crossings build/crossings/empal_crossings.toml
+	$(PYTHON) -m empal.crossings build/crossings
 
 # OVERLOAD RECOVERY, OUTSIDE CI
 # The bench has no row, so it runs from a copy of signoff/empal.toml and signoff
