@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .ladder import simulate
-from .measure import error_db, last_period_amplitude, phase_windows, sample_at_falling
+from .measure import crossings, error_db, last_period_amplitude, phase_windows, sample_at_falling
 from .netlist import read_ladder
 from .synthesis import design_values
 from .post import run
@@ -60,9 +60,29 @@ def output_window(time, wave, start, tolerance=1e-3, guard=10e-9):
     because vout kicks at the edge itself."""
     keep = time > start
     supply = wave["vd"][-1]
-    phase2 = supply - wave["ck"][keep]
-    _, glitch2, valid, glitch1 = phase_windows(time[keep], phase2, (wave["vo"] - wave["vc"])[keep],
-                                               0.5 * supply, tolerance, guard)
+    time, phase2, vout = time[keep], supply - wave["ck"][keep], (wave["vo"] - wave["vc"])[keep]
+    _, glitch2, _, glitch1 = phase_windows(time, phase2, vout, 0.5 * supply, tolerance, guard)
+
+    # Trapezoidal integration rings on alternate time points by up to 1 mV peak to peak
+    # through the quiet part of a phase, so the valid time is read from the means of
+    # neighbouring points inside the phase, against the mean of its last two points.
+    half = 0.5 * supply
+    rises = crossings(time, phase2, half, True)
+    falls = crossings(time, phase2, half, False)
+    valid = []
+    for begin in rises:
+        ends = falls[falls > begin]
+        if len(ends) == 0:
+            break
+        inside = np.nonzero((time > begin) & (time < ends[0] - guard))[0]
+        if len(inside) < 3:
+            raise ValueError(f"phase 2 at {begin:.4g} s holds fewer than three time points")
+        pair_time = 0.5 * (time[inside][1:] + time[inside][:-1])
+        pair_mean = 0.5 * (vout[inside][1:] + vout[inside][:-1])
+        outside = np.nonzero(np.abs(pair_mean - pair_mean[-1]) > tolerance)[0]
+        valid.append((pair_time[outside[-1] + 1] if len(outside) else pair_time[0]) - begin)
+    valid = np.array(valid)
+
     return {
         "vout_glitch_p2_mv": 1e3 * float(glitch2[np.argmax(np.abs(glitch2))]),
         "vout_glitch_p1_mv": 1e3 * float(glitch1[np.argmax(np.abs(glitch1))]),
