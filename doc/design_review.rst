@@ -218,3 +218,57 @@ name their bench.
      - ``tests/test_product_ladder.py`` at A = 92 to 108 (0.302 dB or less). The model
        bench draws the kit's MIM matching 100 times and the ripple stays at 0.303 dB at every
        corner and crossing (doc/model.md, doc/corners.md).
+   * - 23
+     - The README's main command ``make sim CORNER=ss TEMP=-40`` failed on a fresh clone:
+       make exported TEMP to iverilog, which takes it as its temporary folder, and the
+       filter's drawn cells needed ``make layout`` first.
+     - blocks the main job
+     - The sim target depends on the logic and on the extracted cells of the configuration
+       (file targets, one extraction per new GDS), and passes CORNER and TEMP to the deck as
+       signoff's corner and ``--at temp=`` without exporting them.
+     - ``.ci/run`` runs ``make sim CORNER=ss TEMP=-40`` on its clean checkout beside the
+       sign-off and fails unless it ends with the row tone_error met.
+   * - 24
+     - Phase margin at ff, -40 C on the extracted core: 59.56 deg (ota_phase_margin) and
+       59.74 deg (core_phase_margin) against 60 deg, with the unity-gain frequency at
+       26.3 MHz against the mirror node pole near 55 MHz.
+     - blocks a locked row at an allowed crossing
+     - The compensation capacitor of each integrator went from 1 pF to 1.3 pF, which lowers
+       the unity-gain frequency by about 20 % and leaves the poles in place
+       (``doc/blocks.md``, "Phase margin").
+     - Project rows ota_phase_margin_cold and core_phase_margin_cold (62 deg at ff_hot,
+       -40 C): 65.67 and 65.78 deg (``signoff sim ... stability --corner ff_hot`` in each
+       configuration, commit 29a7306). Every crossing of ``doc/corners.md`` reruns on the
+       extracted cells at 9b03f8a, 65.7 deg at worst; settling 2.55 us at worst.
+   * - 25
+     - The OTA gain at code 7 spread with sigma 2.45 % of its mean over 30 samples at tt,
+       so about one part in eleven would hold a filter OTA outside 92 to 108.
+     - costs yield of ota_gain
+     - Sensitivity of the gain to every device group, weighted by the kit's mismatch: the
+       bias chain and the tail at low overdrive set 91 % of the variance. Tail and vbn
+       diode 16/4, bias core 16/8 and bias mirror strings of the 50/2 unit, redrawn in
+       common centroid with dummies (``doc/blocks.md``, "Gain matching"; ``doc/layout.md``).
+     - Project row ota_gain_sigma (30 samples at tt, 0.012 or less): 0.0087 (``signoff sim
+       signoff/empal.toml ota_codes --corner tt``, commit 29a7306), 0.67 to 1.06 % at the
+       five crossings. The cal bench's 10 samples at ss_cold and ff_hot are in
+       ``doc/corners.md``, "Calibration under mismatch".
+   * - 26
+     - vout kicks at every clock edge and no document said when to sample it.
+     - minor
+     - The filter bench saves clk, and its post script reads the glitch in each phase and
+       the time after clk falls from which vout stays within 1 mV of its value at the end
+       of phase 2.
+     - ``signoff sim signoff/empal.toml filter`` at the three corners (commit 9b03f8a):
+       valid 0.37 us after clk falls at worst, glitches 18 to 41 mV (``doc/blocks.md``,
+       "Output timing"); the datasheet's pin table and its plot of two clock periods.
+   * - 27
+     - With rst_n rising with a 300 us supply ramp, the search ran before the supply was up
+       and picked code 14 (120.28) at ss_cold and code 8 (103.57) at tt.
+     - blocks ota_gain at start-up when rst_n is not held
+     - The start-up rule in the README and in the datasheet's pin table: rst_n stays low
+       until vdd is inside 1.7 to 1.9 V with the clock running, and a later rst_n pulse
+       recalibrates. A supply-ready condition inside the IP is not built.
+     - ``benches/cal_slow_ramp.sp`` (1 ms ramp, rst_n released at its end), project rows
+       ota_gain_slow_ramp and cal_cycles_slow_ramp at the three corners; the case outside
+       the rule, with ``--at t_ramp=300u --at t_release=150u``, is recorded in
+       ``doc/corners.md``, "Start-up with a slow supply".

@@ -1,25 +1,26 @@
 # Blocks at the typical corner
 
-The figures below are from the schematic, made before `signoff/empal.toml` took the extracted layouts of the OTA, bias, trim_load and ng_switches (doc/layout.md compares the two), except those of the phase margin and the integrator settling, which were remade with the drawn cells extracted as their sections say. Runs are named as `sim BENCH CORNER`, short for `signoff sim signoff/empal.toml BENCH --corner CORNER`, and were made on 2026-12-23 with the cells as committed unless a commit is named.
+The figures below are from the schematic, made before `signoff/empal.toml` took the extracted layouts of the OTA, bias, trim_load and ng_switches (doc/layout.md compares the two), except those of the OTA table, the phase margin, the gain matching, the integrator settling and the output timing, which were remade with the drawn cells extracted as their sections say. Runs are named as `sim BENCH CORNER`, short for `signoff sim signoff/empal.toml BENCH --corner CORNER`, and were made on 2026-12-23 with the cells as committed unless a commit is named.
 
 ## OTA and trimmed load
 
-The OTA is a single-ended folded cascode with an nfet_01v8_lvt input pair (two 4/2 units a side), four tail units of the bias vbn diode, PMOS sources of four 50/2 units a side and a wide-swing NMOS cascode mirror. Its load is a res_high_po string from the output to vcm, 23 fixed units of 22.6 kohm and binary segments of 8, 4, 2 and 1 units shorted by LVT transmission gates.
+The OTA is a single-ended folded cascode with an nfet_01v8_lvt input pair (two 4/2 units a side), four 16/4 tail units of the bias vbn diode, PMOS sources of four 50/2 units a side and a wide-swing NMOS cascode mirror. Its load is a res_high_po string from the output to vcm, 23 fixed units of 22.6 kohm and binary segments of 8, 4, 2 and 1 units shorted by LVT transmission gates.
 
-| Figure (sim ota_codes tt) | Value |
+| Figure (sim ota_codes tt at 29a7306, extracted cells) | Value |
 |---|---|
-| gain at code 7 (0111) | 100.0 |
-| gain at code 8 (1000) | 103.4 |
-| gain at codes 0 and 15 | 77.1 and 126.1 |
-| steps between codes | 2.61 to 4.23 % |
+| gain at code 7 (0111) | 101.9 |
+| gain at code 8 (1000) | 105.3 |
+| gain at codes 0 and 15 | 78.5 and 128.5 |
+| steps between codes | 2.62 to 4.23 % |
 | monotonic | yes |
-| chord error over the calibration step | 0.09 % |
-| gain at vcm +- 0.35 V against vcm | 0.994 and 0.996 |
-| gm | 146.7 uS |
-| supply current | 51.2 uA |
-| systematic input offset | -0.05 mV |
+| chord error over the calibration step | 0.07 % |
+| gain at vcm +- 0.35 V against vcm | 0.995 and 0.996 |
+| gm | 149.3 uS |
+| supply current | 50.4 uA |
+| systematic input offset | -0.04 mV |
+| gain sigma at code 7, 30 samples | 0.87 % of the mean (row ota_gain_sigma) |
 
-The span is 0.771 to 1.261 of the code-7 gain, a little short of the 0.78 to 1.28 that the plan asked for, because binary series segments cannot place both ends. The search threshold of 102 falls between codes 7 and 8, so the typical part calibrates to code 7.
+The span is 0.771 to 1.261 of the code-7 gain, a little short of the 0.78 to 1.28 that the plan asked for, because binary series segments cannot place both ends. The search threshold of 102 falls between codes 7 and 8 of this nominal OTA, 0.1 % above code 7, so the replica's own reading and its mismatch decide between codes 6, 7 and 8 in the typical part (the filter run at tt picked code 6, the cal bench code 7).
 
 ### Phase margin
 
@@ -45,12 +46,60 @@ The mirror units are large for offset, so the mend is in the load. The compensat
 
 | Corner | Phase margin, stability (deg) | Unity gain (MHz) | Phase margin, core_stability (deg) |
 |---|---|---|---|
-| tt | 69.71 | 16.15 | 69.75 |
-| ss_cold | 69.58 | 13.17 | 69.32 |
-| ff_hot | 69.08 | 19.77 | 69.17 |
-| ff_hot at -40 C | 65.28 | 21.28 | 65.40 |
+| tt | 69.29 | 16.32 | 69.33 |
+| ss_cold | 69.60 | 13.54 | 69.33 |
+| ff_hot | 68.92 | 19.81 | 69.00 |
+| ff_hot at -40 C | 65.67 | 21.56 | 65.78 |
 
-These are from `signoff sim signoff/empal.toml stability --corner C` and `signoff sim signoff/empal_core.toml stability --corner C` (with `--at temp=-40` on the last line), at commit 7498558 with the drawn cells extracted. With the first 1 pF capacitor the same runs at f6589c3 gave 64.73, 64.51 and 64.06 deg (stability) and 64.81, 64.23 and 64.20 deg (core_stability) at tt, ss_cold and ff_hot.
+These are from `signoff sim signoff/empal.toml stability --corner C` and `signoff sim signoff/empal_core.toml stability --corner C`, whose ff_hot runs also give the project rows at -40 C, at commit 29a7306 with the drawn cells extracted (1.3 pF capacitor and the tail and bias resized for matching, below). With the 1.3 pF capacitor and the first tail and bias, the same runs at 7498558 gave 69.71, 69.58, 69.08 and 65.28 deg (stability). With the first 1 pF capacitor the same runs at f6589c3 gave 64.73, 64.51 and 64.06 deg (stability) and 64.81, 64.23 and 64.20 deg (core_stability) at tt, ss_cold and ff_hot.
+
+### Gain matching
+
+The gain at a code is gm of the input pair times the output resistance, which is mostly the trimmed load. gm follows the input pair's current, which the bias sets through a chain at low overdrive: the constant-gm core, the vbp diode XMmir1 and its outputs XMmir2 and XMbn_src, the vbn diode XMbn and the four tail units. Every threshold along that chain therefore moves the gain, while the input pair's own mismatch moves only the offset.
+
+We took the share of each device group from its sensitivity. A development copy of the ota_codes deck (not kept) put a source in series with the gate of every device of the extracted OTA, bias and trim_load and read the gain at code 7 (operating point and AC at 10 Hz) with each source at +-1 mV, and did the same with a series resistor of 1 % on every resistor. Each sensitivity was weighted with the sigma that the kit's mismatch model gives the device:
+
+| Device | Mismatch sigma in the kit's model |
+|---|---|
+| nfet_01v8 | 3.356 mV um / sqrt(W L), with a size factor near 1 |
+| nfet_01v8_lvt | 5.456 mV um / sqrt(W L) |
+| pfet_01v8 | 5.856 mV um / sqrt(W L) |
+| res_high_po | 2.06 % um / sqrt(W L) on the body, 6.3 % um^0.5 / sqrt(W) on the head |
+
+Groups add as root-sum-square. The first column is the OTA and bias of f6589c3, the second the resized ones of fb194af, both on the extracted cells of the nominal tt run folder of `signoff sim signoff/empal.toml ota_codes --corner tt --samples 30`.
+
+| Group | Sigma of gain, first (% of mean) | Share | Sigma of gain, resized (% of mean) | Share |
+|---|---|---|---|---|
+| bias core device XMcore1 | 1.58 | 33.5 % | 0.39 | 19.5 % |
+| bias K units XMcore2 | 0.68 | 6.1 % | 0.17 | 3.6 % |
+| bias vbp diode XMmir1 | 1.13 | 17.0 % | 0.36 | 16.5 % |
+| bias mirror XMmir2 | 0.64 | 5.5 % | 0.20 | 5.4 % |
+| bias XMbn_src | 0.53 | 3.7 % | 0.17 | 3.5 % |
+| bias vbn diode XMbn | 1.36 | 24.8 % | 0.37 | 18.0 % |
+| bias R_B | 0.17 | 0.4 % | 0.17 | 3.9 % |
+| other bias devices | 0.14 | 0.3 % | 0.06 | 0.4 % |
+| tail XMtail1-4 | 0.69 | 6.3 % | 0.19 | 4.6 % |
+| input pair | 0.03 | 0.0 % | 0.02 | 0.1 % |
+| PMOS sources | 0.03 | 0.0 % | 0.02 | 0.1 % |
+| PMOS cascodes | 0.01 | 0.0 % | 0.01 | 0.0 % |
+| NMOS cascodes | 0.02 | 0.0 % | 0.02 | 0.1 % |
+| NMOS mirror | 0.39 | 2.1 % | 0.41 | 21.8 % |
+| trim_load resistors | 0.14 | 0.3 % | 0.14 | 2.6 % |
+| trim switches and inverters | 0.00 | 0.0 % | 0.00 | 0.0 % |
+| root-sum-square | 2.73 | | 0.88 | |
+| mismatch run, 30 samples | 2.45 | | 0.87 | |
+
+For the first OTA the same bench gives 2.63 % over 100 samples (f6589c3). The row ota_gain_sigma holds the 30-sample figure to 1.2 % of the mean.
+
+The bias cell is shared by the replica and the filter OTAs, so its part moves them together and the search takes it out. The ota_codes bench draws a bias of its own in every sample, so its spread includes that part. The groups inside the OTA and its load, which alone set the replica-to-filter mismatch, add to 0.80 % for the first OTA and 0.48 % for the resized one, that is 1.14 % and 0.67 % between two OTAs.
+
+The resized devices are:
+
+- Tail and vbn diode: 7.5/1 to 16/4, W/L 4 at 8.5 times the area. The saturation voltage at ff_hot rises from 0.117 to 0.153 V. The tail node is lowest with fast transistors at 85 C, 1.7 V and vcm 0.85 V (0.22 V), and the tail keeps 70 mV there. The preamp tail is the same unit.
+- Bias core: the six 4/2 units to 16/8, the W/L of an input-pair unit at 16 times its area. The vcp sink goes from 2/2 to 8/8 with them, because at 2/2 against the longer core its current rose and vcp went up by 70 mV, which left the OTA sources 25 mV above saturation at ss_cold.
+- Bias mirror: XMmir1, XMmir2 and XMbn_src are each three strings of three 50/2 units in series, the W/L of one OTA source unit at nine times its area, and XMcn_src is two such units in series.
+
+Against the first OTA, at tt on the extracted cells, the gain at code 7 moves from 100.0 to 101.9, gm from 146.8 to 149.3 uS and the OTA supply current from 51.3 to 50.4 uA (`signoff sim signoff/empal.toml ota_codes --corner tt`). The source current of the strings is 3 % lower than that of a single 50/2 diode, which lowers the cascode current and costs about 0.4 deg of phase margin at tt.
 
 ## Ki-89 integrator
 
@@ -87,6 +136,18 @@ The constant-gm bias is a beta multiplier with K = 5, an nfet_01v8_lvt core matc
 ## Integrator switches
 
 The switches on ci, x and y are small so that the charge they leave on C_int stays low (see failures.md). With zero input the six integrators keep -0.23 to 0.07 fC a cycle on their summing nodes at tt. Through the product ladder's charge equations, where only integrator 6 reaches vout at DC, this gives an output offset of 0.04 mV at tt, -0.28 mV at ss_cold and 0.55 mV at ff_hot (CI run of 2026-12-23 on a clean clone of 8c47561).
+
+## Output timing
+
+vout is the output of integrator 5, a Ki-89 cell, and it is a sampled output. It moves after both clock edges: in phase 2 (clk low) it takes its new value, and in phase 1 it is held, with the kick of the switches at the edge. The filter bench (`benches/filter.sp`, a 1 kHz tone of 0.1 V peak at the input on the extracted core, 5 pF load) saves clk beside vout, and `empal/filter_post.py` (`output_window`) reads every whole period after the tone starts. In each phase the final value is vout 10 ns before the next clock edge. The glitch is the largest distance of vout from that final value inside the phase, so the figure of phase 2 includes the signal's own step, up to 3.1 mV a period for the 50 mV peak output of that tone. The valid time is the time after clk falls from which vout stays within 1 mV of its final value in phase 2. Trapezoidal integration rings by about 1 mV peak to peak on alternate time points, so that time is read from the means of neighbouring points.
+
+| Corner | Glitch in phase 2 (mV) | Glitch in phase 1 (mV) | Valid after clk falls, largest (us) | Median (us) |
+|---|---|---|---|---|
+| tt | 25.7 | 18.0 | 0.368 | 0.24 |
+| ss_cold | 33.3 | 40.6 | 0.360 | 0.28 |
+| ff_hot | 28.1 | 18.9 | 0.339 | 0.26 |
+
+These are from `signoff sim signoff/empal.toml filter --corner C` at commit 9b03f8a, read by the post of 29a7306 from the same waveforms. Phase 2 lasts about 5 us, so vout is valid within 1 mV for the last 4.6 us of it or more at every corner; a sampler on vout should take it in the second half of phase 2; the filter bench reads it where the internal phase p2 ends. The datasheet's pin table gives the same figures from the run that builds it, with a plot of two clock periods of vout at each corner.
 
 ## Calibration
 

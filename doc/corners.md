@@ -1,6 +1,6 @@
 # Crossings and mismatch
 
-The three signoff corners pair slow transistors with cold, high passives and a low supply, and fast transistors with hot, low passives and a high supply. The specification's ranges also allow the crossings below, and each block's shortest bench was run once at each of them, outside CI. The first runs were made on the schematic. The settling, comparator and mismatch runs were repeated on the product ladder, and the comparator and mismatch runs with the drawn cells extracted, as each section says.
+The three signoff corners pair slow transistors with cold, high passives and a low supply, and fast transistors with hot, low passives and a high supply. The specification's ranges also allow the crossings below, and each block's shortest bench was run once at each of them, outside CI. The tables of the OTA, bias, settling, comparator and integrator sections below are from the drawn cells extracted, at commit 9b03f8a, with the OTA, bias, trim_load and ng_switches extracted (1.3 pF compensation capacitor, resized tail and bias). The first runs of each block were made on the schematic, and the failures they found are kept in the text.
 
 | Crossing | Command suffix | Transistors | Passives | Supply | Temperature |
 |---|---|---|---|---|---|
@@ -16,27 +16,31 @@ Two cases failed in the first runs, and both are mended. Integrator 3 missed its
 
 ## OTA and trim_load
 
-`signoff sim CONFIG stability SUFFIX`, lightest load in unity feedback (row ota_phase_margin, 60 deg or more):
+`signoff sim CONFIG stability SUFFIX`, lightest load in unity feedback (row ota_phase_margin, 60 deg or more, and the project rows ota_phase_margin_cold and core_phase_margin_cold, 62 deg or more at ff_hot, -40 C), for signoff/empal.toml and for signoff/empal_core.toml (the drawn core with the switches of the hold phase). `make crossings` writes both crossing configurations.
 
-| Crossing | Phase margin | Unity gain | Result |
-|---|---|---|---|
-| slow, hot | 68.9 deg | 16.2 MHz | pass |
-| fast, cold | 60.2 deg | 27.2 MHz | pass, 0.2 deg of margin |
-| fast, hot, 1.7 V | 65.5 deg | 24.6 MHz | pass |
-| ss, low passives | 62.5 deg | 27.0 MHz | pass |
-| ff, high passives | 67.2 deg | 16.1 MHz | pass |
+| Crossing | Phase margin, empal | Unity gain | Phase margin, empal_core | Result |
+|---|---|---|---|---|
+| slow, hot | 72.1 deg | 12.6 MHz | 72.0 deg | pass |
+| fast, cold | 65.7 deg | 21.6 MHz | 65.8 deg | pass |
+| fast, hot, 1.7 V | 70.2 deg | 19.3 MHz | 70.2 deg | pass |
+| ss, low passives | 68.5 deg | 21.8 MHz | 68.0 deg | pass |
+| ff, high passives | 69.7 deg | 12.4 MHz | 69.8 deg | pass |
 
-`signoff sim CONFIG ota_codes SUFFIX` (rows trim_monotonic and trim_step_max, 4.3 % or less):
+With the 1 pF capacitor and the first tail the schematic gave 60.2 deg at the fast, cold crossing, and the extracted cells 59.56 deg (empal) and 59.74 deg (empal_core), which the 1.3 pF capacitor mended (failures.md, "Phase margin with fast transistors at -40 C").
 
-| Crossing | Gain at codes 7 and 8 | Codes 0 to 15 | Largest step | Chord error | gm | Result |
-|---|---|---|---|---|---|---|
-| slow, hot | 98.5, 101.8 | 76.0 to 124.1 | 4.19 % | 0.14 % | 127.1 uS | pass |
-| fast, cold | 101.9, 105.3 | 78.6 to 128.5 | 4.25 % | 0.07 % | 174.5 uS | pass |
-| fast, hot, 1.7 V | 96.5, 99.7 | 74.4 to 121.6 | 4.22 % | 0.16 % | 155.7 uS | pass |
-| ss, low passives | 94.8, 98.1 | 73.3 to 119.4 | 4.11 % | 0.13 % | 173.2 uS | pass |
-| ff, high passives | 104.6, 108.0 | 80.6 to 131.8 | 4.25 % | 0.07 % | 126.4 uS | pass |
+`signoff sim CONFIG ota_codes SUFFIX` (rows trim_monotonic and trim_step_max, 4.3 % or less, nominal run; the row ota_gain_sigma takes 30 samples at each point):
 
-Every crossing is monotonic, and the search threshold of 102 lies inside the trim range at each of them. The gain at vcm +- 0.35 V stays within 2 % of the gain at vcm (0.981 at worst, fast, hot, 1.7 V). The gm at the slow, hot crossing and with high passives is 126 to 127 uS, a little under the 130 uS that the plan sets at ss_cold.
+| Crossing | Gain at code 7, 30 samples | Codes 0 to 15, nominal | Largest step, nominal | Chord error, nominal | gm, 30 samples | Gain sigma at code 7 | Result |
+|---|---|---|---|---|---|---|---|
+| slow, hot | 98.4 to 102.0 | 77.1 to 126.0 | 4.20 % | 0.12 % | 127 to 131 uS | 0.76 % | pass |
+| fast, cold | 101.3 to 106.4 | 79.8 to 130.5 | 4.25 % | 0.05 % | 174 to 182 uS | 1.06 % | pass |
+| fast, hot, 1.7 V | 96.6 to 99.7 | 75.6 to 123.5 | 4.22 % | 0.16 % | 156 to 161 uS | 0.67 % | pass |
+| ss, low passives | 95.8 to 100.5 | 75.6 to 123.2 | 4.11 % | 0.09 % | 175 to 183 uS | 1.01 % | pass |
+| ff, high passives | 103.1 to 107.1 | 80.8 to 132.2 | 4.26 % | 0.06 % | 125 to 129 uS | 0.81 % | pass |
+
+Every crossing is monotonic in its nominal run, and the search threshold of 102 lies inside the trim range at each. With slow transistors and low passives, 2 of the 30 samples read a small-signal gain near half the right one at a single code and exactly at vcm (sample 9 reads 54.7 at code 1010). The same operating point shifted by 2 mV either way reads 106.5 in both directions, so it is read as the transistor model's behaviour at a drain-source voltage of a few microvolts across the trim switches, not as the circuit's. It is noted in failures.md ("Trim load read at exactly vcm").
+
+In the schematic runs the gain at vcm +- 0.35 V stayed within 2 % of the gain at vcm (0.981 at worst, fast, hot, 1.7 V); the extracted runs above were not read for it. The gm at the slow, hot crossing and with high passives is 125 to 131 uS over the samples, about the 130 uS that the plan sets at ss_cold.
 
 ## Bias
 
@@ -44,32 +48,25 @@ Every crossing is monotonic, and the search threshold of 102 lies inside the tri
 
 | Crossing | Settling to 5 % | Bias current | Result |
 |---|---|---|---|
-| slow, hot | 14.6 us | 25.8 uA | pass |
-| fast, cold | 12.7 us | 26.5 uA | pass |
-| fast, hot, 1.7 V | 13.5 us | 35.7 uA | pass |
-| ss, low passives | 15.1 us | 27.7 uA | pass |
-| ff, high passives | 12.8 us | 24.3 uA | pass |
+| slow, hot | 16.1 us | 25.8 uA | pass |
+| fast, cold | 13.5 us | 26.6 uA | pass |
+| fast, hot, 1.7 V | 15.0 us | 36.0 uA | pass |
+| ss, low passives | 16.5 us | 28.2 uA | pass |
+| ff, high passives | 14.0 us | 23.9 uA | pass |
 
 ## Integrator 3 settling
 
-`signoff sim CONFIG settling SUFFIX` (row integrator_settling, 4 us or less), with the first ladder's capacitors:
+`signoff sim CONFIG settling SUFFIX` (row integrator_settling, 4 us or less), with the product ladder's capacitors (ci3 = C_h = 56.4 Cu) and the ki89 reset gate:
 
 | Crossing | Transfer tau | Hold tau | settle_us | Result |
 |---|---|---|---|---|
-| slow, hot | 74.3 ns | 416 ns | 3.83 | pass, 4 % of margin |
-| fast, cold | 40.4 ns | 114 ns | 1.05 | pass |
-| fast, hot, 1.7 V | 47.9 ns | 151 ns | 1.39 | pass |
-| ss, low passives | 36.6 ns | 549 ns | 5.06 | fail |
-| ff, high passives | 74.6 ns | 196 ns | 1.80 | pass |
+| slow, hot | 27.8 ns | 249 ns | 2.29 | pass |
+| fast, cold | 16.3 ns | 155 ns | 1.43 | pass |
+| fast, hot, 1.7 V | 21.3 ns | 175 ns | 1.61 | pass |
+| ss, low passives | 29.2 ns | 126 ns | 1.16 | pass |
+| ff, high passives | 22.4 ns | 276 ns | 2.55 | pass |
 
-As at ss_cold (6.56 us), the slow mode was the hold-phase y-to-vcm switch of ng_switches, whose resistance is set by the slow transistors at -40 C.
-
-The two slow crossings were run again with the product ladder's capacitors (ci3 = C_h = 56.4 Cu) and the ki89 reset gate that fixed the hold phase (doc/failures.md). The other three crossings were not rerun.
-
-| Crossing | Transfer tau | Hold tau | settle_us | Result |
-|---|---|---|---|---|
-| slow, hot | 13.8 ns | 256 ns | 2.36 | pass |
-| ss, low passives | 14.4 ns | 111 ns | 1.03 | pass |
+The first runs, on the schematic with the first ladder's capacitors, missed the budget with slow transistors and low passives (5.06 us), because the hold-phase y-to-vcm switch of ng_switches was slow at -40 C. The ki89 reset gate mended it (failures.md).
 
 ## Calibrator, preamp and StrongARM
 
@@ -77,13 +74,13 @@ The two slow crossings were run again with the product ladder's capacitors (ci3 
 
 | Crossing | Preamp out, 0000 | Preamp out, 1111 | High at 0000 | High at 1111 | Result |
 |---|---|---|---|---|---|
-| slow, hot | -420 mV | +388 mV | 0 | 3 | pass |
-| fast, cold | -377 mV | +437 mV | 0 | 3 | pass |
-| fast, hot, 1.7 V | -475 mV | +370 mV | 0 | 3 | pass |
-| ss, low passives | -421 mV | +306 mV | 0 | 3 | pass |
-| ff, high passives | -366 mV | +504 mV | 0 | 3 | pass |
+| slow, hot | -408 mV | +419 mV | 0 | 3 | pass |
+| fast, cold | -363 mV | +459 mV | 0 | 3 | pass |
+| fast, hot, 1.7 V | -466 mV | +408 mV | 0 | 3 | pass |
+| ss, low passives | -405 mV | +365 mV | 0 | 3 | pass |
+| ff, high passives | -359 mV | +504 mV | 0 | 3 | pass |
 
-These are the runs with the comparator strobe that ends with p2d and with the drawn OTA, bias and trim_load extracted. The first runs, with the strobe held through phase 1, gave 0 decisions 'high' at code 1111 at the slow, hot crossing, where the StrongARM resolved correctly and flipped about 14 ns later, inside the strobe (failures.md). The project row cal_sign_high_hot keeps that case at 85 C at each corner.
+These runs have the comparator strobe that ends with p2d. The first runs, with the strobe held through phase 1, gave 0 decisions 'high' at code 1111 at the slow, hot crossing, where the StrongARM resolved correctly and flipped about 14 ns later, inside the strobe (failures.md). The project row cal_sign_high_hot keeps that case at 85 C at each corner.
 
 ## Integrator switches and clock phases
 
@@ -91,11 +88,11 @@ These are the runs with the comparator strobe that ends with p2d and with the dr
 
 | Crossing | A | Held over transferred | Equation (4) | Error | Result |
 |---|---|---|---|---|---|
-| slow, hot | 101.65 | 0.99034 | 0.99035 | -0.0013 % | pass |
-| fast, cold | 105.23 | 0.99066 | 0.99067 | -0.0016 % | pass |
-| fast, hot, 1.7 V | 99.55 | 0.99013 | 0.99015 | -0.0018 % | pass |
-| ss, low passives | 97.99 | 0.98998 | 0.99000 | -0.0017 % | pass |
-| ff, high passives | 107.93 | 0.99089 | 0.99090 | -0.0012 % | pass |
+| slow, hot | 103.18 | 0.99047 | 0.99049 | -0.0020 % | pass |
+| fast, cold | 106.87 | 0.99079 | 0.99082 | -0.0024 % | pass |
+| fast, hot, 1.7 V | 101.12 | 0.99028 | 0.99030 | -0.0025 % | pass |
+| ss, low passives | 101.11 | 0.99028 | 0.99030 | -0.0026 % | pass |
+| ff, high passives | 108.26 | 0.99091 | 0.99093 | -0.0020 % | pass |
 
 ## Error-and-noise model
 

@@ -122,3 +122,13 @@ The cal, cal_ramp and cal_restart benches read the filter OTA's gain from the in
 With the drawn cells extracted and the 1 pF compensation capacitor, the OTA had 59.56 deg at its lightest load with fast transistors and low passives at -40 C, and the drawn core deck 59.74 deg (`signoff sim signoff/empal.toml stability --corner ff_hot --at temp=-40` and the same with signoff/empal_core.toml, commit f6589c3). The schematic had given 60.2 deg there. That crossing lies inside the ranges of the specification, so the 60 deg rows must hold there too.
 
 The cause is the unity-gain frequency against the OTA's non-dominant poles. The constant-gm bias sets gm by the res_high_po R_B, so gm is highest with low resistors at -40 C (171 uS against 144 uS at tt), and the low MIM corner lightens the load. The unity-gain frequency rose to 26.3 MHz, while the mirror node pole stayed near 55 MHz and the fold node poles near 95 MHz (doc/blocks.md). The compensation capacitor of each integrator is now 1.3 pF, which gives 65.28 and 65.40 deg there and 65.28 deg or more at every crossing of doc/corners.md, and the project rows ota_phase_margin_cold and core_phase_margin_cold hold 62 deg at ff_hot, -40 C (commit 7498558). Integrator 3 settles in 1.92 us at tt and 2.55 us at worst over the corners and crossings.
+
+## Gain spread of the first OTA and bias under mismatch
+
+The first drawn OTA spread in gain at code 7 with a sigma of 2.45 % of the mean over the 30 mismatch samples of ota_codes at tt, and 2.63 % over 100 samples (`signoff sim signoff/empal.toml ota_codes --corner tt --samples 100` at f6589c3), against 1.2 % for the calibration. The tail units, the vbn diode and the bias devices were small and ran at low overdrive, with gm/ID of 11 to 19. There a threshold mismatch of a millivolt moves the input pair's current by one to two percent, and gm follows that current. The bias cell carried 91 % of the variance, most of it in the core device (34 %), the vbn diode (25 %) and the vbp diode (17 %), and the tail units 6 % (doc/blocks.md).
+
+The tail and the vbn diode are now 16/4, the bias core 16/8 and the bias mirror strings of the 50/2 source unit at nine times its area. The row ota_gain_sigma reads 0.87 % over the same 30 samples. A single 100/4 device for each mirror was tried first in a development copy of the deck and raised the OTA source current by 11 % at tt, because the threshold of an L = 4 device differs from that of the L = 2 source unit, so the mirror is built from the unit itself.
+
+## Trim load read at exactly vcm
+
+The ota_codes bench reads the small-signal gain at each code from an operating point with the output at vcm. With slow transistors and low passives, on the extracted cells at commit 9b03f8a (`signoff sim build/crossings/empal_crossings.toml ota_codes --corner ss_passive_low`, 30 samples), 2 of the 30 samples read about half the gain at a single code: sample 9 read 54.7 at code 1010, between 104.9 and 109.1 at its neighbouring codes, and sample 11 read low at one code too. The same deck of sample 9 with the output's operating point 2 mV above or below vcm read 106.5 at that code in both directions, in line with its neighbours. At exactly vcm the trim switches that are on carry no current and their drain-source voltage is a few microvolts, so the reading was taken as the BSIM4 model's small-signal behaviour at Vds of almost zero, not as a fault of the load. The rows trim_monotonic and trim_step_max read the nominal run, which is monotonic at every crossing, and the row ota_gain_sigma reads code 0111, which the two samples do not touch. The bench was not changed; a reading a few millivolts off vcm would remove the case and is not built.

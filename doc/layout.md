@@ -25,16 +25,16 @@ From the bottom: the tail row, the input quad, the NMOS mirror row and the PMOS 
 - Input pair: the four nfet_01v8_lvt 4/2 units form a cross-coupled quad (XMinp1 XMinn1 over XMinn2 XMinp2), so both sides share one centroid. Drains are on the outer strips and the tail on the inner ones. Each row of the quad ends in a dummy unit on both sides, with gate, strips and body on vss, which LVS drops as a shorted device.
 - PMOS sources: the eight 50/2 units, each two 25 um fingers, are placed A B B A A B B A (XMpa, XMpb) between the two cascodes, all in one ring row.
 - NMOS mirror: XMna1 XMnb1 XMnb2 XMna2 (A B B A) between the cascodes XMcna and XMcnb, each 15 um device two 7.5 um fingers.
-- Tail: the four 7.5/1 units in one row.
+- Tail: the four 16/4 units in one row between two dummies tied to vss, placed left of centre so that the row clears the enable block.
 
 ## Bias
 
-From the bottom: R_B, the core row, the PMOS mirror row and the small devices.
+From the bottom: R_B, the two core rows, the PMOS mirror row and the small devices.
 
 - R_B is one row of 17 res_high_po_0p35 units (w 0.35 um, l 22.24 um) in one guard ring. Units 0 and 16 are dummies with both ends on vss. The five strings of three units each climb one unit, come down the next and climb the third, joined by metal1 straps.
-- Core: the five K units (XMcore2) and XMcore1 share one ring row, with XMcore1 third of six and a shorted dummy at each end. This row is interdigitated but not common-centroid, since five units cannot sit symmetrically about one.
-- Bias mirror: XMmir1 and XMmir2 are each drawn as two 25 um units, placed A B B A and flanked by the two units of XMbn_src, with XMcn_src at the end. All seven units share one ring row and one gate bus.
-- The diodes, the vcp references and the start-up devices are single devices in two short rows. XMst_load (0.42/20) stays one 20 um long device.
+- Core: every 16/8 core device is drawn as two 8/8 halves, in two rows of six between shorted dummies. XMcore1 is third of the six in the upper row and fourth in the lower one, so the core device and its five K units (XMcore2) share one centroid. LVS merges the halves into the schematic's devices.
+- Bias mirror: each string of three 50/2 units in series is one three-finger device with its drain on the first strip and vdd on the last, and its two middle strips left unconnected. The nine strings of XMmir1 (A), XMmir2 (B) and XMbn_src (C) are placed A B C C A B B C A, so the three share one centroid. XMcn_src, a two-finger string, and a dummy at each end complete the row, which has one ring row and one gate bus.
+- XMbn (16/4) sits between two dummies at the right end of the lower small row, as the tail units do in the OTA. The other diodes, the vcp references and the start-up devices are single devices in two short rows. XMst_load (0.42/20) stays one 20 um long device.
 
 ## Trimmed load
 
@@ -49,12 +49,12 @@ ng_switches is one column per transmission gate, NMOS below and PMOS above in on
 
 ## Results
 
-The results below are from `signoff run signoff/empal_core.toml`, which ended in SIGNOFF PASS. DRC is the kit's KLayout deck and Magic's full rules, LVS is Magic's extraction matched by netgen (the device counts leave out the shorted dummies), and the wiring capacitance is Magic's.
+The results below are from `signoff run signoff/empal_core.toml`, which ended in SIGNOFF PASS. The ota and bias rows are from `signoff run signoff/empal_core.toml --only drc,lvs,pex` at fb194af, after the resize for matching (doc/blocks.md). DRC is the kit's KLayout deck and Magic's full rules, LVS is Magic's extraction matched by netgen (the device counts leave out the shorted dummies), and the wiring capacitance is Magic's.
 
 | Cell | DRC | LVS | Size (um) | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|---|---|---|
-| ota | no violation | 33 devices, 10 ports match | 53.7 x 62.1 | 3334.5 | 497.0 |
-| bias | no violation | 32 devices, 6 ports match | 31.0 x 87.7 | 2720.3 | 288.1 |
+| ota | no violation | 33 devices, 10 ports match | 53.7 x 69.8 | 3750.9 | 519.3 |
+| bias | no violation | 57 devices, 6 ports match | 85.2 x 132.4 | 11281.3 | 1225.9 |
 | trim_load | no violation | 54 devices, 8 ports match | 34.4 x 62.5 | 2151.3 | 172.8 |
 | ng_switches | no violation | 8 devices, 13 ports match | 11.3 x 11.0 | 124.4 | 21.0 |
 
@@ -64,12 +64,12 @@ The row core_phase_margin holds the extracted OTA with its extracted bias and tr
 
 | Corner | Phase margin (deg) | Unity gain (MHz) |
 |---|---|---|
-| tt | 69.7 | 16.0 |
-| ss_cold | 69.3 | 13.1 |
-| ff_hot | 69.2 | 19.6 |
-| ff_hot at -40 C | 65.4 | 21.1 |
+| tt | 69.3 | 16.2 |
+| ss_cold | 69.3 | 13.5 |
+| ff_hot | 69.0 | 19.7 |
+| ff_hot at -40 C | 65.8 | 21.4 |
 
-The limit of core_phase_margin is 60 deg. On the schematic the same deck gives 70.5 deg at tt (`signoff sim signoff/empal_core.toml stability --corner tt --schematic`). These figures are from `signoff sim signoff/empal_core.toml stability --corner C` at commit 7498558. With the first 1 pF capacitor the deck gave 64.8, 64.2 and 64.2 deg at the three corners and 59.74 deg at ff_hot, -40 C (doc/blocks.md).
+The limit of core_phase_margin is 60 deg, and that of core_phase_margin_cold 62 deg at ff_hot, -40 C. These figures are from `signoff sim signoff/empal_core.toml stability --corner C` at commit 29a7306 (the cells of 9b03f8a: 1.3 pF capacitor, resized tail and bias), and the last line from the row core_phase_margin_cold of the ff_hot run. On the schematic the same deck gives 69.6 deg at tt (`--schematic`). With the first 1 pF capacitor and the first tail the deck gave 64.8, 64.2 and 64.2 deg at the three corners and 59.74 deg at ff_hot, -40 C (failures.md, "Phase margin with fast transistors at -40 C").
 
 ## Extracted cells in the whole filter
 
@@ -91,6 +91,6 @@ The planted fault `tests/faults/ng_switches_vcm_on_ci_track.patch` moves the vcm
 
 ## Open points
 
-- The mirror rows have no MOS dummies. Their cascodes stand at the row ends, so every mirror unit has a neighbour of its own row on both sides.
+- The OTA's mirror rows have no MOS dummies. Their cascodes stand at the row ends, so every mirror unit has a neighbour of its own row on both sides.
 - The schematics are unchanged. Devices drawn as several fingers or units are merged by LVS into the schematic's single device, and the extracted netlists list them finger by finger.
 - No LEF is written, and the cells are not yet placed together as one block.

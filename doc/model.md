@@ -49,18 +49,18 @@ The output noise density is the sum over all sources of their variance times |H(
 
 ## Results
 
-From `signoff sim signoff/empal.toml model --corner C` at commit 7498558, with the drawn cells extracted and the 1.3 pF compensation capacitor:
+From `signoff sim signoff/empal.toml model --corner C` at commit 29a7306, with the drawn cells extracted, the 1.3 pF compensation capacitor and the tail and bias resized for gain matching:
 
 | Corner | Code | A | Ripple (dB) | 100 Hz (dB) | 10 kHz (dB) | THD (dBc) | kT/C noise (uV) | OTA noise (uV) | DR (dB) | 1 kHz gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7 | 100.0 | 0.303 | 29.84 | 28.69 | -110 | 85 | 452 | 51.7 | -5.959 |
-| ss_cold | 8 | 100.6 | 0.303 | 29.84 | 28.69 | -105 | 75 | 371 | 53.4 | -5.959 |
-| ff_hot | 7 | 99.6 | 0.303 | 29.84 | 28.69 | -107 | 92 | 543 | 50.1 | -5.958 |
+| tt | 7 | 101.9 | 0.303 | 29.85 | 28.68 | -111 | 85 | 424 | 52.2 | -5.960 |
+| ss_cold | 7 | 100.8 | 0.303 | 29.85 | 28.68 | -112 | 75 | 341 | 54.1 | -5.959 |
+| ff_hot | 7 | 100.4 | 0.303 | 29.84 | 28.69 | -108 | 92 | 513 | 50.6 | -5.959 |
 
-With the first 1 pF capacitor (commit db7a242) the OTA noise was 527, 435 and 630 uV and the dynamic range 50.4, 52.1 and 48.9 dB, and the other figures moved by 0.01 dB or less. The crossings of doc/corners.md are in its model section, from the 1 pF runs.
+Before the resize for matching (commit 7498558) the OTA noise was 452, 371 and 543 uV and the dynamic range 51.7, 53.4 and 50.1 dB; the drop of 6 % in OTA noise was not traced to a device. With the first 1 pF capacitor (commit db7a242) the OTA noise was 527, 435 and 630 uV and the dynamic range 50.4, 52.1 and 48.9 dB, and the other figures moved by 0.01 dB or less. The crossings of doc/corners.md are in its model section, from the 1 pF runs.
 
 Every binding row of the model is met with margin. The transistor filter bench gives -5.98 dB for the 1 kHz gain at tt, so the model agrees within 0.03 dB (goal model_agreement_db, 0.5 dB).
 
 The ripple is that of the LDI ladder (doc/ladder.md), and the kit's MIM matching moves it by 0.0015 dB at worst. The distortion is far below the -60 dBc row, because the GOC integrators correct the OTA's finite gain to first order and its gain changes by only 0.4 to 0.6 % across vcm +- 0.35 V at tt (sim ota_codes tt), so its curvature acts at second order. Switch nonlinearity and the capacitors' voltage coefficient are not in the model. The transistor deck cannot check this figure, since its own accuracy floor lies near -50 dBc (doc/failures.md).
 
-The dynamic range misses the 60 dB stretch row by 7 to 10 dB. The OTA noise dominates, because each OTA samples its 41 nV/rtHz white noise over its whole unity-gain bandwidth (13 to 20 MHz with the 1.3 pF compensation capacitor). That gives 224 to 329 uV rms a sample, against 91 uV of kT/C for a unit capacitor. A 10 dB gain would need the OTA's sampled noise lowered about three times, with more compensation capacitance or a lower gm-to-load bandwidth, which costs settling time. The row is a stretch row and gates nothing.
+The dynamic range misses the 60 dB stretch row by 6 to 9.5 dB. The OTA noise dominates, because each OTA samples its 41 nV/rtHz white noise over its whole unity-gain bandwidth (13 to 20 MHz with the 1.3 pF compensation capacitor). That gives 224 to 329 uV rms a sample, against 91 uV of kT/C for a unit capacitor. A 10 dB gain would need the OTA's sampled noise lowered about three times, with more compensation capacitance or a lower gm-to-load bandwidth, which costs settling time. The row is a stretch row and gates nothing.
