@@ -1,8 +1,9 @@
 Bias start-up from a supply ramp with seven OTAs and the preamp tail as load
 
 * SUPPLY RAMP
-Vsupply vdd 0 pwl(0 0 10u {vdd})
-Vcm vcm_source 0 pwl(0 0 10u {vcm})
+* The dc levels are those of the DC solution; the transient follows the ramps.
+Vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+Vcm vcm_source 0 dc {vcm} pwl(0 0 10u {vcm})
 Rcm vcm_source vcm 100
 Vmeter vdd vdd_bias 0
 
@@ -28,7 +29,11 @@ XMtail tail vbn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.
 .options method=gear
 
 .control
-* Start from zero node voltages, as at power-up, so no operating point is solved.
+* The DC solution at the full supply first, for the state the bias should reach.
+op
+let op_branch_ua = i(vbranch)*1e6
+set op_branch_ua = $&op_branch_ua
+* Then from zero node voltages, as at power-up, so the transient solves no operating point.
 tran 10n 80u uic
 
 * SETTLING OF THE BIAS SUPPLY CURRENT
@@ -41,6 +46,9 @@ meas tran current_late find i(vmeter) at=70u
 * BRANCH, DRIFT AND OTA CURRENT
 let branch = i(vbranch)
 let branch_ua = branch[length(branch) - 1]*1e6
+* The branch current after start-up against that of the DC solution: a start-up device
+* that stays on holds the core in a second state at a lower current.
+let state_ratio = branch_ua/$op_branch_ua
 let drift_pct = 100*(final/current_late - 1)
 let settle_us = settle*1e6
 let bias_current_ua = final*1e6
@@ -56,5 +64,6 @@ echo "branch_current_ua = $&branch_ua"
 echo "bias_current_ua = $&bias_current_ua"
 echo "ota_current_ua = $&ota_current_ua"
 echo "drift_pct = $&drift_pct"
+echo "state_ratio = $&state_ratio"
 .endc
 .end

@@ -64,7 +64,7 @@ XMcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.5 nf=1 ad=0.435 as=0.435 pd
 
 * START-UP
 XMst_load kick vss vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
-XMst_sense kick core vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ releases kick once the core conducts
-XMst_inject vbp kick core vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vbp down, core up
+XMst_sense kick core vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ releases kick once the core conducts; at W=4 it switches with the core near 0.50 V at ss, -40 C, 0.1 V under its operating point (at W=1 it switched at the operating point)
+XMst_inject vbp kick vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vbp to vss while kick is high, so the mirrors drive the core up; from vbp to the core it held the two at one voltage in a second state
 
 .ends bias

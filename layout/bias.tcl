@@ -38,7 +38,7 @@ place_row pfet_01v8 0 $mirror_y 50 {
 
 device XMcn nfet_01v8 -9.6 $small_n 1 4 1
 device XMcp_sink nfet_01v8_lvt -1.4 $small_n 8 8 1
-device XMst_sense nfet_01v8_lvt 5.4 $small_n 1 1 1
+device XMst_sense nfet_01v8_lvt 5.4 $small_n 4 1 1
 device XMst_inject nfet_01v8 8.95 $small_n 1 0.5 1
 place_row nfet_01v8 19.5 $small_n 16 {{XMdummy7 4 1} {XMbn 4 1} {XMdummy8 4 1}}
 device XMcp pfet_01v8 -10.0 $small_p 1.5 2 1
@@ -159,7 +159,7 @@ set strips {
     XMbn 0 vss XMbn 1 vbn XMdummy7 0 vss XMdummy7 1 vss XMdummy8 0 vss XMdummy8 1 vss
     XMcn 0 vss XMcn 1 vcn
     XMcp_sink 0 vss XMcp_sink 1 vcp XMst_sense 0 vss XMst_sense 1 kick
-    XMst_inject 0 core XMst_inject 1 vbp
+    XMst_inject 0 vss XMst_inject 1 vbp
     XMcp 0 vdd XMcp 1 vcp XMst_load 0 vdd XMst_load 1 kick
 }
 set gates {

@@ -132,3 +132,11 @@ The tail and the vbn diode are now 16/4, the bias core 16/8 and the bias mirror 
 ## Trim load read at exactly vcm
 
 The ota_codes bench reads the small-signal gain at each code from an operating point with the output at vcm. With slow transistors and low passives, on the extracted cells at commit 9b03f8a (`signoff sim build/crossings/empal_crossings.toml ota_codes --corner ss_passive_low`, 30 samples), 2 of the 30 samples read about half the gain at a single code: sample 9 read 54.7 at code 1010, between 104.9 and 109.1 at its neighbouring codes, and sample 11 read low at one code too. The same deck of sample 9 with the output's operating point 2 mV above or below vcm read 106.5 at that code in both directions, in line with its neighbours. At exactly vcm the trim switches that are on carry no current and their drain-source voltage is a few microvolts, so the reading was taken as the BSIM4 model's small-signal behaviour at Vds of almost zero, not as a fault of the load. The rows trim_monotonic and trim_step_max read the nominal run, which is monotonic at every crossing, and the row ota_gain_sigma reads code 0111, which the two samples do not touch. The bench was not changed; a reading a few millivolts off vcm would remove the case and is not built.
+
+## Bias held in a second state by its start-up device
+
+After the bias core went from 4/2 to 16/8 units for matching, the cal bench's 10 mismatch samples at ss_cold chose code 1111 in 6 samples, with the replica reading 75.3 to 79.7 and the filter OTA 79.9 to 83.7 at that code (`signoff sim signoff/empal.toml cal --corner ss_cold --samples 10` at commit 1390a85). The ota_codes bench, which solves the operating point, gave 98.4 to 104.1 at code 0111 over 30 samples at the same corner, so the OTA itself was not at fault. In sample 9 the DC solution has 54.2 uA from the supply, vbn at 0.677 V and the core at 0.600 V, while the transient from zero settled at 27.6 uA, vbn at 0.648 V and the core at 0.553 V, with kick at 1.48 V.
+
+The cause is the start-up circuit. XMst_inject, a 1/0.5 switch from vbp to the core, is on while kick is high, and with it on the bias has a second equilibrium in which vbp and the core stand at one voltage and the PMOS mirror no longer closes the beta-multiplier loop. XMst_sense, the 1/1 LVT device that should pull kick down once the core conducts, switched at a core voltage of about 0.58 to 0.60 V with slow transistors at -40 C (a DC sweep of the sense device against its 0.42/20 load), the operating point of the core itself, so at 0.553 V it left kick high and the injector on. With the first 4/2 core the core stood higher and the samples had landed in the right state. The bias_startup row did not see it, because the start-up bench measured settling to the bench's own final value; at ss_cold 6 of 10 samples settled in 13.4 to 14.3 us to a branch current of 2.49 to 2.67 uA, against 4.5 to 4.8 uA in the others (`signoff sim signoff/empal.toml startup --corner ss_cold --samples 10` at the same commit).
+
+Two changes mend it. XMst_sense is now 4/1, which switches at a core voltage of about 0.50 V at ss, -40 C, 0.1 V under the core's operating point and 50 mV under the second state. With that change alone the second state was gone, but the bias then grew from a low current on its own loop gain, through the large gate capacitance of the resized core and mirrors, and took 21.2, 25.5 and 18.4 us to settle at tt, ss_cold and ff_hot, against the 20 us of bias_startup (`signoff sim signoff/empal.toml startup --corner C --samples 10` with that change only). XMst_inject now pulls vbp to vss instead of to the core, so while it is on the mirrors drive the core up, and an injector left partly on raises the core further and turns itself off. The bias then settles in 10.2, 11.2 and 8.6 us at tt, ss_cold and ff_hot, and every one of 10 mismatch samples at each corner reaches the DC solution's current. The start-up bench now solves the DC operating point at the full supply first and prints the branch current after start-up over that of the DC solution (state_ratio), and the project row bias_state_mismatch holds it to 0.95 to 1.05 in each of 10 mismatch samples at tt, ss_cold and ff_hot. Sample 9 of the start-up bench at ss_cold gave 0.541 with the 1/1 sense device.
