@@ -131,7 +131,7 @@ The deck carries integrator 3 of the product ladder (ci3 = C_h = 56.4 Cu, its in
 
 ## Bias
 
-The constant-gm bias is a beta multiplier with K = 5, an nfet_01v8_lvt core matched to the input pair and an R_B of res_high_po units shared with the load, so gm R_L is a resistor ratio. Its start-up device releases once the core conducts. From a 10 us supply ramp with seven OTAs as load, the bias current settles within 5 % in 13.6 us at tt, 15.8 us at ss_cold and 12.3 us at ff_hot (sim startup at each corner).
+The constant-gm bias is a beta multiplier with K = 5, an nfet_01v8_lvt core matched to the input pair and an R_B of res_high_po units shared with the load, so gm R_L is a resistor ratio. Its start-up holds kick high through a weak 0.42/20 PMOS while the core is off, and kick turns on XMst_inject, which pulls vbp to vss so that the mirrors drive the core up. XMst_sense (LVT, 4/1) pulls kick down once the core passes about 0.50 V at ss, -40 C, 0.1 V under its operating point. An earlier injector from vbp to the core, with a 1/1 sense device that switched at the core's operating point, left 6 of 10 mismatch samples at ss_cold in a second state at about half the current (failures.md, "Bias held in a second state by its start-up device"). From a 10 us supply ramp with seven OTAs as load, the bias current settles within 5 % in 10.2 us at tt, 11.2 us at ss_cold and 8.6 us at ff_hot, and every one of 10 mismatch samples at each corner ends at the current of the DC solution (`signoff sim signoff/empal.toml startup --corner C --samples 10` at commit a911554, row bias_state_mismatch).
 
 ## Integrator switches
 

@@ -1,6 +1,6 @@
 # Crossings and mismatch
 
-The three signoff corners pair slow transistors with cold, high passives and a low supply, and fast transistors with hot, low passives and a high supply. The specification's ranges also allow the crossings below, and each block's shortest bench was run once at each of them, outside CI. The tables of the OTA, bias, settling, comparator and integrator sections below are from the drawn cells extracted, at commit 9b03f8a, with the OTA, bias, trim_load and ng_switches extracted (1.3 pF compensation capacitor, resized tail and bias). The first runs of each block were made on the schematic, and the failures they found are kept in the text.
+The three signoff corners pair slow transistors with cold, high passives and a low supply, and fast transistors with hot, low passives and a high supply. The specification's ranges also allow the crossings below, and each block's shortest bench was run once at each of them, outside CI. The tables of the OTA, bias, settling, comparator and integrator sections below are from the drawn cells extracted, at commit 9b03f8a (the bias section at a911554), with the OTA, bias, trim_load and ng_switches extracted (1.3 pF compensation capacitor, resized tail and bias). The first runs of each block were made on the schematic, and the failures they found are kept in the text.
 
 | Crossing | Command suffix | Transistors | Passives | Supply | Temperature |
 |---|---|---|---|---|---|
@@ -44,15 +44,17 @@ In the schematic runs the gain at vcm +- 0.35 V stayed within 2 % of the gain at
 
 ## Bias
 
-`signoff sim CONFIG startup SUFFIX`, 10 us supply ramp with seven OTAs (row bias_startup, 20 us or less):
+`signoff sim CONFIG startup SUFFIX`, 10 us supply ramp with seven OTAs (row bias_startup, 20 us or less; the project row bias_state_mismatch takes 10 mismatch samples at each point and holds the branch current after start-up to 0.95 to 1.05 of the DC solution's):
 
-| Crossing | Settling to 5 % | Bias current | Result |
-|---|---|---|---|
-| slow, hot | 16.1 us | 25.8 uA | pass |
-| fast, cold | 13.5 us | 26.6 uA | pass |
-| fast, hot, 1.7 V | 15.0 us | 36.0 uA | pass |
-| ss, low passives | 16.5 us | 28.2 uA | pass |
-| ff, high passives | 14.0 us | 23.9 uA | pass |
+| Crossing | Settling to 5 % | Bias current | State ratio, 10 samples | Result |
+|---|---|---|---|---|
+| slow, hot | 10.6 us | 25.8 uA | 1.000 | pass |
+| fast, cold | 10.0 us | 26.6 uA | 1.000 | pass |
+| fast, hot, 1.7 V | 9.6 us | 36.0 uA | 1.000 | pass |
+| ss, low passives | 10.6 us | 28.2 uA | 1.000 | pass |
+| ff, high passives | 10.0 us | 23.9 uA | 1.000 | pass |
+
+These are from commit a911554, with the injector from vbp to vss and the 4/1 sense device (failures.md, "Bias held in a second state by its start-up device"). With the first start-up, at 9b03f8a, the nominal runs settled in 13.5 to 16.5 us at the same bias currents; they were not run under mismatch, where the first start-up held 6 of 10 samples at ss_cold in a second state.
 
 ## Integrator 3 settling
 

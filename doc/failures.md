@@ -139,4 +139,4 @@ After the bias core went from 4/2 to 16/8 units for matching, the cal bench's 10
 
 The cause is the start-up circuit. XMst_inject, a 1/0.5 switch from vbp to the core, is on while kick is high, and with it on the bias has a second equilibrium in which vbp and the core stand at one voltage and the PMOS mirror no longer closes the beta-multiplier loop. XMst_sense, the 1/1 LVT device that should pull kick down once the core conducts, switched at a core voltage of about 0.58 to 0.60 V with slow transistors at -40 C (a DC sweep of the sense device against its 0.42/20 load), the operating point of the core itself, so at 0.553 V it left kick high and the injector on. With the first 4/2 core the core stood higher and the samples had landed in the right state. The bias_startup row did not see it, because the start-up bench measured settling to the bench's own final value; at ss_cold 6 of 10 samples settled in 13.4 to 14.3 us to a branch current of 2.49 to 2.67 uA, against 4.5 to 4.8 uA in the others (`signoff sim signoff/empal.toml startup --corner ss_cold --samples 10` at the same commit).
 
-Two changes mend it. XMst_sense is now 4/1, which switches at a core voltage of about 0.50 V at ss, -40 C, 0.1 V under the core's operating point and 50 mV under the second state. With that change alone the second state was gone, but the bias then grew from a low current on its own loop gain, through the large gate capacitance of the resized core and mirrors, and took 21.2, 25.5 and 18.4 us to settle at tt, ss_cold and ff_hot, against the 20 us of bias_startup (`signoff sim signoff/empal.toml startup --corner C --samples 10` with that change only). XMst_inject now pulls vbp to vss instead of to the core, so while it is on the mirrors drive the core up, and an injector left partly on raises the core further and turns itself off. The bias then settles in 10.2, 11.2 and 8.6 us at tt, ss_cold and ff_hot, and every one of 10 mismatch samples at each corner reaches the DC solution's current. The start-up bench now solves the DC operating point at the full supply first and prints the branch current after start-up over that of the DC solution (state_ratio), and the project row bias_state_mismatch holds it to 0.95 to 1.05 in each of 10 mismatch samples at tt, ss_cold and ff_hot. Sample 9 of the start-up bench at ss_cold gave 0.541 with the 1/1 sense device.
+Two changes mend it. XMst_sense is now 4/1, which switches at a core voltage of about 0.50 V at ss, -40 C, 0.1 V under the core's operating point and 50 mV under the second state. With that change alone the second state was gone, but the bias then grew from a low current on its own loop gain, through the large gate capacitance of the resized core and mirrors, and took 21.2, 25.5 and 18.4 us to settle at tt, ss_cold and ff_hot, against the 20 us of bias_startup (`signoff sim signoff/empal.toml startup --corner C --samples 10` with that change only). XMst_inject now pulls vbp to vss instead of to the core, so while it is on the mirrors drive the core up, and an injector left partly on raises the core further and turns itself off. The bias then settles in 10.2, 11.2 and 8.6 us at tt, ss_cold and ff_hot, and every one of 10 mismatch samples at each corner reaches the DC solution's current (the same command at commit a911554). The start-up bench now solves the DC operating point at the full supply first and prints the branch current after start-up over that of the DC solution (state_ratio), and the project row bias_state_mismatch holds it to 0.95 to 1.05 in each of 10 mismatch samples at tt, ss_cold and ff_hot. Sample 9 of the start-up bench at ss_cold gave 0.541 with the 1/1 sense device.
