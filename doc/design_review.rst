@@ -258,9 +258,9 @@ name their bench.
      - The filter bench saves clk, and its post script reads the glitch in each phase and
        the time after clk falls from which vout stays within 1 mV of its value at the end
        of phase 2.
-     - ``signoff sim signoff/empal.toml filter`` at the three corners (commit 9b03f8a):
-       valid 0.37 us after clk falls at worst, glitches 18 to 41 mV (``doc/blocks.md``,
-       "Output timing"); the datasheet's pin table and its plot of two clock periods.
+     - The filter runs of the CI run of commit 44f90d6 at the three corners: valid 0.37 us
+       after clk falls at worst, glitches 19 to 43 mV (``doc/blocks.md``, "Output timing");
+       the datasheet's pin table and its plot of two clock periods.
    * - 27
      - With rst_n rising with a 300 us supply ramp, the search ran before the supply was up
        and picked code 14 (120.28) at ss_cold and code 8 (103.57) at tt.

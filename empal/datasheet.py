@@ -3,6 +3,8 @@
 import argparse
 import csv
 import datetime
+import hashlib
+import json
 import re
 import subprocess
 import sys
@@ -294,14 +296,28 @@ def output_window_text(folder):
 # DOCUMENT
 
 def run_name(folder):
+    """Date and commit of a signoff run. The run's report lists the sha256 of each source it
+    read; a tracked source whose hash differs from the file at HEAD is named as a local change.
+    Build products (GDS, compiled logic) are made from the tracked sources and are not compared."""
     report = Path(folder) / "report.json"
     if not report.is_file():
         raise DatasheetError(f"{report} is missing: run `signoff run` first")
     date = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc).date()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                             text=True).stdout.strip()
-    return f"`signoff run` of {date} on commit {commit or 'unknown'}" + (" with local changes" if changed else "")
+    inputs = json.loads(report.read_text()).get("inputs")
+    if not inputs:
+        raise DatasheetError(f"{report} lists no inputs, so its commit cannot be checked")
+    changed = []
+    for path, digest in sorted(inputs.items()):
+        blob = subprocess.run(["git", "show", f"HEAD:{path}"], capture_output=True)
+        if blob.returncode != 0:
+            if path.startswith("build/"):
+                continue
+            changed.append(path)
+        elif hashlib.sha256(blob.stdout).hexdigest() != digest:
+            changed.append(path)
+    text = f"`signoff run` of {date} on commit {commit or 'unknown'}"
+    return text + (f" with local changes ({', '.join(changed)})" if changed else "")
 
 
 def calibration_table(folder):

@@ -96,3 +96,29 @@ def test_empty_pending_list(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("")
     assert datasheet.open_items(pending) == "Nothing is open."
+
+
+def git_repo(folder, text):
+    import subprocess
+    subprocess.run(["git", "init", "-q", str(folder)], check=True)
+    (folder / "deck.sp").write_text(text)
+    subprocess.run(["git", "-C", str(folder), "add", "deck.sp"], check=True)
+    subprocess.run(["git", "-C", str(folder), "-c", "user.name=test", "-c", "user.email=test@example.com",
+                    "commit", "-q", "-m", "deck"], check=True)
+
+
+def test_run_name_compares_the_run_inputs_with_head(tmp_path, monkeypatch):
+    import hashlib
+    import json
+    git_repo(tmp_path, "deck at head\n")
+    monkeypatch.chdir(tmp_path)
+    run = tmp_path / "build" / "run"
+    run.mkdir(parents=True)
+    same = hashlib.sha256(b"deck at head\n").hexdigest()
+    run.joinpath("report.json").write_text(json.dumps({"inputs": {"deck.sp": same, "build/gds/x.gds": "0" * 64}}))
+    assert "local changes" not in datasheet.run_name(run)
+    run.joinpath("report.json").write_text(json.dumps({"inputs": {"deck.sp": "1" * 64}}))
+    assert datasheet.run_name(run).endswith("with local changes (deck.sp)")
+    run.joinpath("report.json").write_text(json.dumps({"inputs": {}}))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.run_name(run)

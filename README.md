@@ -31,36 +31,40 @@ vout is a sampled output, read at the end of phase 2 (clk low). It kicks at ever
 
 ## Results
 
-The figures are from `signoff run signoff/empal.toml` and `signoff run signoff/empal_core.toml` in the CI run of 2026-12-24 on a clean clone of commit e48329d, which took 20 min on eight cores and ended SIGNOFF PASS for both configurations. That run prints power and gain_1k_transistor at tt only; their ss_cold and ff_hot figures are from `signoff sim signoff/empal.toml filter` at each corner at commit 7d4215a, whose filter deck is the one of the CI run. In these runs the OTA, bias, trim_load and ng_switches are simulated from their extracted layouts (capacitance only) and every other cell from its schematic, which the Source column gives as "extracted core". "Model" rows come from the error-and-noise model (`doc/model.md`), fitted to OTA runs at each corner. `doc/datasheet.md` holds every row of the same run. Block figures are in `doc/blocks.md`, the drawn core in `doc/layout.md`, the crossings, mismatch and overload runs in `doc/corners.md`, the ladder in `doc/ladder.md`, the offset in `doc/offset.md`, the logic and its flow in `doc/logic.md`, the design review in `doc/design_review.rst` and the design failures in `doc/failures.md`.
+The figures are from `signoff run signoff/empal.toml` and `signoff run signoff/empal_core.toml` in the CI run of 2026-12-24 on a clean clone of commit 44f90d6, which took about 51 min on eight cores with `make sim CORNER=ss TEMP=-40` beside it and ended SIGNOFF PASS for both configurations. The rows power and gain_1k_transistor are judged at tt only; their ss_cold and ff_hot figures are from the filter runs of the same sign-off at those corners. In these runs the OTA, bias, trim_load and ng_switches are simulated from their extracted layouts (capacitance only) and every other cell from its schematic, which the Source column gives as "extracted core". "Model" rows come from the error-and-noise model (`doc/model.md`), fitted to OTA runs at each corner. `doc/datasheet.md` holds every row of the same run. Block figures are in `doc/blocks.md`, the drawn core in `doc/layout.md`, the crossings, mismatch and overload runs in `doc/corners.md`, the ladder in `doc/ladder.md`, the offset in `doc/offset.md`, the logic and its flow in `doc/logic.md`, the design review in `doc/design_review.rst` and the design failures in `doc/failures.md`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| tone_error_tt, tone_error: last-period amplitude against the ideal ladder (dB) | -1 to 1 | +0.013 | -0.032 | +0.023 | extracted core |
-| gain_1k_transistor: 1 kHz gain (dB) | stretch | -5.98 | -6.02 | -5.97 | extracted core; ss_cold and ff_hot from sim filter at 7d4215a |
-| power (mW) | 0.9 at tt | 0.60 | 0.40 | 0.88 | extracted core; ss_cold and ff_hot from sim filter at 7d4215a |
+| tone_error_tt, tone_error: last-period amplitude against the ideal ladder (dB) | -1 to 1 | +0.025 | +0.011 | +0.009 | extracted core |
+| gain_1k_transistor: 1 kHz gain (dB) | stretch | -5.97 | -5.98 | -5.98 | extracted core |
+| power (mW) | 0.9 at tt | 0.59 | 0.40 | 0.87 | extracted core |
 | ripple, 300 to 3400 Hz (dB) | 0.5 | 0.303 | 0.303 | 0.303 | model |
-| atten_100 (dB) | 26 or more | 29.84 | 29.84 | 29.84 | model |
-| atten_10k (dB) | 26 or more | 28.69 | 28.68 | 28.69 | model |
-| thd, 1 kHz at 0.5 Vpp output (dBc) | -60 | -110 | -105 | -107 | model |
-| dynamic_range (dB) | 60, stretch | 50.4 | 52.1 | 48.9 | model, missed |
+| atten_100 (dB) | 26 or more | 29.85 | 29.85 | 29.84 | model |
+| atten_10k (dB) | 26 or more | 28.68 | 28.68 | 28.69 | model |
+| thd, 1 kHz at 0.5 Vpp output (dBc) | -60 | -111 | -112 | -108 | model |
+| dynamic_range (dB) | 60, stretch | 52.2 | 54.1 | 50.6 | model, missed |
 | gain_1k_model (dB) | stretch | -5.96 | | | model |
-| output_offset, mean +- 3 sigma of 30 samples (mV) | -15 to 15 | -0.031 to 0.116 | | | extracted core under mismatch, model weights |
-| ota_gain: filter OTA at the chosen code | 92 to 108 | 100.0 | 100.5 | 99.5 | extracted core |
-| ota_gain_mismatch: 10 samples at tt | 92 to 108 | 96.6 to 107.1 | | | extracted core |
+| output_offset, mean +- 3 sigma of 30 samples (mV) | -15 to 15 | -0.042 to 0.128 | | | extracted core under mismatch, model weights |
+| ota_gain: filter OTA at the chosen code | 92 to 108 | 98.6 | 100.7 | 100.4 | extracted core |
+| ota_gain_mismatch: 10 samples at tt | 92 to 108 | 98.0 to 102.0 | | | extracted core |
 | cal_cycles: reset release to cal_done | 40 | 17 | 17 | 17 | extracted core |
-| ota_phase_margin (deg) | 60 or more | 64.7 | 64.5 | 64.1 | extracted core |
-| core_phase_margin, empal_core (deg) | 60 or more | 64.8 | 64.2 | 64.2 | extracted core |
-| bias_startup (us) | 20 | 13.8 | 16.1 | 12.5 | extracted core |
+| ota_phase_margin (deg) | 60 or more | 69.3 | 69.6 | 68.9 | extracted core |
+| core_phase_margin, empal_core (deg) | 60 or more | 69.3 | 69.3 | 69.0 | extracted core |
+| bias_startup (us) | 20 | 10.2 | 11.2 | 8.6 | extracted core |
 | logic_failures, logic_reset_unknowns | 0 | 0, 0 | | | RTL in Icarus |
 | flow_setup_slack, flow_hold_slack (ns), flow_violations | 0 or more, 0 | 3997.8, 0.103, 0 | | | routed trim_search, slow and fast corners |
-| switch_charge_offset, project row (mV) | -15 to 15 | 0.04 | -0.28 | 0.55 | extracted core and model |
-| ota_gain_ramp, project row | 92 to 108 | 100.3 | 101.0 | 99.5 | extracted core |
-| ota_gain_restart, project row | 92 to 108 | 100.3 | 101.0 | 99.5 | extracted core |
-| ki89_ratio, project row (%) | -0.1 to 0.1 | -0.0023 | -0.0020 | -0.0025 | extracted core |
-| integrator_settling, project row (us) | 4 | 1.90 | 1.54 | 1.57 | extracted core |
+| switch_charge_offset, project row (mV) | -15 to 15 | 0.02 | -0.28 | 0.50 | extracted core and model |
+| ota_gain_ramp, project row | 92 to 108 | 98.8 | 101.0 | 100.5 | extracted core |
+| ota_gain_slow_ramp, cal_cycles_slow_ramp, project rows: rst_n released at the end of a 1 ms supply ramp | 92 to 108, 40 | 98.8, 17 | 100.9, 17 | 100.4, 17 | extracted core |
+| ota_gain_restart, project row | 92 to 108 | 98.7 | 100.9 | 100.4 | extracted core |
+| ki89_ratio, project row (%) | -0.1 to 0.1 | -0.0022 | -0.0020 | -0.0026 | extracted core |
+| integrator_settling, project row (us) | 4 | 1.88 | 1.51 | 1.58 | extracted core |
 | cal_sign_high_hot, project row: decisions 'high' at 1111, 85 C | 3 | 3 | 3 | 3 | extracted core |
+| ota_phase_margin_cold, core_phase_margin_cold, project rows: ff_hot at -40 C (deg) | 62 or more | | | 65.7, 65.8 | extracted core |
+| ota_gain_sigma, project row: sigma over mean of the gain at code 7, 30 samples | 0.012 | 0.0082 | | | extracted core |
+| bias_state_mismatch, project row: branch current after start-up over the DC solution's, 10 samples | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | extracted core |
 
-The model's 1 kHz gain lies 0.020 dB from the transistor filter's at tt (goal model_agreement_db, 0.5 dB). The stretch row dynamic_range is missed by about 10 dB, because each OTA samples its white noise over its whole unity-gain bandwidth (`doc/model.md`). Four planted faults, each a patch applied to a copy by `signoff run`, are caught in the same run: a halved damping capacitor (row ripple), an inverted decision sense in trim_search (row logic_failures), the bias start-up injector's gate tied to the wrong node (row bias_startup), and a ci-to-vcm short in the drawn ng_switches (LVS of empal_core).
+The model's 1 kHz gain lies 0.006 dB from the transistor filter's at tt (goal model_agreement_db, 0.5 dB). The stretch row dynamic_range is missed by 6 to 9.5 dB, because each OTA samples its white noise over its whole unity-gain bandwidth (`doc/model.md`). Four planted faults, each a patch applied to a copy by `signoff run`, are caught in the same run: a halved damping capacitor (row ripple), an inverted decision sense in trim_search (row logic_failures), the bias start-up injector's gate tied to the wrong node (row bias_startup), and a ci-to-vcm short in the drawn ng_switches (LVS of empal_core).
 
 Rows that are not met, and the project's own open items, are listed in `signoff/pending`, which CI prints. Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 
@@ -85,7 +89,7 @@ make check                    # builds the logic and the layout, runs the tests 
 make datasheet                # writes doc/datasheet.md and its plots from the last signoff run of each configuration
 ```
 
-`make sim`, `make model` and `make overload` take `CORNER=tt`, `CORNER=ss` (ss_cold) or `CORNER=ff` (ff_hot), and `TEMP` in degrees C in place of the corner's own temperature. With no arguments they run tt at 27 C. `make sim` builds the logic and the drawn cells first and writes its run to build/sim/, where `signoff run` does not empty it. `make datasheet` runs `signoff run` on each configuration first where no report exists (about 30 min on eight cores). `.ci/run` installs what the checks use, runs `make check`, and runs `make sim CORNER=ss TEMP=-40` beside it.
+`make sim`, `make model` and `make overload` take `CORNER=tt`, `CORNER=ss` (ss_cold) or `CORNER=ff` (ff_hot), and `TEMP` in degrees C in place of the corner's own temperature. With no arguments they run tt at 27 C. `make sim` builds the logic and the drawn cells first and writes its run to build/sim/, where `signoff run` does not empty it. `make datasheet` runs `signoff run` on each configuration first where no report exists (about 50 min on eight cores in the CI run of 44f90d6). `.ci/run` installs what the checks use, runs `make check`, and runs `make sim CORNER=ss TEMP=-40` beside it.
 
 One whole-filter run (reset, calibration and 2 ms of tone, 2.26 ms in all) takes 10.9 min at tt, 11.2 min at ss_cold and 12.3 min at ff_hot on one thread (10.7, 11.0 and 12.2 min of analysis), with the drawn cells extracted and each run alone on the machine (`signoff sim signoff/empal.toml filter --corner CORNER` under `/usr/bin/time -v`, 2026-12-23, commit 7e04e49). That is 19,777, 20,812 and 19,689 accepted time points, against 62,613 at tt (41.3 min) with the Gear deck of commit 7295d3c and 107,517 for the first deck. The bench uses trapezoidal integration with `xtrtol=25`, and its breakpoint sources run through the 18 cycles of the search only. Against the Gear deck the tone error moved from +0.024 to +0.013 dB at tt, from +0.024 to -0.032 dB at ss_cold and from +0.014 to +0.023 dB at ff_hot (CI run of 8c47561 against the runs above). The settings tried and their tone errors are in `doc/failures.md` ("Whole-filter run time").
 

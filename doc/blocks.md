@@ -20,7 +20,7 @@ The OTA is a single-ended folded cascode with an nfet_01v8_lvt input pair (two 4
 | systematic input offset | -0.04 mV |
 | gain sigma at code 7, 30 samples | 0.87 % of the mean (row ota_gain_sigma) |
 
-The span is 0.771 to 1.261 of the code-7 gain, a little short of the 0.78 to 1.28 that the plan asked for, because binary series segments cannot place both ends. The search threshold of 102 falls between codes 7 and 8 of this nominal OTA, 0.1 % above code 7, so the replica's own reading and its mismatch decide between codes 6, 7 and 8 in the typical part (the filter run at tt picked code 6, the cal bench code 7).
+The span is 0.771 to 1.261 of the code-7 gain, a little short of the 0.78 to 1.28 that the plan asked for, because binary series segments cannot place both ends. The search threshold of 102 falls between codes 7 and 8 of this nominal OTA, 0.1 % above code 7, so the replica's own reading and its mismatch decide between codes 6, 7 and 8 in the typical part (the filter run and the cal bench at tt both pick code 6 in the CI run of 44f90d6).
 
 ### Phase margin
 
@@ -143,27 +143,27 @@ vout is the output of integrator 5, a Ki-89 cell, and it is a sampled output. It
 
 | Corner | Glitch in phase 2 (mV) | Glitch in phase 1 (mV) | Valid after clk falls, largest (us) | Median (us) |
 |---|---|---|---|---|
-| tt | 25.7 | 18.0 | 0.368 | 0.24 |
-| ss_cold | 33.3 | 40.6 | 0.360 | 0.28 |
+| tt | 25.7 | 40.0 | 0.368 | 0.24 |
+| ss_cold | 33.3 | 42.5 | 0.360 | 0.28 |
 | ff_hot | 28.1 | 18.9 | 0.339 | 0.26 |
 
-These are from `signoff sim signoff/empal.toml filter --corner C` at commit 9b03f8a, read by the post of 29a7306 from the same waveforms. Phase 2 lasts about 5 us, so vout is valid within 1 mV for the last 4.6 us of it or more at every corner; a sampler on vout should take it in the second half of phase 2; the filter bench reads it where the internal phase p2 ends. The datasheet's pin table gives the same figures from the run that builds it, with a plot of two clock periods of vout at each corner.
+These are from the filter runs of `signoff run signoff/empal.toml` in the CI run of commit 44f90d6 on a clean clone, read by `output_window`. At 9b03f8a the same figures were the same within 0.1 mV and 1 ns except the phase-1 glitch at tt (18.0 mV) and ss_cold (40.6 mV); the cause of that change was not traced. Phase 2 lasts about 5 us, so vout is valid within 1 mV for the last 4.6 us of it or more at every corner; a sampler on vout should take it in the second half of phase 2; the filter bench reads it where the internal phase p2 ends. The datasheet's pin table gives the same figures from the run that builds it, with a plot of two clock periods of vout at each corner.
 
 ## Calibration
 
-| Figure (sim cal tt) | Value |
+| Figure (cal bench at tt, CI run of 44f90d6) | Value |
 |---|---|
 | cycles from reset release to cal_done | 17 |
-| chosen code | 7 |
-| filter OTA gain at that code | 100.0 |
-| replica chord gain over the step | 99.92 |
-| replica small-signal gain | 99.75 |
+| chosen code | 6 |
+| filter OTA gain at that code | 98.58 |
+| replica chord gain over the step | 98.54 |
+| replica small-signal gain | 98.42 |
 
 The StrongARM is strobed from the end of p2 to the end of p2d, about 3 ns, while the preamp output still holds the comparison, and its SR latch holds the decision until the next strobe. trim_search samples that latch on the falling clock edge. The benches that run the comparator hold the time step to 0.1 ns across the strobe, because longer steps let the regenerating latch land on the wrong side.
 
 With the code forced, the comparator decides "low" three times out of three at 0000 and "high" three times at 1111, with the preamp output at -410 mV and +425 mV before the strobe (sim cal_forced tt). With rst_n released at the end of a 10 us supply ramp the search picks the same code in 17 cycles (sim cal_ramp tt). The start-up rule is that rst_n stays low until vdd is inside 1.7 to 1.9 V with the clock running. With rst_n held low to the end of a 1 ms ramp, the search picks the codes of the cal bench at the three corners. Released halfway up a 300 us ramp, it picks code 8 at tt and 14 at ss_cold (sim cal_slow_ramp at commit 2ca758e, doc/corners.md, "Start-up with a slow supply").
 
-At ss_cold the search picks code 8, and the replica's chord gain (100.4) differs from its small-signal gain (98.6) by 1.9 %, more than the 0.5 % of the plan. At ff_hot it picks code 7 (signoff run, cal at each corner).
+At ss_cold the search picks code 7, and the replica's chord gain (100.77) differs from its small-signal gain (99.04) by 1.7 %, more than the 0.5 % of the plan. At ff_hot it picks code 7, with 100.30 against 100.69 (cal at each corner in the CI run of 44f90d6).
 
 ### Restart during the search
 

@@ -112,23 +112,25 @@ The GOC corrections hold the response within 0.001 dB of the corners at every cr
 
 ## Calibration under mismatch
 
-`signoff sim signoff/empal.toml cal --corner ss_cold --samples 10` and the same with `--corner ff_hot` (rows ota_gain_mismatch, 92 to 108, and cal_cycles), with the OTA, bias and trim_load extracted and the comparator strobe that ends with p2d. Each sample draws mismatch between the replica and the filter OTA with the fixed seeds of the configuration. The nominal run of each corner is listed first.
+`signoff sim signoff/empal.toml cal --corner ss_cold --samples 10` and the same with `--corner ff_hot` (rows ota_gain_mismatch, 92 to 108, and cal_cycles), at commit a911554 with the OTA, bias and trim_load extracted (tail and bias resized for matching, start-up injector to vss) and the comparator strobe that ends with p2d. Each sample draws mismatch between the replica and the filter OTA with the fixed seeds of the configuration. The nominal run of each corner is listed first.
 
 | Run | ss_cold code | ss_cold chord / small-signal | ss_cold OTA gain | ff_hot code | ff_hot chord / small-signal | ff_hot OTA gain |
 |---|---|---|---|---|---|---|
-| nominal | 8 | 100.48 / 98.68 | 100.51 | 7 | 99.49 / 99.88 | 99.50 |
-| sample 1 | 6 | 100.75 / 99.60 | 101.03 | 6 | 99.74 / 100.04 | 100.00 |
-| sample 2 | 9 | 100.39 / 97.79 | 103.14 | 7 | 98.04 / 98.42 | 99.50 |
-| sample 3 | 8 | 100.58 / 99.44 | 100.51 | 7 | 98.97 / 99.28 | 99.49 |
-| sample 4 | 9 | 99.73 / 98.75 | 97.52 | 8 | 100.65 / 101.01 | 99.50 |
-| sample 5 | 7 | 99.57 / 97.04 | 101.03 | 7 | 100.74 / 100.83 | 101.55 |
-| sample 6 | 8 | 100.35 / 99.49 | 99.50 | 7 | 99.66 / 100.19 | 98.99 |
-| sample 7 | 8 | 99.88 / 98.40 | 99.00 | 7 | 99.36 / 99.70 | 99.00 |
-| sample 8 | 7 | 99.30 / 97.36 | 97.04 | 7 | 100.78 / 101.25 | 99.50 |
-| sample 9 | 7 | 98.81 / 97.11 | 98.01 | 7 | 100.53 / 101.04 | 100.00 |
-| sample 10 | 9 | 101.06 / 99.24 | 101.55 | 7 | 98.53 / 98.94 | 99.00 |
+| nominal | 7 | 100.77 / 99.04 | 100.71 | 7 | 100.30 / 100.69 | 100.36 |
+| sample 1 | 7 | 99.08 / 97.66 | 100.08 | 7 | 99.16 / 99.53 | 99.95 |
+| sample 2 | 7 | 98.90 / 97.06 | 100.69 | 7 | 99.43 / 99.82 | 100.53 |
+| sample 3 | 7 | 99.70 / 98.00 | 100.75 | 7 | 99.59 / 99.71 | 100.31 |
+| sample 4 | 7 | 99.85 / 98.94 | 99.16 | 7 | 99.75 / 100.18 | 99.50 |
+| sample 5 | 7 | 100.47 / 99.07 | 99.91 | 7 | 100.14 / 100.54 | 99.92 |
+| sample 6 | 6 | 99.75 / 97.00 | 101.46 | 6 | 98.16 / 98.49 | 99.28 |
+| sample 7 | 8 | 101.70 / 100.51 | 102.23 | 8 | 102.19 / 102.54 | 102.70 |
+| sample 8 | 7 | 101.00 / 99.95 | 101.79 | 7 | 100.52 / 101.00 | 101.09 |
+| sample 9 | 7 | 99.92 / 97.18 | 99.97 | 7 | 99.88 / 100.21 | 100.06 |
+| sample 10 | 6 | 98.94 / 97.47 | 97.73 | 7 | 101.29 / 101.71 | 100.67 |
 
-Every search ends in 17 cycles. At ss_cold the replica's chord gain lies 0.9 to 2.7 % above its small-signal gain, against 0.5 % in the plan, and the filter OTA's gain at the chosen code spans 97.04 to 103.14. At ff_hot the chord gain lies 0.1 to 0.5 % below the small-signal gain, and the filter OTA spans 98.99 to 101.55. The same run at tt gives 96.57 to 107.06, where sample 9 holds its replica at 101.24 and its filter OTA at 107.06, the widest replica-to-OTA mismatch of the three corners. Every sample of ota_gain is inside 92 to 108 at every corner, so the chord-gain difference at ss_cold does not move a sample outside the row. The difference itself is not explained yet.
+Every search ends in 17 cycles. The filter OTA's gain at the chosen code spans 97.73 to 102.23 at ss_cold and 99.28 to 102.70 at ff_hot. At ss_cold the replica's chord gain lies 0.9 to 2.8 % above its small-signal gain, against 0.5 % in the plan, and at ff_hot 0.1 to 0.5 % below it. The difference is not explained yet; every sample is inside 92 to 108 at both corners.
+
+Before the resize for matching, the same commands with the first tail and bias gave (doc/design_review.rst, finding 20) 97.04 to 103.14 at ss_cold and 98.99 to 101.55 at ff_hot. After the resize, with the first start-up, 6 of 10 samples at ss_cold chose code 1111 at 79.9 to 83.7, because the bias had settled in a second state (commit 1390a85; failures.md, "Bias held in a second state by its start-up device"). The tt run of 10 samples is the locked row ota_gain_mismatch, in CI.
 
 Before the strobe was shortened, the same tt run on the extracted cells spread from 92.9 to 114.5, because the StrongARM flipped inside its strobe (failures.md).
 

@@ -49,12 +49,12 @@ ng_switches is one column per transmission gate, NMOS below and PMOS above in on
 
 ## Results
 
-The results below are from `signoff run signoff/empal_core.toml`, which ended in SIGNOFF PASS. The ota and bias rows are from `signoff run signoff/empal_core.toml --only drc,lvs,pex` at fb194af, after the resize for matching (doc/blocks.md). DRC is the kit's KLayout deck and Magic's full rules, LVS is Magic's extraction matched by netgen (the device counts leave out the shorted dummies), and the wiring capacitance is Magic's.
+The results below are from `signoff run signoff/empal_core.toml` in the CI run of commit 44f90d6 on a clean clone, which ended in SIGNOFF PASS, with the OTA and bias resized for matching (doc/blocks.md) and the bias start-up of failures.md ("Bias held in a second state by its start-up device"). DRC is the kit's KLayout deck and Magic's full rules, LVS is Magic's extraction matched by netgen (the device counts leave out the shorted dummies), and the wiring capacitance is Magic's.
 
 | Cell | DRC | LVS | Size (um) | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|---|---|---|
 | ota | no violation | 33 devices, 10 ports match | 53.7 x 69.8 | 3750.9 | 519.3 |
-| bias | no violation | 57 devices, 6 ports match | 85.2 x 132.4 | 11281.3 | 1225.9 |
+| bias | no violation | 57 devices, 6 ports match | 85.2 x 132.4 | 11281.3 | 1225.7 |
 | trim_load | no violation | 54 devices, 8 ports match | 34.4 x 62.5 | 2151.3 | 172.8 |
 | ng_switches | no violation | 8 devices, 13 ports match | 11.3 x 11.0 | 124.4 | 21.0 |
 
