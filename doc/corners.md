@@ -82,7 +82,7 @@ The first runs, on the schematic with the first ladder's capacitors, missed the 
 | ss, low passives | -405 mV | +365 mV | 0 | 3 | pass |
 | ff, high passives | -359 mV | +504 mV | 0 | 3 | pass |
 
-These runs have the comparator strobe that ends with p2d. The first runs, with the strobe held through phase 1, gave 0 decisions 'high' at code 1111 at the slow, hot crossing, where the StrongARM resolved correctly and flipped about 14 ns later, inside the strobe (failures.md). The project row cal_sign_high_hot keeps that case at 85 C at each corner.
+These runs have the comparator strobe that ends with p2d. They were made at 9b03f8a and repeated at 6a4e19b, after the bias start-up change, with the same decisions and the same preamp outputs to 1 mV. The first runs, with the strobe held through phase 1, gave 0 decisions 'high' at code 1111 at the slow, hot crossing, where the StrongARM resolved correctly and flipped about 14 ns later, inside the strobe (failures.md). The project row cal_sign_high_hot keeps that case at 85 C at each corner.
 
 ## Integrator switches and clock phases
 
