@@ -192,6 +192,8 @@ The runs below were made with `signoff sim signoff/empal.toml cal_slow_ramp --co
 
 Every corner picks the code of cal and cal_ramp, in 17 cycles, and the supply is at its final value in all four step phases.
 
+In the CI run of 44f90d6, with the tail and bias resized for matching and the start-up injector to vss, the rows read code 6 and 98.75 at tt, code 7 and 100.93 at ss_cold and code 7 and 100.40 at ff_hot, each in 17 cycles, the codes that the cal bench chooses at those corners in the same run.
+
 The bench reads the filter OTA's input at the two output crossings with FIND ... WHEN. cal, cal_ramp and cal_restart first took the crossing times and read the input at them through `$&`, which keeps six significant digits. That is 1 ns near 180 us against about 130 ns between the crossings, so their gain readings moved in steps of about 0.8 %, and at the 1.17 ms of this bench it would be 10 ns. They now read it as this bench does. With a 10 us ramp (`--at t_ramp=10u --at t_release=10u`, commit 2ca758e) this bench reads 100.21 at tt and 100.75 at ss_cold, where cal_ramp reads 100.26 and 101.03 at the same codes (commit f6589c3). A development copy of this bench with cal_ramp's reading gave 101.03 at ss_cold, so the difference comes from the reading alone.
 
 ### Release outside the rule
@@ -204,3 +206,5 @@ In the bench, a reset that rises with the supply is seen as released where the s
 | ss_cold | 14 | 120.28 | 1.346 V | 1.459 V | 1.573 V | 1.686 V |
 
 A trial bit is kept when the comparator decides that the replica's gain is low. Against the codes that the same corners choose under the rule (7 at tt and 8 at ss_cold), the decisions that differ are bit 3 at tt, taken at 1.43 V, and bits 2 and 1 at ss_cold, taken at 1.46 and 1.57 V. At ss_cold the filter OTA ends at 120.28, outside the 92 to 108 of ota_gain. Both searches still end in 17 cycles, so cal_done alone does not show the fault. The two runs took 1.5 min each, side by side.
+
+The same two runs at commit 6a4e19b, with the tail and bias resized for matching and the start-up injector to vss, pick code 8 at both corners, where the filter OTA reads 105.48 at tt and 104.50 at ss_cold, against codes 6 and 7 under the rule in the CI run of 44f90d6. The supply at the step phases is the same as above. Both gains now fall inside 92 to 108, but the codes still differ from those under the rule by one and two steps, so the case stays outside the rule: nothing in the IP guards a search on a rising supply.
