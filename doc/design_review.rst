@@ -263,7 +263,7 @@ name their bench.
        the datasheet's pin table and its plot of two clock periods.
    * - 27
      - With rst_n rising with a 300 us supply ramp, the search ran before the supply was up
-       and picked code 14 (120.28) at ss_cold and code 8 (103.57) at tt.
+       and picked code 14 (120.28) at ss_cold and code 8 (103.57) at tt (commit 2ca758e).
      - blocks ota_gain at start-up when rst_n is not held
      - The start-up rule in the README and in the datasheet's pin table: rst_n stays low
        until vdd is inside 1.7 to 1.9 V with the clock running, and a later rst_n pulse
@@ -271,4 +271,5 @@ name their bench.
      - ``benches/cal_slow_ramp.sp`` (1 ms ramp, rst_n released at its end), project rows
        ota_gain_slow_ramp and cal_cycles_slow_ramp at the three corners; the case outside
        the rule, with ``--at t_ramp=300u --at t_release=150u``, is recorded in
-       ``doc/corners.md``, "Start-up with a slow supply".
+       ``doc/corners.md``, "Start-up with a slow supply": code 8 at tt and ss_cold at
+       6a4e19b, against 6 and 7 under the rule.
