@@ -1,3 +1,7 @@
+import hashlib
+import json
+import subprocess
+
 import pytest
 
 from empal import datasheet
@@ -99,7 +103,6 @@ def test_empty_pending_list(tmp_path):
 
 
 def git_repo(folder, text):
-    import subprocess
     subprocess.run(["git", "init", "-q", str(folder)], check=True)
     (folder / "deck.sp").write_text(text)
     subprocess.run(["git", "-C", str(folder), "add", "deck.sp"], check=True)
@@ -108,8 +111,6 @@ def git_repo(folder, text):
 
 
 def test_run_name_compares_the_run_inputs_with_head(tmp_path, monkeypatch):
-    import hashlib
-    import json
     git_repo(tmp_path, "deck at head\n")
     monkeypatch.chdir(tmp_path)
     run = tmp_path / "build" / "run"

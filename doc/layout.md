@@ -62,14 +62,7 @@ Antenna and density rules are not run, and wire resistance is not extracted (par
 
 The row core_phase_margin holds the extracted OTA with its extracted bias and trim_load in unity feedback at its lightest load (the 1.3 pF MIM compensation capacitor and the 30 fF wire estimate, which stay in the deck). The deck `benches/core_stability.sp` also puts an extracted ng_switches in its hold-phase connection, with the output returning to x through the ci to x gate inside the measured loop, so every drawn cell is simulated. The project row core_phase_margin_cold holds the same deck to 62 deg with fast transistors at -40 C.
 
-| Corner | Phase margin (deg) | Unity gain (MHz) |
-|---|---|---|
-| tt | 69.3 | 16.2 |
-| ss_cold | 69.3 | 13.5 |
-| ff_hot | 69.0 | 19.7 |
-| ff_hot at -40 C | 65.8 | 21.4 |
-
-The limit of core_phase_margin is 60 deg, and that of core_phase_margin_cold 62 deg at ff_hot, -40 C. These figures are from `signoff sim signoff/empal_core.toml stability --corner C` at commit 29a7306 (the cells of 9b03f8a: 1.3 pF capacitor, resized tail and bias), and the last line from the row core_phase_margin_cold of the ff_hot run. On the schematic the same deck gives 69.6 deg at tt (`--schematic`). With the first 1 pF capacitor and the first tail the deck gave 64.8, 64.2 and 64.2 deg at the three corners and 59.74 deg at ff_hot, -40 C (failures.md, "Phase margin with fast transistors at -40 C").
+The limit of core_phase_margin is 60 deg, and that of core_phase_margin_cold 62 deg at ff_hot, -40 C. Its figures at the three corners and at ff_hot, -40 C are in the phase margin table of doc/blocks.md, beside those of the stability bench (commit 29a7306, with the cells of 9b03f8a): 69.0 deg at worst over the corners and 65.8 deg at ff_hot, -40 C. On the schematic the same deck gives 69.6 deg at tt (`signoff sim signoff/empal_core.toml stability --corner tt --schematic`). With the first 1 pF capacitor and the first tail the deck gave 64.8, 64.2 and 64.2 deg at the three corners and 59.74 deg at ff_hot, -40 C (failures.md, "Phase margin with fast transistors at -40 C").
 
 ## Extracted cells in the whole filter
 
