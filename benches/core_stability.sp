@@ -16,7 +16,7 @@ Xsw x y out out vcm vdd 0 0 vdd 0 vdd vdd 0 ng_switches
 
 * LIGHTEST LOAD
 * An integrator output carries its 1.3 pF compensation capacitor and the wire estimate.
-XCcomp out 0 sky130_fd_pr__cap_mim_m3_1 w=25.33 l=25.33
+XCcomp out 0 sky130_fd_pr__cap_mim_m3_1 w=25.345 l=25.345
 Cwire out 0 30f
 
 * LOOP BREAK

@@ -4,7 +4,7 @@ Ki-89 integrator on transistors, held output against the reference's equation (4
 .include $ROOT/cells/ki89.spice
 .param cu=0.5e-12
 .param cint=10 cin=4 vstep=0.25 $ integrating capacitor and input branch in Cu, input above vcm
-.func side(c) {0.025+(sqrt(0.1444+2e15*c)-0.38)/2}
+.func side(c) {sqrt(c/2e-15)-0.15}
 
 * SUPPLY, VCM, INPUT AND CLOCK
 vsup vdd 0 {vdd}

@@ -18,7 +18,7 @@ Vt0 t0 0 0
 Xbias vbn vbp vcn vcp vdd 0 bias
 Xota vcm_input inn out vdd vbn vbp vcn vcp vdd 0 ota
 Xload out vcm t3 t2 t1 t0 vdd 0 trim_load
-XCcomp out 0 sky130_fd_pr__cap_mim_m3_1 w=25.33 l=25.33
+XCcomp out 0 sky130_fd_pr__cap_mim_m3_1 w=25.345 l=25.345
 Cwire out 0 30f
 
 * DC FEEDBACK, AC INJECTION

@@ -3,7 +3,7 @@ Integrator 3 in its transfer-phase and hold-phase connections, settling from the
 .include $ROOT/cells/nagaraj86.spice
 .include $ROOT/cells/ki89.spice
 .param cu=0.5e-12
-.func side(c) {0.025+(sqrt(0.1444+2e15*c)-0.38)/2}
+.func side(c) {sqrt(c/2e-15)-0.15}
 
 * INTEGRATOR 3 IN CU
 * C_int (= C_h) ci3, its input branch c34, and the branches that sample its output in

@@ -12,7 +12,7 @@ Xload out vcm vdd 0 0 0 vdd 0 trim_load
 * LIGHTEST LOAD
 * An integrator output carries its 1.3 pF compensation capacitor and the wire estimate.
 * The capacitors on its feedback side add load in every phase, so this is the floor.
-XCcomp out 0 sky130_fd_pr__cap_mim_m3_1 w=25.33 l=25.33
+XCcomp out 0 sky130_fd_pr__cap_mim_m3_1 w=25.345 l=25.345
 Cwire out 0 30f
 
 * LOOP BREAK

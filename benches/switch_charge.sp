@@ -3,7 +3,7 @@ Residual switch charge of the six ladder integrators with zero input
 .include $ROOT/cells/nagaraj86.spice
 .include $ROOT/cells/ki89.spice
 .param cu=0.5e-12
-.func side(c) {0.025+(sqrt(0.1444+2e15*c)-0.38)/2}
+.func side(c) {sqrt(c/2e-15)-0.15}
 
 * SUPPLY, VCM AND CLOCK
 vsup vdd 0 {vdd}

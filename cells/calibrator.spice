@@ -34,107 +34,107 @@ xrrp vref p2db rin vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 * One unit to the free plate against 100 units to vcm. The replica input,
 * the autozero switch and wiring make up the last unit, so the step on x is
 * 1/102 of the plate step.
-xcs x fp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl1 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl2 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl3 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl4 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl5 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl6 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl7 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl8 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl9 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl10 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl11 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl12 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl13 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl14 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl15 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl16 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl17 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl18 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl19 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl20 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl21 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl22 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl23 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl24 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl25 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl26 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl27 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl28 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl29 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl30 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl31 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl32 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl33 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl34 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl35 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl36 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl37 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl38 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl39 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl40 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl41 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl42 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl43 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl44 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl45 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl46 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl47 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl48 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl49 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl50 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl51 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl52 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl53 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl54 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl55 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl56 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl57 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl58 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl59 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl60 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl61 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl62 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl63 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl64 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl65 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl66 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl67 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl68 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl69 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl70 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl71 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl72 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl73 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl74 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl75 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl76 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl77 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl78 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl79 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl80 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl81 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl82 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl83 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl84 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl85 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl86 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl87 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl88 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl89 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl90 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl91 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl92 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl93 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl94 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl95 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl96 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl97 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl98 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl99 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
-xcl100 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
+xcs x fp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl1 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl2 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl3 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl4 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl5 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl6 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl7 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl8 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl9 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl10 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl11 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl12 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl13 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl14 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl15 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl16 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl17 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl18 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl19 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl20 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl21 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl22 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl23 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl24 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl25 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl26 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl27 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl28 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl29 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl30 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl31 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl32 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl33 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl34 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl35 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl36 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl37 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl38 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl39 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl40 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl41 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl42 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl43 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl44 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl45 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl46 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl47 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl48 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl49 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl50 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl51 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl52 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl53 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl54 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl55 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl56 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl57 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl58 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl59 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl60 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl61 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl62 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl63 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl64 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl65 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl66 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl67 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl68 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl69 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl70 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl71 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl72 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl73 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl74 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl75 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl76 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl77 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl78 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl79 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl80 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl81 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl82 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl83 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl84 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl85 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl86 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl87 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl88 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl89 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl90 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl91 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl92 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl93 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl94 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl95 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl96 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl97 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl98 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl99 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
+xcl100 x vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1
 
 * COMPARATOR
 * The StrongARM evaluates only from the end of p2 to the end of p2d, while
