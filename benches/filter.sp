@@ -9,10 +9,12 @@ EMPAL whole filter: reset, calibration, then 2 ms of a 1 kHz tone
 * STIMULUS
 * The tone starts on a clock edge after calibration; the post script reads these values.
 .param fclk=100e3 tone_freq=1e3 tone_amp=0.1 tone_start=260e-6 reset_cycles=5
+* A tone on the supply, from the tone's start, for the supply rejection run (make psrr)
+.param supply_tone=0
 .param tstop={tone_start+2e-3}
 
 * SUPPLY AND BENCH REFERENCES
-vsup vdd 0 {vdd}
+vsup vdd 0 sin({vdd} {supply_tone} {tone_freq} {tone_start})
 vvcm vcm_src 0 {vcm}
 rvcm vcm_src vcm 100
 vvref vref_src 0 {vref}
@@ -45,7 +47,7 @@ cload vout 0 5p
 * "Whole-filter run time").
 .options method=trap klu
 
-.save v(clk) v(xdut.p2) v(xdut.p1d) v(vout) v(vcm) v(vdd) i(vsup) v(cal_done) v(t3) v(t2) v(t1) v(t0)
+.save v(clk) v(xdut.p2) v(xdut.p1d) v(vout) v(vcm) v(vdd) i(vsup) i(vvcm) i(vvref) v(cal_done) v(t3) v(t2) v(t1) v(t0)
 * Steps up to 1 us through the quiet part of each phase.
 .tran 200n {tstop} 0 1u
 
@@ -63,6 +65,8 @@ let vo = v(vout)
 let vc = v(vcm)
 let vd = v(vdd)
 let isup = -i(vsup)
+let icm = -i(vvcm)
+let iref = -i(vvref)
 let done = v(cal_done)
 let b3 = v(t3)
 let b2 = v(t2)
@@ -70,6 +74,6 @@ let b1 = v(t1)
 let b0 = v(t0)
 set wr_singlescale
 set wr_vecnames
-wrdata filter.dat ck p2 p1d vo vc vd isup done b3 b2 b1 b0
+wrdata filter.dat ck p2 p1d vo vc vd isup icm iref done b3 b2 b1 b0
 .endc
 .end

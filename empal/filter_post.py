@@ -12,7 +12,8 @@ from .synthesis import design_values
 from .post import run
 from .waveform import deck_params, read_wrdata
 
-STIMULUS = ("tone_start", "tone_freq", "tone_amp", "fclk")
+STIMULUS = ("tone_start", "tone_freq", "tone_amp", "fclk", "reset_cycles")
+PINS = (("vdd", "isup"), ("vcm", "icm"), ("vref", "iref"))
 
 
 def last_period_offset(measured, ideal, count):
@@ -37,6 +38,20 @@ def last_period_power(time, wave, freq):
     window = time >= time[-1] - 1 / freq
     energy = np.trapezoid(wave["vd"][window] * wave["isup"][window], time[window])
     return energy / (time[window][-1] - time[window][0])
+
+
+def pin_currents(time, wave, start, end, window):
+    """Mean and largest sample of the current into each supply pin (uA) from start to end."""
+    keep = (time >= start) & (time <= end)
+    if np.count_nonzero(keep) < 2 or end <= start:
+        raise ValueError(f"the {window} window from {start:.4g} s to {end:.4g} s holds no interval of the run")
+    span = time[keep]
+    result = {}
+    for pin, column in PINS:
+        current = wave[column][keep]
+        result[f"current_{pin}_{window}_ua"] = 1e6 * np.trapezoid(current, span) / (span[-1] - span[0])
+        result[f"current_{pin}_{window}_peak_ua"] = 1e6 * current[np.argmax(np.abs(current))]
+    return result
 
 
 def calibration_state(time, wave, start):
@@ -95,7 +110,7 @@ def figures(folder, ladder_file="cells/ladder.spice"):
     folder = Path(folder)
     params = deck_params(folder / "run.sp", STIMULUS)
     wave = read_wrdata(folder / "filter.dat")
-    for name in ("time", "ck", "p2", "p1d", "vo", "vc", "vd", "isup", "done", "b3", "b2", "b1", "b0"):
+    for name in ("time", "ck", "p2", "p1d", "vo", "vc", "vd", "isup", "icm", "iref", "done", "b3", "b2", "b1", "b0"):
         if name not in wave:
             raise KeyError(f"filter.dat has no column {name}")
     time = wave["time"]
@@ -143,6 +158,8 @@ def figures(folder, ladder_file="cells/ladder.spice"):
         "cal_done_us": 1e6 * time[done],
         "samples": count,
         **output_window(time, wave, params["tone_start"]),
+        **pin_currents(time, wave, time[-1] - 1 / freq, time[-1], "tone"),
+        **pin_currents(time, wave, params["reset_cycles"] / rate, time[done], "cal"),
     }
 
 

@@ -37,7 +37,8 @@ def read_wrdata(path):
 
 
 def deck_params(path, names):
-    """Numeric .param values of a deck, by name; every name must be found once."""
+    """Numeric .param values of a deck, by name. As in ngspice, the last .param of a name
+    wins, so a value that signoff appends for --at overrides the deck's default."""
     text = Path(path).read_text()
     found = {}
     for line in text.splitlines():
@@ -45,7 +46,7 @@ def deck_params(path, names):
             continue
         for key, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)\b", line[6:]):
             if key.lower() in names:
-                found.setdefault(key.lower(), float(value))
+                found[key.lower()] = float(value)
     missing = [n for n in names if n not in found]
     if missing:
         raise WaveformError(f"{path} sets no {', '.join(missing)}")

@@ -132,3 +132,43 @@ def test_output_window_follows_the_falling_clock_edge():
     assert window["vout_glitch_p2_mv"] == pytest.approx(20, rel=0.01)
     assert window["vout_glitch_p1_mv"] == pytest.approx(0, abs=1e-3)
     assert window["vout_valid_us"] == pytest.approx(0.01 + 0.1 * np.log(20), rel=0.02)
+
+
+def test_pin_currents_mean_and_peak():
+    from empal.filter_post import pin_currents
+    time = np.linspace(0, 20e-6, 20001)
+    spikes = np.where(np.abs(time - 12e-6) < 0.5e-9, -3e-3, 0.0)
+    wave = {"isup": 300e-6 + 100e-6 * (np.mod(time, 10e-6) < 2.5e-6),
+            "icm": 2e-6 * np.sin(2 * np.pi * time / 10e-6) + spikes,
+            "iref": np.full_like(time, -1e-6)}
+    found = pin_currents(time, wave, 0, 20e-6, "tone")
+    assert found["current_vdd_tone_ua"] == pytest.approx(325, rel=1e-3)
+    assert found["current_vdd_tone_peak_ua"] == pytest.approx(400, rel=1e-9)
+    # the one-sample spike of 3 mA holds 3 pC over the 20 us window
+    assert found["current_vcm_tone_ua"] == pytest.approx(-0.15, rel=1e-2)
+    assert found["current_vcm_tone_peak_ua"] == pytest.approx(-3000, rel=1e-3)
+    assert found["current_vref_tone_ua"] == pytest.approx(-1, rel=1e-9)
+    high = pin_currents(time, wave, 10e-6, 15e-6, "cal")
+    assert high["current_vdd_cal_ua"] == pytest.approx(350, rel=1e-3)
+    low = pin_currents(time, wave, 15e-6, 19.9e-6, "cal")
+    assert low["current_vdd_cal_ua"] == pytest.approx(300, rel=1e-9)
+    assert low["current_vcm_cal_peak_ua"] == pytest.approx(-2, rel=1e-3)
+
+
+def test_pin_currents_refuse_an_empty_window():
+    from empal.filter_post import pin_currents
+    time = np.linspace(0, 1e-6, 11)
+    wave = {name: np.zeros_like(time) for name in ("isup", "icm", "iref")}
+    with pytest.raises(ValueError):
+        pin_currents(time, wave, 2e-6, 3e-6, "tone")
+    with pytest.raises(ValueError):
+        pin_currents(time, wave, 0.5e-6, 0.5e-6, "cal")
+
+
+def test_deck_params_take_the_last_value(tmp_path):
+    from empal.waveform import WaveformError, deck_params
+    deck = tmp_path / "run.sp"
+    deck.write_text(".param tone_amp=0\n.param fclk=100e3 tone_amp=0.1\nv1 a 0 1\n.param tone_amp=0.25\n")
+    assert deck_params(deck, ["tone_amp", "fclk"]) == {"tone_amp": 0.25, "fclk": 100e3}
+    with pytest.raises(WaveformError):
+        deck_params(deck, ["tone_amp", "supply_tone"])
