@@ -13,9 +13,25 @@ configs = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 layout_cells = ng_switches ota bias trim_load
 magicrc = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl sim test check signoff swing crossings overload model layout plot datasheet clean
+.PHONY: all help rtl sim test check signoff swing crossings overload psrr output_load model layout plot datasheet clean
 
 all: rtl
+
+help:
+	@echo "make sim [CORNER=tt|ss|ff] [TEMP=C]      the whole filter on transistors at one corner (about 11 min)"
+	@echo "make model [CORNER=...] [TEMP=C]         the error-and-noise model at one corner (about 20 s)"
+	@echo "make overload [CORNER=...] [AMPLITUDE=V] the whole filter with a burst before the tone (about 11 min)"
+	@echo "make psrr                                the whole filter at tt with a 10 mV, 1 kHz tone on vdd (about 11 min)"
+	@echo "make output_load                         integrator 5 settling with the vout load stepped, at three corners"
+	@echo "make layout                              draws the core cells, runs DRC and LVS through signoff, extracts them"
+	@echo "make plot                                renders the drawn cells into doc/core_layout.png"
+	@echo "make crossings                           writes the configurations with the passive crossings"
+	@echo "make test                                the tests of the models and measurements"
+	@echo "make check                               logic, layout, tests and signoff run on each configuration"
+	@echo "make datasheet                           doc/datasheet.md and its plots, from the sign-off and the runs above"
+	@echo "make rtl                                 compiles the search logic for the co-simulation"
+	@echo "make swing                               the integrator swings of the ladder model"
+	@echo "make clean                               removes build/"
 
 # LOGIC
 build/rtl/trim_search.vvp: rtl/trim_search.sv
@@ -58,7 +74,15 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 	$(SIGNOFF) extract signoff/empal_core.toml $*
 	@test -s $@ || { echo "make: $@ was not written" >&2; exit 1; }
 
-layout: $(layout_cells:%=build/extracted/%.spice)
+# DRC with the kit's KLayout deck and Magic's full rules, LVS and extraction of the
+# drawn cells, once for each new GDS. The run has its own folder, apart from the
+# sign-off's, and fails on any error.
+build/layout/checked: $(layout_cells:%=build/gds/%.gds) $(layout_cells:%=cells/%.spice)
+	mkdir -p build/layout
+	$(SIGNOFF) run signoff/empal_core.toml --only drc,lvs,pex --out build/layout/check
+	touch $@
+
+layout: $(layout_cells:%=build/extracted/%.spice) build/layout/checked
 
 # KLayout's Python module renders the cells for doc/core_layout.png
 plot: $(layout_cells:%=build/gds/%.gds)
@@ -68,22 +92,42 @@ plot: $(layout_cells:%=build/gds/%.gds)
 crossings:
 	$(PYTHON) -m empal.crossings build/crossings
 
-# OVERLOAD RECOVERY, OUTSIDE CI
-# The bench has no row, so it runs from a copy of signoff/empal.toml and signoff
-# run never sees it. Each corner gets its own name, because signoff sim empties
-# the run folder of its configuration and two corners may run at once.
+# RUNS OUTSIDE CI
+# A bench with no row runs from a copy of signoff/empal.toml that adds it, so signoff
+# run never sees it. Each run gets its own name and folder, because signoff sim
+# empties the run folder of its configuration and two runs may go at once.
+# $(call extra_config,NAME,BENCH,DECK,POST) writes build/extra/NAME.toml.
+define extra_config
+	mkdir -p build/extra
+	sed 's/^name = "empal"$$/name = "$(1)"/' signoff/empal.toml >build/extra/$(1).toml
+	grep -q '^name = "$(1)"$$' build/extra/$(1).toml
+	printf '%s\n' '' '# Written by make, for runs outside CI.' '[[bench]]' 'name = "$(2)"' \
+	  'deck = "$(3)"' 'post = "python3 -m empal.$(4)"' 'minutes = 60' >>build/extra/$(1).toml
+endef
+
+# OVERLOAD RECOVERY
 # AMPLITUDE sets the burst amplitude in volts (0.5 in the deck).
 overload_name = empal_overload_$(corner_name)$(if $(TEMP),_$(TEMP)C)$(if $(AMPLITUDE),_$(AMPLITUDE)V)
-overload_config = build/overload/$(overload_name).toml
 
 overload: rtl layout
-	mkdir -p build/overload
-	sed 's/^name = "empal"$$/name = "$(overload_name)"/' signoff/empal.toml >$(overload_config)
-	grep -q '^name = "$(overload_name)"$$' $(overload_config)
-	printf '%s\n' '' '# Written by make overload, for runs outside CI.' '[[bench]]' 'name = "overload"' \
-	  'deck = "benches/overload.sp"' 'post = "python3 -m empal.overload_post"' 'minutes = 60' >>$(overload_config)
-	$(SIGNOFF) sim $(overload_config) overload --corner $(corner_name) $(if $(TEMP),--at temp=$(TEMP)) \
-	  $(if $(AMPLITUDE),--at overload_amp=$(AMPLITUDE))
+	$(call extra_config,$(overload_name),overload,benches/overload.sp,overload_post)
+	$(SIGNOFF) sim build/extra/$(overload_name).toml overload --corner $(corner_name) $(if $(TEMP),--at temp=$(TEMP)) \
+	  $(if $(AMPLITUDE),--at overload_amp=$(AMPLITUDE)) --out build/overload/$(overload_name)
+
+# SUPPLY REJECTION
+# The filter bench at tt with vin at vcm and a 10 mV, 1 kHz tone on vdd.
+psrr: rtl layout
+	$(call extra_config,empal_psrr,psrr,benches/filter.sp,psrr_post)
+	$(SIGNOFF) sim build/extra/empal_psrr.toml psrr --corner tt --at tone_amp=0 --at supply_tone=0.01 --out build/psrr
+
+# VOUT LOAD
+# Integrator 5 settling with the capacitance on vout stepped, at the three corners.
+output_load_steps = 5p,10p,20p,50p,100p,200p
+
+output_load: rtl layout
+	$(call extra_config,empal_output_load,output_load,benches/output_load.sp,settling_post)
+	$(SIGNOFF) sim build/extra/empal_output_load.toml output_load --corner tt,ss_cold,ff_hot \
+	  --at cload=$(output_load_steps) --out build/output_load
 
 # ERROR-AND-NOISE MODEL AT ONE CORNER
 model: rtl layout

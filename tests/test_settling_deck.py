@@ -60,3 +60,19 @@ def test_fit_ignores_modes_under_the_error_band():
     fitted, residues, constant, _ = best_fit(omega, response)
     tau, _ = settling(fitted, residues, constant, (omega[0], omega[-1]))
     assert tau == pytest.approx(1 / 3e6, rel=1e-3)
+
+
+def test_output_load_deck_holds_integrator_5_of_the_ladder():
+    deck = ROOT / "benches" / "output_load.sp"
+    names = ["ci5", "c54", "c56", "c5d", "c45", "c65"]
+    values = deck_params(deck, names)
+    ladder = read_ladder(ROOT / "cells" / "ladder.spice")
+    fifth = ladder.integrators[ladder.output]
+    assert values["ci5"] == pytest.approx(fifth.cint, rel=1e-3)
+    own = {branch.name: branch.value for branch in fifth.branches}
+    assert set(own) == {"c54", "c56", "c5d"}
+    for name, value in own.items():
+        assert values[name] == pytest.approx(value, rel=1e-3)
+    readers = {branch.name: branch.value for branch in ladder.branches()
+               if branch.source == ladder.output and branch.target != ladder.output}
+    assert readers == pytest.approx({"c45": values["c45"], "c65": values["c65"]}, rel=1e-3)
