@@ -13,7 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
+from .area import estimate
 from .measure import crossings
+from .netlist import read_ladder
 from .waveform import read_wrdata
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -146,6 +148,11 @@ def goal_text(folder):
             f"({transistor:.3f} dB) at tt, against the specification's 0.5 dB (goal model_agreement_db).")
 
 
+def status_text(status):
+    """signoff's verdict without its netlist word: the Source column says what was extracted."""
+    return status.replace(" on the schematic", "")
+
+
 def results_table(run_folders):
     lines = ["| Row | Limit | Unit | tt | ss_cold | ff_hot | Status | Source |", "|---|---|---|---|---|---|---|---|"]
     for config, folder in zip(CONFIGS, run_folders):
@@ -153,7 +160,7 @@ def results_table(run_folders):
         for row in spec_rows(config):
             entries = values.get(row["name"], [])
             cells = corner_cells(row, entries)
-            state = status.get(row.get("about", ""), "not run")
+            state = status_text(status.get(row.get("about", ""), "not run"))
             source = source_text(row, [netlist for _, _, netlist in entries]) if entries else ""
             lines.append(f"| {row['name']}: {row.get('about', '')} | {limit_text(row)} | {row.get('unit', '')} | "
                          + " | ".join(cells.get(corner, "") for corner in CORNERS) + f" | {state} | {source} |")
@@ -293,6 +300,180 @@ def output_window_text(folder):
             f"clk rises, at every corner of the whole-filter run. It is loaded by 5 pF in every run.")
 
 
+# SUPPLY, PINS, LOADS AND AREA
+
+FS = 100e3
+BAND = (300.0, 3400.0)
+CU = 0.5e-12
+LEAVES = ("ota", "trim_load", "bias", "tgate", "ng_switches", "nonoverlap", "preamp", "strongarm")
+PLATE_OVERHEAD = 1.3          # spacing, dummy rings and routing of a unit-cell array, from the plan
+SETTLING_LIMIT_US = 4.0
+CLIP_V = 0.5
+PINS = ("vdd", "vcm", "vref")
+
+
+def supply_tables(folder):
+    """Power and pin currents at each corner, in the last tone period and during calibration."""
+    tables = []
+    for window, title in (("tone", "Last tone period"), ("cal", "Calibration, rst_n release to cal_done")):
+        names = [f"current_{pin}_{window}_ua" for pin in PINS] + [f"current_{pin}_{window}_peak_ua" for pin in PINS]
+        head = f"| {title} | " + " | ".join(f"{pin} mean (uA)" for pin in PINS) + " | " \
+            + " | ".join(f"{pin} largest sample (uA)" for pin in PINS) + " |"
+        lines = [head, "|---" * 7 + "|"]
+        for corner in CORNERS:
+            found = run_figures(folder, "filter", corner, names)
+            lines.append(f"| {corner} | " + " | ".join(f"{found[name]:.1f}" for name in names) + " |")
+        tables.append("\n".join(lines))
+    power = {corner: run_figures(folder, "filter", corner, ["power_mw"])["power_mw"] for corner in CORNERS}
+    text = ", ".join(f"{value:.3f} mW at {corner}" for corner, value in power.items())
+    return f"The supply power in the last tone period is {text}.\n\n" + "\n\n".join(tables)
+
+
+def input_text(ladder_file="cells/ladder.spice"):
+    """vin's sampling capacitor, its mean input resistance and the bands that alias into the passband."""
+    ladder = read_ladder(ladder_file)
+    sampling = [branch.value for branch in ladder.branches() if branch.source == "vin"]
+    if len(sampling) != 1:
+        raise DatasheetError(f"the ladder has {len(sampling)} input branches from vin")
+    capacitance = sampling[0] * CU
+    resistance = 1 / (FS * capacitance)
+    bands = "; ".join(f"{(k * FS - BAND[1]) / 1e3:.1f} to {(k * FS - BAND[0]) / 1e3:.1f} kHz and "
+                      f"{(k * FS + BAND[0]) / 1e3:.1f} to {(k * FS + BAND[1]) / 1e3:.1f} kHz" for k in (1, 2))
+    lowest = FS - BAND[1]
+    corner = 20e3
+    attenuation = 10 * np.log10(1 + (lowest / corner) ** 4)
+    droop = 10 * np.log10(1 + (BAND[1] / corner) ** 4)
+    return (f"vin is sampled once a clock period by the {1e12 * capacitance:.2f} pF input capacitor of integrator 1 "
+            f"and its switches, so it draws a mean current as a resistor of {resistance / 1e6:.0f} Mohm to vcm at 100 kHz, "
+            f"in charge packets at the clock edges that the source must settle within phase 1. The filter samples its "
+            f"input, so signals in the bands {bands}, and so on around every multiple of 100 kHz, fold into the passband "
+            f"with the passband gain. A prefilter must attenuate them by as much as the application needs: for the 26 dB "
+            f"of the specification's stopband rows, a second-order Butterworth lowpass at {corner / 1e3:.0f} kHz gives "
+            f"{attenuation:.1f} dB at {lowest / 1e3:.1f} kHz and {droop:.3f} dB of droop at {BAND[1] / 1e3:.1f} kHz.")
+
+
+def output_load(folder):
+    """Settling time of integrator 5 with each vout load, and the largest load that meets the limit at every corner."""
+    place = Path(folder) / "spec" / "output_load"
+    runs = {}
+    for run in sorted(place.glob("*_cload_*")):
+        corner, load = run.name.split("_cload_")
+        if corner not in CORNERS:
+            raise DatasheetError(f"{run} is not a run at a sign-off corner")
+        text = "".join(log.read_text(errors="replace") for log in sorted(run.glob("*.log")))
+        values = re.findall(r"(?m)^\s*settle_us\s*=\s*([-+0-9.eE]+)\s*$", text)
+        if not values:
+            raise DatasheetError(f"{run} holds no settle_us")
+        farads = float(load[:-1]) * {"p": 1e-12, "n": 1e-9}[load[-1]] if load[-1] in "pn" else float(load)
+        runs.setdefault(farads, {})[corner] = float(values[-1])
+    if not runs:
+        raise DatasheetError(f"{place} holds no run: make output_load")
+    loads = sorted(runs)
+    if any(set(runs[load]) != set(CORNERS) for load in loads):
+        raise DatasheetError("make output_load did not run every load at every corner")
+    largest = None
+    for load in loads:
+        if max(runs[load].values()) > SETTLING_LIMIT_US:
+            break
+        largest = load
+    lines = ["| vout load (pF) | " + " | ".join(f"settling at {corner} (us)" for corner in CORNERS) + " |",
+             "|---" * 4 + "|"]
+    for load in loads:
+        lines.append(f"| {1e12 * load:g} | " + " | ".join(f"{runs[load][c]:.2f}" for c in CORNERS) + " |")
+    return largest, "\n".join(lines)
+
+
+def output_resistive_text(folder):
+    """The model's 1 kHz gain change with a resistive load from vout to vcm, at each corner."""
+    names = ["vout_load_1meg_db", "vout_load_10meg_db"]
+    found = {corner: run_figures(folder, "model", corner, names) for corner in CORNERS}
+    worst = min(CORNERS, key=lambda corner: found[corner]["vout_load_1meg_db"])
+    return (f"In the model, with integrator 5's OTA gain lowered by the load, a resistor of 1 Mohm from vout to vcm "
+            f"changes the 1 kHz gain by {found[worst]['vout_load_1meg_db']:+.3f} dB and one of 10 Mohm by "
+            f"{found[worst]['vout_load_10meg_db']:+.4f} dB at {worst}, the worst corner. Above a few Mohm the change "
+            f"goes as 1/R, about {10 * found[worst]['vout_load_10meg_db']:+.3f} dB times 1 Mohm over R, so vout needs "
+            f"a buffer or an input of well over 10 Mohm.")
+
+
+def supply_rejection_text(folder):
+    found = run_figures(folder, "psrr", "tt", ["supply_tone_mv", "output_tone_uv", "rejection_db"])
+    return (f"With vin at vcm and a {found['supply_tone_mv']:.1f} mV, 1 kHz tone on vdd, the last tone period of vout "
+            f"carries {found['output_tone_uv']:.0f} uV at 1 kHz at tt, a supply rejection of {found['rejection_db']:.1f} dB "
+            f"(`make psrr`, the whole filter on transistors).")
+
+
+def clipping_table(folders):
+    """Integrator peaks and recovery of overload runs whose burst is large enough to clip."""
+    names = ["peak_o1_mv", "peak_o2_mv", "peak_o3_mv", "peak_o4_mv", "peak_o5_mv", "peak_o6_mv",
+             "error_db_period_1", "error_db", "recovery_1db_us"]
+    lines = ["| Corner | Burst amplitude (V) | Largest integrator peak from vcm (mV) | Integrators beyond vcm +- 0.5 V "
+             "| Error, first period after the burst (dB) | Error, last period (dB) | Recovery to 1 dB (us) |",
+             "|---" * 7 + "|"]
+    for folder in folders:
+        params = sorted((Path(folder) / "spec" / "overload").glob("*"))
+        if len(params) != 1:
+            raise DatasheetError(f"{folder} holds {len(params)} overload runs, not one")
+        corner, _, amplitude = params[0].name.partition("_overload_amp_")
+        if corner not in CORNERS or not amplitude:
+            raise DatasheetError(f"{params[0]} is not an overload run at a sign-off corner with its amplitude")
+        found = run_figures(folder, "overload", params[0].name, names)
+        peaks = [found[f"peak_o{k}_mv"] for k in range(1, 7)]
+        beyond = ", ".join(str(k) for k, peak in enumerate(peaks, start=1) if peak > 1e3 * CLIP_V) or "none"
+        lines.append(f"| {corner} | {float(amplitude):g} | {max(peaks):.0f} | {beyond} | "
+                     f"{found['error_db_period_1']:+.2f} | {found['error_db']:+.3f} | {found['recovery_1db_us']:.0f} |")
+    return "\n".join(lines)
+
+
+def views_table(root="."):
+    """What exists of the IP and what does not yet; sources that should exist must."""
+    root = Path(root)
+    rows = [
+        ("schematic netlist of every block", "cells/*.spice", "hand-written SPICE"),
+        ("GDS of ota, bias, trim_load and ng_switches", "layout/*.tcl", "drawn by `make layout` into build/gds/"),
+        ("extracted netlists of the same cells", "layout/*.tcl", "capacitance only, by `make layout` into build/extracted/"),
+        ("error-and-noise model", "empal/model.py", "Python, run by `make model` at one corner"),
+        ("RTL of the search and sequencer", "rtl/trim_search.sv", "SystemVerilog, with its bench in rtl/tb/"),
+        ("routed search logic", "flow/config.mk", "the kit's OpenROAD flow on sky130hd, `bash flow/run.sh` into build/flow/"),
+    ]
+    lines = ["| View | State | Source |", "|---|---|---|"]
+    for view, pattern, how in rows:
+        if not list(root.glob(pattern)):
+            raise DatasheetError(f"nothing matches {pattern}, the source of the {view}")
+        lines.append(f"| {view} | exists | {how} |")
+    for view in ("GDS of tgate, nonoverlap, preamp, strongarm, the calibrator's switches and divider, and the capacitor arrays",
+                 "top-level GDS and floorplan", "LEF abstract", "Liberty timing model"):
+        lines.append(f"| {view} | not yet | |")
+    return "\n".join(lines)
+
+
+def area_text(core_folder, cells=("cells",)):
+    """Drawn cell areas from the drawn core's sign-off, and the estimate of the whole."""
+    report = Path(core_folder) / "report.json"
+    if not report.is_file():
+        raise DatasheetError(f"{report} is missing")
+    figures = json.loads(report.read_text()).get("figures", {})
+    drawn = {name[:-len(".area_um2")]: value for name, value in figures.items() if name.endswith(".area_um2")}
+    if not drawn:
+        raise DatasheetError(f"{report} gives no cell area")
+    paths = sorted(path for folder in cells for path in Path(folder).glob("*.spice"))
+    rows, plates, (slope, per_device) = estimate("empal", set(LEAVES), drawn, paths, PLATE_OVERHEAD)
+    lines = ["| Block | Instances | Area of one (um2) | Area (mm2) | Source |", "|---|---|---|---|---|"]
+    total = 0.0
+    for name, count, one, kind in rows:
+        total += count * one
+        lines.append(f"| {name} | {count} | {one:.0f} | {count * one / 1e6:.4f} | {kind} |")
+    arrays = plates * PLATE_OVERHEAD
+    lines.append(f"| MIM plates of every capacitor, bare | | | {plates / 1e6:.4f} | from the netlists |")
+    lines.append(f"| the same with spacing, dummies and routing (x {PLATE_OVERHEAD:g}) | | | {arrays / 1e6:.4f} | estimated |")
+    lines.append(f"| whole filter | | | {(total + arrays) / 1e6:.3f} | estimated |")
+    return ("\n".join(lines) + "\n\n"
+            f"The drawn areas are the bounding boxes of the drawn cells. An undrawn leaf is estimated as "
+            f"{slope:.2f} times its device area (gates, resistors and its own plates) plus {per_device:.1f} um2 for each "
+            f"device, the least-squares fit to the drawn cells, with the kit's own size for its standard cells. The "
+            f"plate overhead is the plan's allowance for one drawn array, not yet measured. Routing between the leaves "
+            f"and the top-level floorplan are not in the estimate.")
+
+
 # DOCUMENT
 
 def run_name(folder):
@@ -363,16 +544,23 @@ def open_items(path):
     return "\n".join(lines)
 
 
-def write(run_folders, doc, pending="signoff/pending"):
+def write(run_folders, doc, extra, pending="signoff/pending"):
+    """extra holds the folders of the runs outside the sign-off: psrr, output_load and a list of overload runs."""
     doc = Path(doc)
     main_run, core_run = run_folders
     plots = {"response": plot_response, "trim": plot_trim, "calibration": plot_calibration, "output": plot_output}
     for name, plot in plots.items():
         plot(main_run, doc / f"datasheet_{name}.png")
+    largest, load_table = output_load(extra["output_load"])
+    if largest is None:
+        raise DatasheetError("integrator 5 misses 4 us of settling with the smallest vout load of make output_load")
     text = TEMPLATE.format(
         run=run_name(main_run), core_run=run_name(core_run), results=results_table(run_folders),
         calibration=calibration_table(main_run), model=model_table(main_run), goal=goal_text(main_run),
-        open_items=open_items(pending), output_window=output_window_text(main_run))
+        open_items=open_items(pending), output_window=output_window_text(main_run),
+        supply=supply_tables(main_run), input=input_text(), output_resistive=output_resistive_text(main_run),
+        largest_load=f"{1e12 * largest:g}", output_load=load_table, supply_rejection=supply_rejection_text(extra["psrr"]),
+        clip_v=f"{CLIP_V:g}", clipping=clipping_table(extra["overload"]), views=views_table(), area=area_text(core_run))
     (doc / "datasheet.md").write_text(text)
 
 
@@ -404,16 +592,18 @@ EMPAL is a self-calibrating sixth-order switched-capacitor bandpass filter for t
 
 ## Pins
 
+The names are those of the top-level subcircuit `empal` (cells/empal.spice).
+
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V | the one analog supply |
 | vcm | input | vdd/2 | signal ground and OTA load return, from a source of 100 ohm or less |
 | vref | input | vcm + 0.25 V | calibration reference |
-| clk | input | 100 kHz, 50 % duty, CMOS | master clock |
-| rst_n | input | CMOS | low holds the filter and the search in reset. It must stay low until vdd is inside 1.7 to 1.9 V with the clock running. Calibration starts nine clock cycles after its rise, and a later low pulse recalibrates. |
-| vin | input | vcm +- 0.5 V | filter input, sampled by the input capacitor of integrator 1 at the end of p1d |
-| vout | output | vcm +- 0.25 V at 0.5 Vpp | output of integrator 5, read by the filter bench at the end of phase 2 (clk low). {output_window} |
-| trim[3:0] | output | CMOS | the chosen trim code, for test |
+| clk | input | 100 kHz, CMOS | master clock: a 10 us period with high and low times of 4.5 to 5.5 us each (doc/logic.md). Each phase must leave the integrators their 4 us settling time and the nonoverlap gaps, so a shorter phase is not a legal clock for the filter even where the logic still works. |
+| rst_n | input | CMOS | low holds the filter and the search in reset. It must stay low until vdd is inside 1.7 to 1.9 V with the clock running. Calibration starts nine clock cycles after its rise. A later low pulse recalibrates: the reset is asynchronous, and the logic bench shows a 20 ns pulse, its shortest, restarting the search and ending on the expected code. |
+| vin | input | vcm +- 0.5 V | filter input, sampled by the input capacitor of integrator 1 at the end of p1d (below) |
+| vout | output | vcm +- 0.25 V at 0.5 Vpp | output of integrator 5, read by the filter bench at the end of phase 2 (clk low). {output_window} It drives no resistive load (below). |
+| t3, t2, t1, t0 | output | CMOS | the chosen trim code, t3 the MSB, for test |
 | cal_done | output | CMOS | high once the search has ended |
 
 ![vout over the last two clock periods of the whole-filter run at each corner](datasheet_output.png)
@@ -424,9 +614,9 @@ EMPAL is a self-calibrating sixth-order switched-capacitor bandpass filter for t
 |---|---|
 | supply | 1.7 to 1.9 V |
 | temperature | -40 to 85 C |
-| clock | 100 kHz |
+| clock | 100 kHz, high and low times of 4.5 to 5.5 us |
 | input swing | 1 Vpp for 0.5 Vpp output (the passband gain is -6 dB) |
-| output load | 5 pF |
+| output load | 5 pF in every run; up to {largest_load} pF with integrator 5 settling in 4 us (below) |
 | source impedances in every run | vin 1 kohm, vcm and vref 100 ohm, clk 50 ohm with 5 ns edges |
 
 The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low).
@@ -449,9 +639,39 @@ From the cal bench of the same run:
 
 ![OTA gain against trim code at each corner (ota_codes bench)](datasheet_trim.png)
 
+## Supply current
+
+From the filter bench of the same run, at each corner. A pin's current is the current it delivers into the IP. The largest sample is the largest simulated current at the run's time points, which follows the clock edges.
+
+{supply}
+
+## Input and output
+
+{input}
+
+vout is the output of integrator 5, whose gain is set by its trim load of about 0.7 Mohm to vcm, so a resistive load on vout changes the calibrated gain. {output_resistive}
+
+A capacitive load on vout slows integrator 5. `make output_load` steps it in the integrator's transfer-phase and hold-phase connections, and integrator 5 settles to 0.01 % within 4 us at every corner with up to {largest_load} pF on vout:
+
+{output_load}
+
+{supply_rejection}
+
+## Overload and clipping
+
+A 1 Vpp input takes every integrator to about vcm +- 0.35 V, and the overload runs of doc/corners.md recover from a 0.5 ms, 1 Vpp burst without clipping. The runs below raise the burst until an integrator output leaves vcm +- {clip_v} V, then drop to the 200 mVpp tone for 2 ms (`make overload CORNER=... AMPLITUDE=...`). The error is against the ideal ladder fed with the same samples.
+
+{clipping}
+
+## Views and area
+
+{views}
+
+{area}
+
 ## Results
 
-Every row of the specification and of the project, from the run named above. A source of "extracted core" means that the OTA, bias, trim_load and ng_switches were simulated from their extracted layouts (capacitance only) and the other cells from their schematics, "model" the error-and-noise model fitted to the OTA's runs at that corner, and "extracted layout" the drawn core alone. Rows marked stretch gate nothing.
+Every row of the specification and of the project, from the run named above. A source of "extracted core" means that the OTA, bias, trim_load and ng_switches were simulated from their extracted layouts (capacitance only) and the other cells from their schematics, "model" the error-and-noise model fitted to the OTA's runs at that corner, and "extracted layout" the drawn core alone. The Status column is signoff's verdict. signoff writes "met on the schematic" for a row whose runs held any cell from its schematic, which here is every run of the whole filter's benches, because the leaves not yet drawn are schematics, so the Source column says which cells were extracted instead. Rows marked stretch gate nothing.
 
 {results}
 
@@ -490,10 +710,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/empal")
     parser.add_argument("--core-run", default="build/signoff/empal_core")
+    parser.add_argument("--psrr", default="build/psrr")
+    parser.add_argument("--output-load", default="build/output_load")
+    parser.add_argument("--overload", action="append", required=True, help="an overload run folder that clips")
     parser.add_argument("--doc", default="doc")
     args = parser.parse_args(argv)
+    extra = {"psrr": args.psrr, "output_load": args.output_load, "overload": args.overload}
     try:
-        write((args.run, args.core_run), args.doc)
+        write((args.run, args.core_run), args.doc, extra)
     except (OSError, ValueError, KeyError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -123,3 +123,80 @@ def test_run_name_compares_the_run_inputs_with_head(tmp_path, monkeypatch):
     run.joinpath("report.json").write_text(json.dumps({"inputs": {}}))
     with pytest.raises(datasheet.DatasheetError):
         datasheet.run_name(run)
+
+
+# SUPPLY, LOADS, OVERLOAD AND VIEWS
+
+def write_log(folder, bench, corner, text):
+    place = folder / "spec" / bench / corner
+    place.mkdir(parents=True, exist_ok=True)
+    (place / "run.log").write_text(text)
+
+
+def test_status_keeps_the_verdict_and_drops_the_netlist_word():
+    assert datasheet.status_text("met on the schematic") == "met"
+    assert datasheet.status_text("met on the schematic (stretch)") == "met (stretch)"
+    assert datasheet.status_text("missed (stretch)") == "missed (stretch)"
+
+
+def test_supply_tables_take_each_corner(tmp_path):
+    for number, corner in enumerate(datasheet.CORNERS):
+        lines = [f"power_mw = {0.5 + number}"]
+        for window in ("tone", "cal"):
+            for pin, base in (("vdd", 300), ("vcm", -2), ("vref", 0.5)):
+                lines += [f"current_{pin}_{window}_ua = {base + number}",
+                          f"current_{pin}_{window}_peak_ua = {10 * base + number}"]
+        write_log(tmp_path, "filter", corner, "\n".join(lines) + "\n")
+    text = datasheet.supply_tables(tmp_path)
+    assert "0.500 mW at tt, 1.500 mW at ss_cold, 2.500 mW at ff_hot" in text
+    assert "| ss_cold | 301.0 | -1.0 | 1.5 | 3001.0 | -19.0 | 6.0 |" in text
+    write_log(tmp_path, "filter", "ff_hot", "power_mw = 1\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.supply_tables(tmp_path)
+
+
+def test_input_of_the_product_ladder():
+    text = datasheet.input_text()
+    assert "0.50 pF input capacitor" in text
+    assert "20 Mohm" in text
+    assert "96.6 to 99.7 kHz and 100.3 to 103.4 kHz" in text
+
+
+def test_largest_output_load(tmp_path):
+    settle = {"5p": (0.9, 1.1, 0.8), "20p": (2.8, 3.9, 2.5), "50p": (6.4, 6.8, 5.9), "30p": (3.5, 4.2, 3.2)}
+    for load, times in settle.items():
+        for corner, value in zip(datasheet.CORNERS, times):
+            write_log(tmp_path, "output_load", f"{corner}_cload_{load}", f"settle_us = {value}\n")
+    largest, table = datasheet.output_load(tmp_path)
+    assert largest == pytest.approx(20e-12)
+    assert table.splitlines()[2] == "| 5 | 0.90 | 1.10 | 0.80 |"
+    assert table.splitlines()[4] == "| 30 | 3.50 | 4.20 | 3.20 |"
+    write_log(tmp_path, "output_load", "tt_cload_10p", "settle_us = 1\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.output_load(tmp_path)
+
+
+def test_clipping_names_the_integrators_beyond_the_bound(tmp_path):
+    peaks = [488, 501, 120, 330, 200, 150]
+    text = "".join(f"peak_o{k}_mv = {peak}\n" for k, peak in enumerate(peaks, start=1))
+    text += "error_db_period_1 = -0.31\nerror_db = 0.012\nrecovery_1db_us = 1000\n"
+    write_log(tmp_path, "overload", "ss_cold_overload_amp_0.85", text)
+    table = datasheet.clipping_table([tmp_path]).splitlines()
+    assert table[2] == "| ss_cold | 0.85 | 501 | 2 | -0.31 | +0.012 | 1000 |"
+    write_log(tmp_path, "overload", "tt_overload_amp_0.9", text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.clipping_table([tmp_path])
+
+
+def test_views_need_their_sources(tmp_path):
+    assert "| routed search logic | exists |" in datasheet.views_table()
+    assert "| LEF abstract | not yet | |" in datasheet.views_table()
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.views_table(tmp_path)
+
+
+def test_supply_rejection_from_the_run(tmp_path):
+    write_log(tmp_path, "psrr", "tt", "supply_tone_mv = 10\noutput_tone_uv = 89\nrejection_db = 41.0\n")
+    assert "a supply rejection of 41.0 dB" in datasheet.supply_rejection_text(tmp_path)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.supply_rejection_text(tmp_path / "none")

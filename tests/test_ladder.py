@@ -16,7 +16,8 @@ CONVENTIONAL = [0.614, -35.80, -0.6275, 62.71, -30.406, -27.63]
 GOC = [-0.005, -0.480, 0.008, 0.833, -0.0012, -0.363]
 
 # A printed weight that the rebuilt network misses stays here as a listed miss (signoff/pending).
-CONVENTIONAL_MISSES = {4: "the printed -30.406 of the fifth weight; the rebuilt network gives 0.406"}
+CONVENTIONAL_MISSES = {4: "the printed -30.406 of the fifth weight; the rebuilt network gives 0.406, and "
+                            "alpha5 of equation (2) over Delta = 1.081 gives 0.397"}
 GOC_MISSES = {
     2: "the rebuilt network gives 0.0084 against 0.008 printed to one figure",
     4: "the rebuilt network gives -0.0014; the odd integrators' switch set is rebuilt, not copied",
@@ -47,6 +48,19 @@ def weight_cases(published, misses):
 def test_conventional_weight(ladder, index, published):
     weights = offset_weights(conventional(ladder), 100, style="conventional", phase=2)
     assert weights[index] == pytest.approx(published, rel=0.01)
+
+
+def test_fifth_conventional_weight_follows_equation_2(ladder):
+    # alpha2 and alpha5 of equation (2) at A = 100, over the Delta that gives the printed
+    # second weight, because the printed Delta is garbled in the copy of the reference.
+    c, gain = TABLE_1, 100.0
+    alpha2 = -c["c1"] * c["c5"] * c["c14"] * c["c17"] * (c["c3"] + c["c6"])
+    alpha5 = c["c1"] * (c["c14"] + c["c19"]) * (c["c17"] + c["c22"]) * (c["c3"] * c["c11"] - c["c5"] * c["c6"]) / gain
+    delta = alpha2 / CONVENTIONAL[1]
+    assert delta == pytest.approx(1.081, abs=1e-3)
+    weights = offset_weights(conventional(ladder), 100, style="conventional", phase=2)
+    assert alpha5 / delta == pytest.approx(0.397, abs=1e-3)
+    assert weights[4] == pytest.approx(alpha5 / delta, rel=0.03)
 
 
 @pytest.mark.parametrize("index,published", weight_cases(GOC, GOC_MISSES))

@@ -8,9 +8,9 @@ The first ng_switches used one transmission gate size (nfet_01v8_lvt 9/0.15 with
 
 The cause is that every charge released onto ci, y or x ends up on C_int, and the ladder turns a constant charge a cycle into an output offset of tens of millivolts per femtocoulomb. The switches that touch ci, x and y carry little current, because those nodes sit near vcm. We made ci-x, y-vcm and the reset switch minimum size and kept ci-y wider, so that its charge of the other sign cancels theirs. In that isolated integrator the residual went from 128 fC to 0.94 fC a cycle with all four at minimum and to -0.17 fC with ci-y at w = 3.8 um (a development copy of the integrator deck at tt, not kept). A ci-y width of 3.4 um, chosen from those two points, still left about 0.9 fC a cycle in each of the six ladder integrators, whose summing nodes carry less capacitance than the isolated one, and 47.7 mV of output offset through the charge equations (sim switch_charge tt). At 1 um the six integrators leave -0.23 to 0.07 fC at tt and the offset is 5.1 mV (sim switch_charge tt), 4.2 mV at ss_cold and 6.0 mV at ff_hot.
 
-## Capacitor plates sized without the perimeter term
+## Capacitor plates and the kit's MIM formula
 
-The first ladder netlist sized each MIM plate as sqrt(C / 2 fF/um2) less a fixed 0.15 um. The kit's model adds 0.19 fF/um of perimeter and takes 0.025 um off each side, so small and large capacitors were off by +0.2 % and -0.45 %, a ratio error of 0.65 % between a 0.8 pF input branch and a 12.6 pF integrating capacitor. Plates are now solved from the model's area, perimeter and edge terms at tt.
+The first ladder netlist sized each MIM plate as sqrt(C / 2 fF/um2) less 0.15 um. A later netlist solved the plates for an area term, a perimeter term of 0.19 fF/um and an edge loss of 0.025 um a side, read from a MIM model that the sign-off does not load. The kit library that every bench loads (libs.tech/combined) gives sky130_fd_pr__cap_mim_m3_1 as ca (w + dw)(l + dw) with no perimeter term, dw = 0.15 um at tt, 0.245 um with high and 0.055 um with low capacitors, so the solved plates were 0.12 % off in ratio at tt, and the model, which took every ratio at its nominal value, missed about 1 % between a unit and an integrating capacitor at the capacitor corners. Every plate in cells/ is now sized from the kit's formula at tt (.param cmim=2e-15 dw=0.15 in the ladder and the integrator), and the unit of the calibration divider is 15.66 um for 0.5 pF.
 
 ## Output sample one period early
 
