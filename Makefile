@@ -106,13 +106,14 @@ define extra_config
 endef
 
 # OVERLOAD RECOVERY
-# AMPLITUDE sets the burst amplitude in volts (0.5 in the deck).
-overload_name = empal_overload_$(corner_name)$(if $(TEMP),_$(TEMP)C)$(if $(AMPLITUDE),_$(AMPLITUDE)V)
+# AMPLITUDE sets the burst amplitude in volts (0.5 in the deck), FREQ the frequency of
+# the burst and the tone after it in Hz (1000), a whole number of clock periods a period.
+overload_name = empal_overload_$(corner_name)$(if $(TEMP),_$(TEMP)C)$(if $(AMPLITUDE),_$(AMPLITUDE)V)$(if $(FREQ),_$(FREQ)Hz)
 
 overload: rtl layout
 	$(call extra_config,$(overload_name),overload,benches/overload.sp,overload_post)
 	$(SIGNOFF) sim build/extra/$(overload_name).toml overload --corner $(corner_name) $(if $(TEMP),--at temp=$(TEMP)) \
-	  $(if $(AMPLITUDE),--at overload_amp=$(AMPLITUDE)) --out build/overload/$(overload_name)
+	  $(if $(AMPLITUDE),--at overload_amp=$(AMPLITUDE)) $(if $(FREQ),--at tone_freq=$(FREQ)) --out build/overload/$(overload_name)
 
 # SUPPLY REJECTION
 # The filter bench at tt with vin at vcm and a 10 mV, 1 kHz tone on vdd.

@@ -406,20 +406,21 @@ def clipping_table(folders):
     """Integrator peaks and recovery of overload runs whose burst is large enough to clip."""
     names = ["peak_o1_mv", "peak_o2_mv", "peak_o3_mv", "peak_o4_mv", "peak_o5_mv", "peak_o6_mv",
              "error_db_period_1", "error_db", "recovery_1db_us"]
-    lines = ["| Corner | Burst amplitude (V) | Largest integrator peak from vcm (mV) | Integrators beyond vcm +- 0.5 V "
+    lines = ["| Corner | Burst (V, Hz) | Largest integrator peak from vcm (mV) | Integrators beyond vcm +- 0.5 V "
              "| Error, first period after the burst (dB) | Error, last period (dB) | Recovery to 1 dB (us) |",
              "|---" * 7 + "|"]
     for folder in folders:
-        params = sorted((Path(folder) / "spec" / "overload").glob("*"))
-        if len(params) != 1:
-            raise DatasheetError(f"{folder} holds {len(params)} overload runs, not one")
-        corner, _, amplitude = params[0].name.partition("_overload_amp_")
-        if corner not in CORNERS or not amplitude:
-            raise DatasheetError(f"{params[0]} is not an overload run at a sign-off corner with its amplitude")
-        found = run_figures(folder, "overload", params[0].name, names)
+        runs = sorted((Path(folder) / "spec" / "overload").glob("*"))
+        if len(runs) != 1:
+            raise DatasheetError(f"{folder} holds {len(runs)} overload runs, not one")
+        match = re.fullmatch(r"(\w+?)_overload_amp_([0-9.]+)(?:_tone_freq_([0-9.]+))?", runs[0].name)
+        if not match or match.group(1) not in CORNERS:
+            raise DatasheetError(f"{runs[0]} is not an overload run at a sign-off corner with its amplitude")
+        corner, amplitude, freq = match.group(1), float(match.group(2)), float(match.group(3) or 1e3)
+        found = run_figures(folder, "overload", runs[0].name, names)
         peaks = [found[f"peak_o{k}_mv"] for k in range(1, 7)]
         beyond = ", ".join(str(k) for k, peak in enumerate(peaks, start=1) if peak > 1e3 * CLIP_V) or "none"
-        lines.append(f"| {corner} | {float(amplitude):g} | {max(peaks):.0f} | {beyond} | "
+        lines.append(f"| {corner} | {amplitude:g} V, {freq:g} Hz | {max(peaks):.0f} | {beyond} | "
                      f"{found['error_db_period_1']:+.2f} | {found['error_db']:+.3f} | {found['recovery_1db_us']:.0f} |")
     return "\n".join(lines)
 

@@ -180,9 +180,9 @@ def test_clipping_names_the_integrators_beyond_the_bound(tmp_path):
     peaks = [488, 501, 120, 330, 200, 150]
     text = "".join(f"peak_o{k}_mv = {peak}\n" for k, peak in enumerate(peaks, start=1))
     text += "error_db_period_1 = -0.31\nerror_db = 0.012\nrecovery_1db_us = 1000\n"
-    write_log(tmp_path, "overload", "ss_cold_overload_amp_0.85", text)
+    write_log(tmp_path, "overload", "ss_cold_overload_amp_0.85_tone_freq_4000.0", text)
     table = datasheet.clipping_table([tmp_path]).splitlines()
-    assert table[2] == "| ss_cold | 0.85 | 501 | 2 | -0.31 | +0.012 | 1000 |"
+    assert table[2] == "| ss_cold | 0.85 V, 4000 Hz | 501 | 2 | -0.31 | +0.012 | 1000 |"
     write_log(tmp_path, "overload", "tt_overload_amp_0.9", text)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.clipping_table([tmp_path])
