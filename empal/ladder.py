@@ -148,14 +148,18 @@ def simulate(ladder, vin, gain=np.inf, vos=None, style="goc", phase=None, remain
         return out
 
     # OTA output rows of both phases, with the remainder of the OTA that drives each
-    functions = list(remainder) if isinstance(remainder, (list, tuple)) else [remainder] * ladder.size
-    if len(functions) != ladder.size:
-        raise ValueError(f"{ladder.size} remainder functions are needed")
     rows = np.array([scnet.column_of(maps, f"o{j}", p) for j in range(ladder.size) for p in (1, 2)])
-    owners = [functions[j] for j in range(ladder.size) for _ in (1, 2)]
+    if isinstance(remainder, (list, tuple)):
+        if len(remainder) != ladder.size:
+            raise ValueError(f"{ladder.size} remainder functions are needed")
+        owners = [remainder[j] for j in range(ladder.size) for _ in (1, 2)]
 
-    def curve(v):
-        return np.array([f(x) for f, x in zip(owners, v)])
+        def curve(v):
+            return np.array([f(x) for f, x in zip(owners, v)])
+    else:
+        # one function for all OTAs takes the whole vector at once
+        def curve(v):
+            return np.broadcast_to(np.asarray(remainder(v), float), v.shape)
 
     correction = np.linalg.inv(E)[:, rows]
     coupling = correction[rows]

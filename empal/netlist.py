@@ -1,6 +1,8 @@
 """Reads the ladder's capacitors and switch phases from its SPICE subcircuit."""
 
+import math
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from .ladder import Branch, Integrator, Ladder
@@ -127,3 +129,84 @@ def read_ladder(path="cells/ladder.spice", output_phase=2):
     if "vout" not in outputs:
         raise NetlistError("no integrator drives vout")
     return Ladder(integrators, outputs["vout"], output_phase)
+
+
+# PLATES AND WIRE ESTIMATES
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+@dataclass
+class Plates:
+    cu: float                   # ladder unit capacitor (F)
+    branch: tuple               # design (cmim F/um2, dw um) of the ladder's branch plates
+    core: tuple                 # the same for C_int and C_h in the integrator cell
+    compensation_um: float      # side of the integrator's output compensation plate
+    out_wire: list              # F, at each integrator's output
+    y_wire: list                # F, at each summing node
+    x_wire: float               # F, at the OTA's inverting input, in the cell
+    ci_wire: float              # F, at the C_int plate that the switches move, in the cell
+
+    def side(self, value_cu, design):
+        """Drawn side (um) of a square plate sized for value_cu units by a design (cmim, dw)."""
+        cmim, dw = design
+        return math.sqrt(value_cu * self.cu / cmim) - dw
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
+    if not match:
+        raise NetlistError(f"not a number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def _plate_design(params, where):
+    missing = [name for name in ("cmim", "dw") if name not in params]
+    if missing:
+        raise NetlistError(f"{where} sets no {', '.join(missing)}")
+    return params["cmim"], params["dw"]
+
+
+def _wires(body):
+    """Plain capacitors to vss, by node."""
+    wires = {}
+    for line in body:
+        words = line.lower().split()
+        if words[0].startswith("c") and len(words) == 4 and words[2] == "vss":
+            wires[words[1]] = wires.get(words[1], 0.0) + spice_number(words[3])
+    return wires
+
+
+def read_plates(path="cells/ladder.spice", cell="nagaraj86.spice"):
+    """Plate designs, compensation plate and wire estimates of the ladder and its integrator
+    cell, which lies beside it; integrators in the order of read_ladder."""
+    path = Path(path)
+    body = _subckt(_statements(path.read_text()), "ladder")
+    params = _params(body)
+    if "cu" not in params:
+        raise NetlistError(f"{path} sets no cu")
+    cell_body = _subckt(_statements((path.parent / cell).read_text()), "nagaraj86")
+    cell_params = _params(cell_body)
+
+    wires = _wires(body)
+    out_wire, y_wire = [], []
+    for line in body:
+        lower = line.lower().split()
+        if "nagaraj86" in lower or "ki89" in lower:
+            y_wire.append(wires.get(lower[1], 0.0))
+            out_wire.append(wires.get(lower[2], 0.0))
+
+    compensation = None
+    for line in cell_body:
+        lower = line.lower().split()
+        if MIM in lower and lower[1:3] == ["out", "vss"]:
+            sizes = dict(re.findall(r"\b([wl])\s*=\s*([0-9.]+)", line.lower()))
+            if set(sizes) != {"w", "l"} or sizes["w"] != sizes["l"]:
+                raise NetlistError(f"the compensation plate is not a sized square: {line}")
+            compensation = float(sizes["w"])
+    if compensation is None:
+        raise NetlistError(f"no compensation plate from out to vss in {cell}")
+    # a drawn cell loses its wire estimates, so a node without one carries none
+    cell_wires = _wires(cell_body)
+    return Plates(params["cu"], _plate_design(params, path.name), _plate_design(cell_params, cell),
+                  compensation, out_wire, y_wire, cell_wires.get("x", 0.0), cell_wires.get("ci", 0.0))

@@ -32,7 +32,8 @@ class Network:
         return sorted(names)
 
 
-def _groups(network, phase):
+def groups(network, phase):
+    """Group index of every node with the switches of one phase closed, and the group count."""
     parent = {n: n for n in network.nodes()}
 
     def find(n):
@@ -53,7 +54,7 @@ def matrices(network, gain):
     """E, F, g, H with E w(n) = F w(n-1) + g vin(n) + H vos; w holds the group voltages of
     phase 1 then phase 2 of period n. Also returns the node-to-column maps of both phases.
     gain is one OTA gain for all, or one for each OTA in the order they were added."""
-    maps, sizes = zip(*(_groups(network, p) for p in (1, 2)))
+    maps, sizes = zip(*(groups(network, p) for p in (1, 2)))
     offset = (0, sizes[0])
     width = sizes[0] + sizes[1]
     E = np.zeros((width, width))
@@ -66,10 +67,10 @@ def matrices(network, gain):
         return offset[phase - 1] + maps[phase - 1][node]
 
     for phase in (1, 2):
-        groups = {}
+        nodes_of = {}
         for node, k in maps[phase - 1].items():
-            groups.setdefault(k, []).append(node)
-        for k, members in groups.items():
+            nodes_of.setdefault(k, []).append(node)
+        for k, members in nodes_of.items():
             row = offset[phase - 1] + k
             if GROUND in members and INPUT in members:
                 raise ValueError("the input is switched onto ground")
