@@ -336,8 +336,9 @@ def sampled_variance(freq, density, gain, beta):
     return _integral(*_shaped(freq, density, gain, beta))
 
 
-def band_noise(ladder, gain, temperature_c, ota_variance, unit, freqs=None):
-    """In-band output noise (V rms) from kT/C of every switched capacitor and from the OTAs.
+def noise_parts(ladder, gain, temperature_c, ota_variance, unit, freqs=None):
+    """In-band output variance (V^2) of each source: kT/C of each integrator's switched
+    capacitors, then each OTA's sample in phases 1 and 2.
 
     Capacitors are in units of unit (F). ota_variance is one input variance for every OTA
     and phase, or an array [OTA, phase - 1].
@@ -356,10 +357,13 @@ def band_noise(ladder, gain, temperature_c, ota_variance, unit, freqs=None):
             inputs.append(("offset", j, phase))
             variances.append(variance[j, phase - 1])
     gains = np.abs(transfer(ladder, freqs, FS, inputs, gain)) ** 2
-    density = 2 / FS * gains * np.asarray(variances)
-    charge_part = np.trapezoid(density[:, :ladder.size].sum(axis=1), freqs)
-    ota_part = np.trapezoid(density[:, ladder.size:].sum(axis=1), freqs)
-    return float(np.sqrt(charge_part)), float(np.sqrt(ota_part))
+    return np.trapezoid(2 / FS * gains * np.asarray(variances), freqs, axis=0)
+
+
+def band_noise(ladder, gain, temperature_c, ota_variance, unit, freqs=None):
+    """In-band output noise (V rms) from kT/C of every switched capacitor and from the OTAs."""
+    parts = noise_parts(ladder, gain, temperature_c, ota_variance, unit, freqs)
+    return float(np.sqrt(parts[:ladder.size].sum())), float(np.sqrt(parts[ladder.size:].sum()))
 
 
 def ota_samples(amplifier, blocks, beta, load):
@@ -425,7 +429,8 @@ def code_figures(amplifier, blocks, ladder, plates, kit, temperature_c, loop):
 
     thd, hd2, hd3, fundamental = distortion(corner, gain, remainder, offsets)
     variance, share = ota_samples(amplifier, blocks, *loop)
-    ktc_rms, ota_rms = band_noise(corner, gain, temperature_c, variance, plates.cu)
+    parts = noise_parts(corner, gain, temperature_c, variance, plates.cu)
+    ktc_rms, ota_rms = np.sqrt(parts[:ladder.size].sum()), np.sqrt(parts[ladder.size:].sum())
     noise_rms = np.hypot(ktc_rms, ota_rms)
 
     values = {
@@ -448,11 +453,12 @@ def code_figures(amplifier, blocks, ladder, plates, kit, temperature_c, loop):
         "noise_ktc_uv": 1e6 * ktc_rms,
         "noise_ota_uv": 1e6 * ota_rms,
         "noise_uv": 1e6 * noise_rms,
+        "noise_ota_share": (ota_rms / noise_rms) ** 2,
         "dr_db": 20 * np.log10(OUTPUT_PEAK / np.sqrt(2) / noise_rms),
         "gain_1k_db": tone_gain(corner, gain, remainder, offsets),
         "gain_1k_steady_db": float(np.interp(np.log(1e3), np.log(freqs), nominal)),
     }
-    return values, (freqs, nominal), variance
+    return values, (freqs, nominal), (variance, parts[ladder.size:].reshape(ladder.size, 2) / noise_rms**2)
 
 
 # Row figures and how the worst of the codes is taken
@@ -483,10 +489,10 @@ def figures(blocks, ladder, plates, kit, temperature_c):
     loop = loops(corner, plates, kit, blocks.input_f)
     by_position, samples = {}, None
     for position, amplifier in blocks.amplifiers.items():
-        by_position[position], spectrum, variance = code_figures(amplifier, blocks, ladder, plates, kit,
-                                                                 temperature_c, loop)
+        by_position[position], spectrum, noise = code_figures(amplifier, blocks, ladder, plates, kit,
+                                                              temperature_c, loop)
         if position == "chosen":
-            response_curve, samples = spectrum, variance
+            response_curve, samples = spectrum, noise
     # the filter bench's ideal ladder: synthesis values, ideal amplifiers
     ideal_gain = tone_gain(ladder.with_values(design_values()), np.inf, None, np.zeros(ladder.size))
 
@@ -506,7 +512,7 @@ def figures(blocks, ladder, plates, kit, temperature_c):
     values["gain_1k_ideal_db"] = ideal_gain
     for name in ("ripple_nominal_db", "atten_100_nominal_db", "atten_10k_nominal_db", "hd2_dbc", "hd3_dbc",
                  "thd_output_mv", "ota_sample_min_uv", "ota_sample_max_uv", "ota_share_above_50mhz",
-                 "noise_ktc_uv", "gain_1k_steady_db"):
+                 "noise_ktc_uv", "noise_ota_share", "gain_1k_steady_db"):
         values[name] = chosen[name]
     for position, found in by_position.items():
         for name in ("code", "ota_gain", "ripple_db", "atten_100_db", "atten_10k_db", "thd_dbc", "noise_uv",
@@ -516,11 +522,12 @@ def figures(blocks, ladder, plates, kit, temperature_c):
 
 
 def write_loops(path, loop, samples):
-    beta, load = loop
-    rows = [(j + 1, phase + 1, beta[j, phase], load[j, phase] * 1e12, 1e6 * np.sqrt(samples[j, phase]))
-            for j in range(beta.shape[0]) for phase in range(2)]
-    np.savetxt(path, rows, delimiter=",", header="integrator,phase,beta,load_pf,sample_uv", comments="",
-               fmt=["%d", "%d", "%.5f", "%.4f", "%.2f"])
+    """Each OTA's loop in each phase, its sample and its share of the in-band output variance."""
+    (beta, load), (variance, share) = loop, samples
+    rows = [(j + 1, phase + 1, beta[j, phase], load[j, phase] * 1e12, 1e6 * np.sqrt(variance[j, phase]),
+             share[j, phase]) for j in range(beta.shape[0]) for phase in range(2)]
+    np.savetxt(path, rows, delimiter=",", header="integrator,phase,beta,load_pf,sample_uv,output_share",
+               comments="", fmt=["%d", "%d", "%.5f", "%.4f", "%.2f", "%.4f"])
 
 
 def main():

@@ -335,6 +335,10 @@ def test_ota_noise_scales_with_its_sample():
     one[3, 1] = 4e-9
     _, alone = model.band_noise(ladder, 100.0, 27.0, one, 0.5e-12)
     assert 0 < alone < large
+    # kT/C of the six integrators first, then OTA j in phase p at 6 + 2 j + p - 1
+    parts = model.noise_parts(ladder, 100.0, 27.0, one, 0.5e-12)
+    assert parts[13] == pytest.approx(alone**2, rel=1e-12)
+    assert np.count_nonzero(parts[6:]) == 1 and np.all(parts[:6] > 0)
 
 
 def bare_plates(compensation_um=10.0):
