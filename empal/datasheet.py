@@ -461,7 +461,7 @@ The model, at each corner (model bench of the same run):
 
 {model}
 
-The noise figures are estimates. ngspice has no periodic noise analysis, so the model adds kT/C of every switched capacitor to the OTA's input noise from .noise, folded into the band by the OTA's unity-gain bandwidth with its compensation capacitor. The dynamic range is the 0.5 Vpp output over that in-band noise.
+The noise figures are estimates. ngspice has no periodic noise analysis, so the model adds kT/C of every switched capacitor to one sample of each OTA's input noise from .noise in each phase, weighted by that integrator's closed loop with its own feedback factor and load. The dynamic range is the 0.5 Vpp output over that in-band noise. Each model figure is the worst over the search's trim code and its two neighbours.
 
 ![Filter response at each corner: model, with the transistor-level 1 kHz gain of the 2 ms tone](datasheet_response.png)
 

@@ -98,17 +98,19 @@ These runs have the comparator strobe that ends with p2d. They were made at 9b03
 
 ## Error-and-noise model
 
-`signoff sim CONFIG model SUFFIX` at commit db7a242 (doc/model.md; rows ripple, atten_100, atten_10k, thd and the stretch row dynamic_range):
+`signoff sim CONFIG model SUFFIX -j 1` at commit d8ce11f (doc/model.md; rows ripple, atten_100, atten_10k, thd and the stretch row dynamic_range). The capacitors follow the kit's plates at each crossing's capacitor corner, and each figure is the worst over the search's code and its two neighbours.
 
-| Crossing | Code | A | Ripple (dB) | 100 Hz (dB) | 10 kHz (dB) | THD (dBc) | DR (dB) | 1 kHz gain (dB) | Result |
-|---|---|---|---|---|---|---|---|---|---|
-| slow, hot | 8 | 101.8 | 0.303 | 29.85 | 28.68 | -98 | 50.3 | -5.960 | pass |
-| fast, cold | 7 | 102.0 | 0.303 | 29.85 | 28.68 | -112 | 50.9 | -5.960 | pass |
-| fast, hot, 1.7 V | 8 | 99.7 | 0.303 | 29.84 | 28.69 | -90 | 49.0 | -5.959 | pass |
-| ss, low passives | 9 | 101.2 | 0.303 | 29.85 | 28.68 | -106 | 50.9 | -5.959 | pass |
-| ff, high passives | 6 | 101.2 | 0.303 | 29.85 | 28.68 | -112 | 50.3 | -5.960 | pass |
+| Crossing | Code | A | ca (fF/um2), dw (um) | Ripple (dB) | 100 Hz (dB) | 10 kHz (dB) | THD (dBc) | OTA noise (uV) | DR (dB) | 1 kHz gain (dB) | Result |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow, hot | 7 | 99.9 | 2.23, 0.245 | 0.338 | 30.08 | 28.49 | -98 | 204 | 58.0 | -5.957 | pass |
+| fast, cold | 6 | 100.1 | 1.78, 0.055 | 0.303 | 29.59 | 28.86 | -114 | 186 | 58.8 | -5.955 | pass |
+| fast, hot, 1.7 V | 8 | 101.3 | 1.78, 0.055 | 0.303 | 29.59 | 28.85 | -90 | 244 | 56.5 | -5.957 | pass |
+| ss, low passives | 8 | 101.2 | 1.78, 0.055 | 0.303 | 29.59 | 28.85 | -108 | 192 | 58.6 | -5.956 | pass |
+| ff, high passives | 6 | 101.4 | 2.23, 0.245 | 0.338 | 30.08 | 28.48 | -113 | 196 | 58.3 | -5.958 | pass |
 
-The GOC corrections hold the response within 0.001 dB of the corners at every crossing. The distortion rises most at the fast, hot crossing with the 1.7 V supply, where the OTA's output headroom is least, and stays 30 dB inside the row. The dynamic range misses the 60 dB stretch row at every crossing, as at the corners.
+The response follows the capacitor corner and hardly the transistors. High capacitors raise the ripple to 0.338 dB, as at ss_cold, and low ones lower the 100 Hz attenuation to 29.59 dB, as at ff_hot. The distortion rises most at the fast, hot crossing with the 1.7 V supply, where the OTA's output headroom is least, and stays 30 dB inside the row. The dynamic range misses the 60 dB stretch row at every crossing by 1.2 to 3.5 dB, because the OTAs' sampled noise sets 84 to 86 % of the output variance at each (doc/model.md).
+
+Before the capacitors followed the kit and the noise its closed loops (commit db7a242, at the search's code alone), every crossing gave a ripple of 0.303 dB, 29.84 to 29.85 dB at 100 Hz, 28.68 to 28.69 dB at 10 kHz and a dynamic range of 49.0 to 50.9 dB.
 
 ## Calibration under mismatch
 

@@ -140,3 +140,11 @@ After the bias core went from 4/2 to 16/8 units for matching, the cal bench's 10
 The cause is the start-up circuit. XMst_inject, a 1/0.5 switch from vbp to the core, is on while kick is high, and with it on the bias has a second equilibrium in which vbp and the core stand at one voltage and the PMOS mirror no longer closes the beta-multiplier loop. XMst_sense, the 1/1 LVT device that should pull kick down once the core conducts, switched at a core voltage of about 0.58 to 0.60 V with slow transistors at -40 C (a DC sweep of the sense device against its 0.42/20 load), the operating point of the core itself, so at 0.553 V it left kick high and the injector on. With the first 4/2 core the core stood higher and the samples had landed in the right state. The bias_startup row did not see it, because the start-up bench measured settling to the bench's own final value; at ss_cold 6 of 10 samples settled in 13.4 to 14.3 us to a branch current of 2.49 to 2.67 uA, against 4.5 to 4.8 uA in the others (`signoff sim signoff/empal.toml startup --corner ss_cold --samples 10` at the same commit).
 
 Two changes mend it. XMst_sense is now 4/1, which switches at a core voltage of about 0.50 V at ss, -40 C, 0.1 V under the core's operating point and 50 mV under the second state. With that change alone the second state was gone, but the bias then grew from a low current on its own loop gain, through the large gate capacitance of the resized core and mirrors, and took 21.2, 25.5 and 18.4 us to settle at tt, ss_cold and ff_hot, against the 20 us of bias_startup (`signoff sim signoff/empal.toml startup --corner C --samples 10` with that change only). XMst_inject now pulls vbp to vss instead of to the core, so while it is on the mirrors drive the core up, and an injector left partly on raises the core further and turns itself off. The bias then settles in 10.2, 11.2 and 8.6 us at tt, ss_cold and ff_hot, and every one of 10 mismatch samples at each corner reaches the DC solution's current (the same command at commit a911554). The start-up bench now solves the DC operating point at the full supply first and prints the branch current after start-up over that of the DC solution (state_ratio), and the project row bias_state_mismatch holds it to 0.95 to 1.05 in each of 10 mismatch samples at tt, ss_cold and ff_hot. Sample 9 of the start-up bench at ss_cold gave 0.541 with the 1/1 sense device.
+
+## Model capacitors at their tt ratios at every corner
+
+The model took every capacitor at its netlist value at every corner, so ratios moved neither with the capacitor corner nor with the plate sizes. The note above sized plates for the perimeter term of the kit's older model (libs.tech/ngspice), but the combined models that the corner headers include are ca (w + dw)(l + dw) with no perimeter term, and dw moves from 0.15 um to 0.245 um with high and 0.055 um with low capacitors. Commit 38352df sizes the plates from that formula at tt. The model now simulates a plate of every drawn side in the kit at the corner, fits ca and dw, and takes every capacitor and its matching from them. The ripple at ss_cold rose from 0.303 to 0.338 dB and the 100 Hz attenuation at ff_hot fell from 29.84 to 29.59 dB (sim model at each corner, commit d8ce11f).
+
+## OTA noise folded over the open-loop bandwidth
+
+The model weighted the OTA's input noise by one pole at the open-loop unity-gain frequency of the block deck, with a feedback factor of 1 for every OTA and phase, up to 1 GHz. The density rises past the OTA's second pole, so 46 % of that variance came from 50 MHz to 1 GHz and the figure depended on where the integral stopped (design review, finding 31). The model now weights the density by each integrator's closed loop in each phase, with the simulated A(f) formed again for that phase's load and the feedback factor taken from the network. The dynamic range went from 52.2, 54.1 and 50.6 dB to 58.3, 60.2 and 56.5 dB at tt, ss_cold and ff_hot (sim model at each corner, commit d8ce11f). A development copy of the deck read the OTA's input capacitance through the 1T break capacitor, whose drive current the solution does not resolve (it read 8e-44 F), so the deck switches that capacitor to 1 nF for the reading.
