@@ -160,8 +160,9 @@ foreach k 0 1 2
     alter @vdrive[acmag] = 1
     alter @iprobe[acmag] = 0
 
-    * input noise; the analysis leaves the integrated noise as the current plot and
-    * the spectra in the plot before it
+    * input noise
+    * The analysis leaves the integrated noise as the current plot and the spectra
+    * in the plot before it.
     noise v(out) vdrive dec 20 1 1G
     setplot previous
     wrdata noise_{$k}.dat inoise_spectrum
@@ -170,8 +171,9 @@ end
 
 * INPUT CAPACITANCE AND DECK LOAD
 * The gate load of the inverting input, with the output held at AC ground by a 1 F
-* capacitor. The 1 nF break capacitor leaves a drive current that the solution resolves;
-* the 1T one does not. The trim code does not matter here, since the load is held.
+* capacitor, so the trim code does not matter. The break capacitor drops to 1 nF,
+* because the drive current through the 1T one is lost in the solution. The kit's
+* plate holds its capacitance in the inner element c1.
 alter cbreak = 1e-9
 alter cclamp = 1
 ac lin 1 1meg 1meg
