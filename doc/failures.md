@@ -143,7 +143,7 @@ Two changes mend it. XMst_sense is now 4/1, which switches at a core voltage of 
 
 ## Model capacitors at their tt ratios at every corner
 
-The model took every capacitor at its netlist value at every corner, so ratios moved neither with the capacitor corner nor with the plate sizes. The note above sized plates for the perimeter term of the kit's older model (libs.tech/ngspice), but the combined models that the corner headers include are ca (w + dw)(l + dw) with no perimeter term, and dw moves from 0.15 um to 0.245 um with high and 0.055 um with low capacitors. Commit 38352df sizes the plates from that formula at tt. The model now simulates a plate of every drawn side in the kit at the corner, fits ca and dw, and takes every capacitor and its matching from them. The ripple at ss_cold rose from 0.303 to 0.338 dB and the 100 Hz attenuation at ff_hot fell from 29.84 to 29.59 dB (sim model at each corner, commit d8ce11f).
+The model took every capacitor at its netlist value at every corner, so ratios moved neither with the capacitor corner nor with the plate sizes. The corner headers include the kit's combined models, in which a plate is ca (w + dw)(l + dw) and dw moves from 0.15 um to 0.245 um with high and 0.055 um with low capacitors ("Capacitor plates and the kit's MIM formula" above). The model now simulates a plate of every drawn side in the kit at the corner, fits ca and dw, and takes every capacitor and its matching from them. The ripple at ss_cold rose from 0.303 to 0.338 dB and the 100 Hz attenuation at ff_hot fell from 29.84 to 29.59 dB (sim model at each corner, commit d8ce11f).
 
 ## OTA noise folded over the open-loop bandwidth
 
