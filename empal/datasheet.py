@@ -384,15 +384,16 @@ def output_load(folder):
 
 
 def output_resistive_text(folder):
-    """The model's 1 kHz gain change with a resistive load from vout to vcm, at each corner."""
-    names = ["vout_load_1meg_db", "vout_load_10meg_db"]
+    """The model's passband gain change with a resistive load from vout to vcm, at each corner."""
+    names = ["vout_load_1meg_db", "vout_load_10meg_db", "output_resistance_kohm"]
     found = {corner: run_figures(folder, "model", corner, names) for corner in CORNERS}
-    worst = min(CORNERS, key=lambda corner: found[corner]["vout_load_1meg_db"])
-    return (f"In the model, with integrator 5's OTA gain lowered by the load, a resistor of 1 Mohm from vout to vcm "
-            f"changes the 1 kHz gain by {found[worst]['vout_load_1meg_db']:+.3f} dB and one of 10 Mohm by "
-            f"{found[worst]['vout_load_10meg_db']:+.4f} dB at {worst}, the worst corner. Above a few Mohm the change "
-            f"goes as 1/R, about {10 * found[worst]['vout_load_10meg_db']:+.3f} dB times 1 Mohm over R, so vout needs "
-            f"a buffer or an input of well over 10 Mohm.")
+    worst = max(CORNERS, key=lambda corner: abs(found[corner]["vout_load_1meg_db"]))
+    figures = found[worst]
+    return (f"vout is integrator 5's output, whose gain is set by its trim load (an output resistance of "
+            f"{figures['output_resistance_kohm']:.0f} kohm at {worst}). A resistor from vout to vcm lowers that gain, "
+            f"and the calibration does not see it. In the model the largest change of the passband gain is "
+            f"{figures['vout_load_1meg_db']:+.3f} dB with 1 Mohm and {figures['vout_load_10meg_db']:+.4f} dB with "
+            f"10 Mohm at {worst}, the worst corner, and it goes as 1/R above a few Mohm.")
 
 
 def supply_rejection_text(folder):

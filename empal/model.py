@@ -46,6 +46,7 @@ SPLIT_HZ = 50e6                     # the share of the sampled OTA noise above t
 DECK = Path(__file__).resolve().parent.parent / "benches" / "model_ota.sp"
 FIGURES = ("code", "gain", "offset_mv", "unity_hz")
 LOAD_FIGURES = ("input_f", "deck_load_f")
+VOUT_LOADS = {"vout_load_1meg_db": 1e6, "vout_load_10meg_db": 10e6}   # resistor from vout to vcm
 POSITIONS = ("below", "chosen", "above")    # code - 1, code, code + 1: files _0, _1, _2 of the deck
 
 
@@ -457,8 +458,30 @@ def code_figures(amplifier, blocks, ladder, plates, kit, temperature_c, loop):
         "dr_db": 20 * np.log10(OUTPUT_PEAK / np.sqrt(2) / noise_rms),
         "gain_1k_db": tone_gain(corner, gain, remainder, offsets),
         "gain_1k_steady_db": float(np.interp(np.log(1e3), np.log(freqs), nominal)),
+        "output_resistance_kohm": 1e-3 * output_resistance(amplifier),
     }
+    for name, ohms in VOUT_LOADS.items():
+        values[name] = loaded_gain_change(corner, gain, output_resistance(amplifier), ohms)
     return values, (freqs, nominal), (variance, parts[ladder.size:].reshape(ladder.size, 2) / noise_rms**2)
+
+
+def output_resistance(amplifier):
+    """The OTA's output resistance with its trim load, from Z(f) at the AC run's lowest frequency."""
+    resistance = float(amplifier.impedance[0].real)
+    if resistance <= 0:
+        raise ModelError("the OTA's output resistance is not positive")
+    return resistance
+
+
+def loaded_gain_change(ladder, gain, resistance, load):
+    """Largest change of the passband gain (dB, with its sign) when a resistor from vout to vcm
+    lowers the output OTA's gain to A load / (load + Rout)."""
+    gains = np.full(ladder.size, gain)
+    gains[ladder.output] = gain * load / (load + resistance)
+    freqs = np.geomspace(*BAND, 200)
+    loaded, bare = (np.abs(response(ladder, freqs, FS, g)) for g in (gains, gain))
+    change = 20 * np.log10(loaded / bare)
+    return float(change[np.argmax(np.abs(change))])
 
 
 # Row figures and how the worst of the codes is taken
@@ -512,7 +535,8 @@ def figures(blocks, ladder, plates, kit, temperature_c):
     values["gain_1k_ideal_db"] = ideal_gain
     for name in ("ripple_nominal_db", "atten_100_nominal_db", "atten_10k_nominal_db", "hd2_dbc", "hd3_dbc",
                  "thd_output_mv", "ota_sample_min_uv", "ota_sample_max_uv", "ota_share_above_50mhz",
-                 "noise_ktc_uv", "noise_ota_share", "gain_1k_steady_db"):
+                 "noise_ktc_uv", "noise_ota_share", "gain_1k_steady_db", "output_resistance_kohm",
+                 *VOUT_LOADS):
         values[name] = chosen[name]
     for position, found in by_position.items():
         for name in ("code", "ota_gain", "ripple_db", "atten_100_db", "atten_10k_db", "thd_dbc", "noise_uv",

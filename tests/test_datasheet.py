@@ -200,3 +200,14 @@ def test_supply_rejection_from_the_run(tmp_path):
     assert "a supply rejection of 41.0 dB" in datasheet.supply_rejection_text(tmp_path)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.supply_rejection_text(tmp_path / "none")
+
+
+def test_resistive_load_text_takes_the_corner_that_moves_most(tmp_path):
+    for corner, change in (("tt", 0.02), ("ss_cold", -0.05), ("ff_hot", 0.03)):
+        write_log(tmp_path, "model", corner, f"output_resistance_kohm = 770\nvout_load_1meg_db = {change}\n"
+                                             f"vout_load_10meg_db = {change / 10}\n")
+    text = datasheet.output_resistive_text(tmp_path)
+    assert "-0.050 dB with 1 Mohm" in text and "at ss_cold" in text
+    write_log(tmp_path, "model", "tt", "vout_load_1meg_db = 0.02\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.output_resistive_text(tmp_path)

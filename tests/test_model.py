@@ -438,3 +438,14 @@ def test_unstable_ladder_is_refused(tmp_path):
     with pytest.raises(model.ModelError):
         model.figures(blocks, read_ladder(tmp_path / "ladder.spice"), read_plates(ROOT / "cells/ladder.spice"),
                       TT, 27.0)
+
+
+def test_resistive_load_on_vout_lowers_the_gain_as_its_divider():
+    ladder = read_ladder(ROOT / "cells/ladder.spice")
+    light = model.loaded_gain_change(ladder, 100.0, 770e3, 1e12)
+    heavy = model.loaded_gain_change(ladder, 100.0, 770e3, 1e6)
+    tenfold = model.loaded_gain_change(ladder, 100.0, 770e3, 10e6)
+    assert abs(light) < 1e-6
+    assert abs(heavy) > abs(tenfold) > 0
+    # far from the OTA's own resistance the change goes as 1/R
+    assert model.loaded_gain_change(ladder, 100.0, 770e3, 1e9) == pytest.approx(tenfold / 100, rel=0.05)
