@@ -20,7 +20,8 @@ all: rtl
 help:
 	@echo "make sim [CORNER=tt|ss|ff] [TEMP=C]      the whole filter on transistors at one corner (about 11 min)"
 	@echo "make model [CORNER=...] [TEMP=C]         the error-and-noise model at one corner (about 20 s)"
-	@echo "make overload [CORNER=...] [AMPLITUDE=V] the whole filter with a burst before the tone (about 11 min)"
+	@echo "make overload [CORNER=...] [AMPLITUDE=V] [FREQ=Hz]"
+	@echo "                                         the whole filter with a burst before the tone (about 11 min)"
 	@echo "make psrr                                the whole filter at tt with a 10 mV, 1 kHz tone on vdd (about 11 min)"
 	@echo "make output_load                         integrator 5 settling with the vout load stepped, at three corners"
 	@echo "make layout                              draws the core cells, runs DRC and LVS through signoff, extracts them"
@@ -29,6 +30,7 @@ help:
 	@echo "make test                                the tests of the models and measurements"
 	@echo "make check                               logic, layout, tests and signoff run on each configuration"
 	@echo "make datasheet                           doc/datasheet.md and its plots, from the sign-off and the runs above"
+	@echo "                                         (each run it needs is made first where it is missing)"
 	@echo "make rtl                                 compiles the search logic for the co-simulation"
 	@echo "make swing                               the integrator swings of the ladder model"
 	@echo "make clean                               removes build/"
@@ -123,7 +125,7 @@ psrr: rtl layout
 
 # VOUT LOAD
 # Integrator 5 settling with the capacitance on vout stepped, at the three corners.
-output_load_steps = 5p,10p,20p,50p,100p,200p
+output_load_steps = 5p,10p,15p,20p,25p,30p,35p,40p,50p
 
 output_load: rtl layout
 	$(call extra_config,empal_output_load,output_load,benches/output_load.sp,settling_post)
@@ -135,13 +137,29 @@ model: rtl layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(corner_name) $(if $(TEMP),--at temp=$(TEMP))
 
 # DATASHEET
-# It is written from the last sign-off run of each configuration, so a clean clone
-# runs them first (about 30 min on eight cores).
+# It is written from the last sign-off run of each configuration and from the supply
+# rejection, vout load and clipping runs, so a clean clone makes those first. The
+# clipping runs drive integrator 1 past vcm +- 0.5 V at tt and ss_cold.
+CLIP_AMPLITUDE ?= 0.8
+CLIP_FREQ ?= 4000
+clip_name = empal_overload_$(1)_$(CLIP_AMPLITUDE)V_$(CLIP_FREQ)Hz
+clip_runs = $(foreach corner,tt ss_cold,build/overload/$(call clip_name,$(corner)))
+
 build/signoff/%/report.json: | rtl layout
 	$(SIGNOFF) run signoff/$*.toml
 
-datasheet: build/signoff/empal/report.json build/signoff/empal_core/report.json
-	$(PYTHON) -m empal.datasheet
+build/psrr/spec/values.csv: | rtl layout
+	$(MAKE) psrr
+
+build/output_load/spec/values.csv: | rtl layout
+	$(MAKE) output_load
+
+build/overload/$(call clip_name,%)/spec/values.csv: | rtl layout
+	$(MAKE) overload CORNER=$* AMPLITUDE=$(CLIP_AMPLITUDE) FREQ=$(CLIP_FREQ)
+
+datasheet: build/signoff/empal/report.json build/signoff/empal_core/report.json build/psrr/spec/values.csv \
+  build/output_load/spec/values.csv $(clip_runs:%=%/spec/values.csv)
+	$(PYTHON) -m empal.datasheet $(clip_runs:%=--overload %)
 
 clean:
 	rm -rf build
