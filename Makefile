@@ -19,7 +19,7 @@ all: rtl
 
 help:
 	@echo "make sim [CORNER=tt|ss|ff] [TEMP=C]      the whole filter on transistors at one corner (about 11 min)"
-	@echo "make model [CORNER=...] [TEMP=C]         the error-and-noise model at one corner (about 20 s)"
+	@echo "make model [CORNER=...] [TEMP=C]         the error-and-noise model at one corner (about 2 min)"
 	@echo "make overload [CORNER=...] [AMPLITUDE=V] [FREQ=Hz]"
 	@echo "                                         the whole filter with a burst before the tone (about 11 min)"
 	@echo "make psrr                                the whole filter at tt with a 10 mV, 1 kHz tone on vdd (about 11 min)"
