@@ -77,19 +77,22 @@ Rows that are not met, and the project's own open items, are listed in `signoff/
 
 ## Use
 
-These commands cover the work:
+These commands cover the work, and `make help` lists them:
 
 ```
 make sim CORNER=ss TEMP=-40   # the whole filter on transistors: reset, calibration, 2 ms of a 1 kHz tone
-make model CORNER=tt          # the error-and-noise model at one corner, from OTA runs at that corner (about 20 s)
+make model CORNER=tt          # the error-and-noise model at one corner, from OTA runs at that corner (about 2 min)
 make overload CORNER=tt       # the whole filter with a 1 Vpp burst of 0.5 ms before the tone (doc/corners.md)
-make layout                   # draws the four core cells in Magic, matches them to their schematics and extracts them
+make overload CORNER=tt AMPLITUDE=0.8 FREQ=4000   # a burst that clips integrator 1, for the clipping level
+make psrr                     # the whole filter at tt with vin at vcm and a 10 mV, 1 kHz tone on vdd
+make output_load              # integrator 5 settling with the capacitance on vout stepped, at three corners
+make layout                   # draws the four core cells in Magic, runs DRC and LVS through signoff and extracts them
 make crossings                # writes the configuration with the passive crossings, for the runs of doc/corners.md
 make check                    # builds the logic and the layout, runs the tests and signoff run on each configuration
-make datasheet                # writes doc/datasheet.md and its plots from the last signoff run of each configuration
+make datasheet                # writes doc/datasheet.md and its plots from the runs above and the sign-off
 ```
 
-`make sim`, `make model` and `make overload` take `CORNER=tt`, `CORNER=ss` (ss_cold) or `CORNER=ff` (ff_hot), and `TEMP` in degrees C in place of the corner's own temperature. With no arguments they run tt at 27 C. `make sim` builds the logic and the drawn cells first and writes its run to build/sim/, where `signoff run` does not empty it. `make datasheet` runs `signoff run` on each configuration first where no report exists (about 50 min on eight cores in the CI run of 44f90d6). `.ci/run` installs what the checks use, runs `make check`, and runs `make sim CORNER=ss TEMP=-40` beside it.
+`make sim`, `make model` and `make overload` take `CORNER=tt`, `CORNER=ss` (ss_cold) or `CORNER=ff` (ff_hot), and `TEMP` in degrees C in place of the corner's own temperature. With no arguments they run tt at 27 C. `make sim` builds the logic and the drawn cells first and writes its run to build/sim/, where `signoff run` does not empty it. `make datasheet` makes each run it reads where it is missing: `signoff run` on each configuration, the supply rejection, vout load and two clipping runs (RUNTIME). `.ci/run` installs what the checks use, runs `make check`, and runs `make sim CORNER=ss TEMP=-40` beside it.
 
 One whole-filter run (reset, calibration and 2 ms of tone, 2.26 ms in all) takes 10.9 min at tt, 11.2 min at ss_cold and 12.3 min at ff_hot on one thread (10.7, 11.0 and 12.2 min of analysis), with the drawn cells extracted and each run alone on the machine (`signoff sim signoff/empal.toml filter --corner CORNER` under `/usr/bin/time -v`, 2026-12-23, commit 7e04e49). That is 19,777, 20,812 and 19,689 accepted time points, against 62,613 at tt (41.3 min) with the Gear deck of commit 7295d3c and 107,517 for the first deck. The bench uses trapezoidal integration with `xtrtol=25`, and its breakpoint sources run through the 18 cycles of the search only. Against the Gear deck the tone error moved from +0.024 to +0.013 dB at tt, from +0.024 to -0.032 dB at ss_cold and from +0.014 to +0.023 dB at ff_hot (CI run of 8c47561 against the runs above). The settings tried and their tone errors are in `doc/failures.md` ("Whole-filter run time").
 

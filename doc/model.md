@@ -109,6 +109,10 @@ The same runs at each code:
 
 The crossings are in the model section of doc/corners.md, from the same commit.
 
+## Resistive load on vout
+
+vout is integrator 5's output, and that OTA's gain is set by its trim load to vcm. A resistor R from vout to vcm lowers the gain to A R / (R + Rout), where Rout is the OTA's output resistance with its trim load, read from Z(f) at 1 Hz. The model solves the ladder with that gain on integrator 5 alone and prints the largest change of the passband gain as vout_load_1meg_db and vout_load_10meg_db. At tt, code 7, Rout is 683 kohm, and 1 Mohm and 10 Mohm raise the passband gain by 0.030 and 0.0031 dB at most (`signoff sim signoff/empal.toml model --corner tt` at commit b3f20c8). The calibration does not see such a load.
+
 Every binding row of the model is met with margin. The transistor filter bench gave -5.97 dB for the 1 kHz gain at tt in the CI run of 44f90d6 (README), so the model agrees within 0.02 dB (goal model_agreement_db, 0.5 dB).
 
 The ripple is that of the LDI ladder (doc/ladder.md) plus the ratio error of the capacitor corner. With high capacitors (ss_cold) the larger dw adds relatively more to the small branch plates than to the integrating capacitors, and the ripple rises from 0.303 to 0.338 dB, 0.012 dB inside the ripple_stretch row. With low capacitors the ratios move the other way and the 100 Hz attenuation falls to 29.59 dB. The kit's MIM matching moves the ripple by 0.004 dB at worst (ss_cold), and a neighbouring trim code by 0.003 dB.
