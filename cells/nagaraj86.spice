@@ -1,8 +1,13 @@
 .subckt nagaraj86 y out vcm p1 p1b p2 p2b rst rstb t3 t2 t1 t0 en vbn vbp vcn vcp vdd vss cint=1p chold=0.5p
 
 * AMPLIFIER AND TRIMMED LOAD
-xamp vcm x out en vbn vbp vcn vcp vdd vss ota
+xamp vcm gate out en vbn vbp vcn vcp vdd vss ota
 xload out vcm t3 t2 t1 t0 vdd vss trim_load
+
+* LOOP PROBE
+* A 0 V source between x and the OTA's gate, where the stability bench injects its test
+* voltage and current to open the integrator's own loops.
+vloop gate x 0
 
 * SWITCHES
 xsw x y ci out vcm p1 p1b p2 p2b rst rstb vdd vss ng_switches

@@ -1,16 +1,17 @@
 .subckt ng_switches x y ci out vcm p1 p1b p2 p2b rst rstb vdd vss
 
 * CI TO X, PHASE 1
-* Every node here sits near vcm and carries little current, so the gates are small.
-* Their charge lands on C_int every cycle and sets the output offset.
-xmn1 ci p1 x vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, charge
-xmp1 ci p1b x vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum lvt length
+* It closes the hold-phase loop from C_int to the OTA's gate, where its resistance and
+* the capacitance on x put a pole beside the unity-gain frequency.
+xmn1 ci p1 x vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3.1 kohm at vcm, ss_cold
+xmp1 ci p1b x vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4.3 kohm alone at vcm + 0.35 V, ss_cold
 
 * CI TO Y, PHASE 2
-* Its width trades its charge against that of the minimum gates. At w = 1 um the six
-* integrators leave -0.23 to 0.07 fC a cycle at tt, against about 0.9 fC at w = 3.4 um.
-xmn2 ci p2 y vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charge balance
-xmp2 ci p2b y vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal width
+* It sits in the transfer-phase loop, and its charge on C_int cancels that of the ci-to-x
+* gate. Both widths were set in the switch_charge bench, which leaves 0.11, -0.06 and
+* -0.04 fC a cycle on integrator 6 at tt, ss_cold and ff_hot.
+xmn2 ci p2 y vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=6.3 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ charge balance
+xmp2 ci p2b y vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=6.1 ad=1.769 as=1.769 pd=12.78 ps=12.78 $ charge balance
 
 * Y TO VCM, PHASE 1
 xmn3 y p1 vcm vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, charge

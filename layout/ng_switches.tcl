@@ -5,28 +5,39 @@ load ng_switches -silent
 # PLACEMENT
 # One column per transmission gate, NMOS below and PMOS above. The devices
 # differ in width, so each keeps its own guard ring and the PMOS share one well.
+# The rows, tracks and gate buses are spaced from the widest device of each row.
 
 set columns {
-    {xmn1 xmp1 0.42 x   ci  p1  p1b}
-    {xmn2 xmp2 1    ci  y   p2  p2b}
-    {xmn3 xmp3 0.42 y   vcm p1  p1b}
-    {xmn4 xmp4 0.42 ci  out rst rstb}
+    {xmn1 xmp1 3    2    x   ci  p1  p1b}
+    {xmn2 xmp2 6.3  6.1  ci  y   p2  p2b}
+    {xmn3 xmp3 0.42 0.42 y   vcm p1  p1b}
+    {xmn4 xmp4 0.42 0.42 ci  out rst rstb}
 }
 set pitch 3.0
+
+set nmos_w 0
+set pmos_w 0
+foreach column $columns {
+    lassign $column nmos pmos wn wp
+    set nmos_w [expr {max($nmos_w, $wn)}]
+    set pmos_w [expr {max($pmos_w, $wp)}]
+}
+set nmos_top [expr {$nmos_w / 2.0 + 0.87}]
+set pmos_half [expr {$pmos_w / 2.0 + 0.915}]
 set nmos_y 0
-set pmos_y 5
+set pmos_y [expr {$nmos_top + 2.215 + $pmos_half}]
 
 set k 0
 foreach column $columns {
-    lassign $column nmos pmos w
+    lassign $column nmos pmos wn wp
     set x [expr {1.5 + $k * $pitch}]
-    device $nmos nfet_01v8_lvt $x $nmos_y $w 0.15 1
-    device $pmos pfet_01v8_lvt $x $pmos_y $w 0.35 1
+    device $nmos nfet_01v8_lvt $x $nmos_y $wn 0.15 1
+    device $pmos pfet_01v8_lvt $x $pmos_y $wp 0.35 1
     incr k
 }
 
-set well_bottom [expr {[edge xmp2 b] - 0.18}]
-set well_top [expr {[edge xmp2 t] + 0.18}]
+set well_bottom [expr {$pmos_y - $pmos_half - 0.18}]
+set well_top [expr {$pmos_y + $pmos_half + 0.18}]
 rect nwell [expr {[edge xmp1 l] - 0.18}] $well_bottom [expr {[edge xmp4 r] + 0.18}] $well_top
 
 # SUPPLIES
@@ -49,12 +60,13 @@ pin vdd metal3 $left [expr {$pmos_y - 0.2}] [expr {$left + 0.6}] [expr {$pmos_y 
 # Each side of a gate rises on metal2 from the NMOS strip, steps out to the
 # PMOS strip and meets its net on a metal3 track between the rows.
 
-set jog 1.8
-set tracks {ci 2.2 y 2.9 x 2.9 out 2.9 vcm 3.6}
+set jog [expr {$nmos_top + 0.43}]
+set low [expr {$nmos_top + 0.83}]
+set tracks [list ci $low y [expr {$low + 0.7}] x [expr {$low + 0.7}] out [expr {$low + 0.7}] vcm [expr {$low + 1.4}]]
 array set node_x {}
 
 foreach column $columns {
-    lassign $column nmos pmos w left_net right_net
+    lassign $column nmos pmos wn wp left_net right_net
     foreach k {0 1} net [list $left_net $right_net] {
         set xn [strip $nmos $k]
         set xp [strip $pmos $k]
@@ -89,13 +101,13 @@ foreach {net dir} {x -1 out 1 vcm 1} {
 # NMOS gates leave downward and PMOS gates upward on metal2. The two phase-1
 # gates meet on a metal3 bar, the others end in their own pins.
 
-set nmos_bus -2.0
-set pmos_bus 7.0
-set nmos_end -2.7
-set pmos_end 7.7
+set nmos_bus [expr {-$nmos_top - 0.63}]
+set pmos_bus [expr {$pmos_y + $pmos_half + 0.585}]
+set nmos_end [expr {$nmos_bus - 0.7}]
+set pmos_end [expr {$pmos_bus + 0.7}]
 
 foreach column $columns {
-    lassign $column nmos pmos w left_net right_net ngate pgate
+    lassign $column nmos pmos wn wp left_net right_net ngate pgate
     set x [finger $nmos 0]
     gate_vias $nmos b
     vwire metal2 $x [gatey $nmos b] $nmos_end 0.28

@@ -5,7 +5,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = ROOT / "cells" / "nagaraj86.spice"
-BENCHES = ["stability.sp", "core_stability.sp", "model_ota.sp"]
+BENCHES = ["model_ota.sp"]
 MIM = r"sky130_fd_pr__cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)"
 
 
@@ -22,7 +22,7 @@ def test_integrator_capacitor_is_square():
     assert width == length
 
 
-# The benches load the OTA with a copy of the integrator's compensation capacitor.
+# The model's block bench loads the OTA with a copy of the integrator's compensation capacitor.
 @pytest.mark.parametrize("bench", BENCHES)
 def test_bench_load_matches_the_integrator(bench):
     assert plate(ROOT / "benches" / bench, "xccomp") == plate(CELL, "xccomp")
