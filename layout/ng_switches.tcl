@@ -8,10 +8,10 @@ load ng_switches -silent
 # The rows, tracks and gate buses are spaced from the widest device of each row.
 
 set columns {
-    {xmn1 xmp1 3    2    x   ci  p1  p1b}
-    {xmn2 xmp2 6.3  6.1  ci  y   p2  p2b}
-    {xmn3 xmp3 0.42 0.42 y   vcm p1  p1b}
-    {xmn4 xmp4 0.42 0.42 ci  out rst rstb}
+    {xmn1 xmp1 3    2    x   ci  p1  p1b  _lvt}
+    {xmn2 xmp2 6.3  6.1  ci  y   p2  p2b  {}}
+    {xmn3 xmp3 0.42 0.42 y   vcm p1  p1b  _lvt}
+    {xmn4 xmp4 0.42 0.42 ci  out rst rstb _lvt}
 }
 set pitch 3.0
 
@@ -29,10 +29,10 @@ set pmos_y [expr {$nmos_top + 2.215 + $pmos_half}]
 
 set k 0
 foreach column $columns {
-    lassign $column nmos pmos wn wp
+    lassign $column nmos pmos wn wp - - - - flavour
     set x [expr {1.5 + $k * $pitch}]
-    device $nmos nfet_01v8_lvt $x $nmos_y $wn 0.15 1
-    device $pmos pfet_01v8_lvt $x $pmos_y $wp 0.35 1
+    device $nmos nfet_01v8$flavour $x $nmos_y $wn 0.15 1
+    device $pmos pfet_01v8$flavour $x $pmos_y $wp 0.35 1
     incr k
 }
 
