@@ -1,17 +1,23 @@
-"""Output offset of one mismatch sample: six OTA offsets at the code the replica's search picks."""
+"""Output offset of one mismatch sample: six OTA offsets at the code the replica's search picks,
+and the residual switch charge at node 6 at that code."""
 
 import os
+import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from .ladder import charge_weights, offset_weights
+from .ladder import Ladder, charge_weights, offset_weights, simulate
 from .netlist import read_ladder
 from .spice import read_printed, run_deck, write_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "offset.sp"
+CHARGE_TEMPLATE = ROOT / "benches" / "offset_charge.sp"
+NAGARAJ86_CELL = ROOT / "cells" / "nagaraj86.spice"
+KI89_CELL = ROOT / "cells" / "ki89.spice"
 LADDER = ROOT / "cells" / "ladder.spice"
 
 THRESHOLD = 102.0     # 1 Cu : 101 Cu divider, replica input counted
@@ -19,14 +25,11 @@ FIRST_TRIAL = 0b1000
 CU = 0.5e-12
 OTAS = 6
 
-# Residual charge of integrator 6 a cycle (fC), nominal devices, from the
-# switch_charge bench at each corner (doc/offset.md). A transient of integrator 6
-# fine enough to resolve it takes minutes, so the offset bench does not rerun it.
-SWITCH_CHARGE_FC = {"tt": 0.0219535, "ss_cold": -0.13904, "ff_hot": 0.27305}
-
 TRIALS = [f"trial_{kind}_{k}" for k in range(1, 5) for kind in ("code", "chord")]
 NAMES = TRIALS + ["code", "replica_chord", "replica_gain"] + \
     [f"offset_{k}_mv" for k in range(1, OTAS + 1)] + [f"gain_{k}" for k in range(1, OTAS + 1)]
+CHARGE_NAMES = ["hold_offset_mv", "step_1_uv", "step_2_uv"]
+STEP_AGREEMENT_UV = 1.0     # 0.018 fC at node 6
 
 
 class OffsetError(ValueError):
@@ -85,16 +88,71 @@ def output_offset(ladder, offsets_v, gains, charge_fc):
     return offset_share + charge_share, offset_share, charge_share
 
 
-def figures(values, corner, ladder):
-    charge = SWITCH_CHARGE_FC.get(corner)
-    if charge is None:
-        raise OffsetError(f"no switch charge of integrator 6 is recorded for corner {corner}")
+# SWITCH CHARGE
+
+def charged_integrator(ladder):
+    """Integrator 6 as the charge deck reads it: a Nagaraj-86 taking charge in phase 1
+    through one input branch."""
+    integrator = ladder.integrators[ladder.size - 1]
+    if integrator.transfer != 1 or integrator.chold == integrator.cint or len(integrator.branches) != 1:
+        raise OffsetError(f"{integrator.name} is not the one-branch Nagaraj-86 of phase 1 "
+                          "that benches/offset_charge.sp reads")
+    return integrator
+
+
+def charge_deck_lines(ladder, code, template=CHARGE_TEMPLATE):
+    """Cells and parameters that the charge deck takes from the ladder and the search."""
+    charged_integrator(ladder)
+    values = {integrator.name: integrator.cint for integrator in ladder.integrators}
+    values.update({branch.name: branch.value for branch in ladder.branches()})
+    text = Path(template).read_text()
+    used = set(re.findall(r"\{(ci\d+)\*cu\}", text)) | set(re.findall(r"w=\{side\((\w+)\)\}", text))
+    if used != set(values):
+        raise OffsetError(f"{Path(template).name} holds {', '.join(sorted(used ^ set(values)))} "
+                          "apart from cells/ladder.spice")
+    params = " ".join(f"{name}={value:.10g}" for name, value in values.items())
+    return [f".include {NAGARAJ86_CELL}", f".include {KI89_CELL}", f".param {params} trim_code={int(code)}"]
+
+
+def own_offset_charge(ladder, gain):
+    """Charge (Cu V) a cycle that integrator 6 alone, its branch on a quiet source, takes
+    per volt of its OTA's input offset at finite gain."""
+    integrator = charged_integrator(ladder)
+    alone = replace(integrator, branches=[replace(b, source="vin") for b in integrator.branches])
+    output = simulate(Ladder([alone], output=0, output_phase=1), np.zeros(3), gain=gain, vos=[1.0])
+    return -(output[2] - output[1]) * integrator.cint
+
+
+def switch_charge(ladder, step_v, hold_offset_v, gain):
+    """Residual switch charge (fC) into node 6 a cycle, and the input offset (V) of the
+    charge deck's OTA 6: the output step a cycle of that deck, less the share of its offset."""
+    integrator = charged_integrator(ladder)
+    offset = hold_offset_v * (1 + 1 / gain)
+    measured = -step_v * integrator.cint
+    return (measured - own_offset_charge(ladder, gain) * offset) * CU * 1e15, offset
+
+
+def charge_step(charge_values):
+    """Output step a cycle (V) of the charge deck, the mean of its two cycles, which must
+    agree: a step that the time steps made shows in one cycle alone."""
+    first, second = charge_values["step_1_uv"], charge_values["step_2_uv"]
+    if abs(first - second) > STEP_AGREEMENT_UV:
+        raise OffsetError(f"the charge deck's two cycles step by {first:.4g} and {second:.4g} uV")
+    return 0.5e-6 * (first + second)
+
+
+def figures(values, charge_values, ladder):
     code = check_search(values)
     offsets = [values[f"offset_{k}_mv"] * 1e-3 for k in range(1, OTAS + 1)]
     gains = [values[f"gain_{k}"] for k in range(1, OTAS + 1)]
+    # The charge deck's OTA 6 is a draw of its own at the same code, and takes the gain
+    # of OTA 6 in the first deck. Its offset is taken out, so OTA 6 counts once.
+    charge, deck_offset = switch_charge(ladder, charge_step(charge_values),
+                                           charge_values["hold_offset_mv"] * 1e-3, gains[-1])
     total, offset_share, charge_share = output_offset(ladder, offsets, gains, charge)
     result = {"output_mv": 1e3 * total, "offset_share_mv": 1e3 * offset_share,
-              "charge_share_mv": 1e3 * charge_share, "code": code,
+              "charge_share_mv": 1e3 * charge_share, "switch_charge_fc": charge,
+              "charge_deck_offset_mv": 1e3 * deck_offset, "code": code,
               "replica_chord": values["replica_chord"], "replica_gain": values["replica_gain"]}
     for k in range(1, OTAS + 1):
         result[f"offset_{k}_mv"] = values[f"offset_{k}_mv"]
@@ -108,14 +166,17 @@ def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        corner = os.environ["SIGNOFF_CORNER"]
     except KeyError as missing:
         print(f"offset: {missing} is not set", file=sys.stderr)
         return 2
     try:
+        ladder = read_ladder(LADDER)
         deck = write_deck(TEMPLATE, folder, header, netlist, "offset.sp")
         values = read_printed(run_deck(deck), NAMES)
-        result = figures(values, corner, read_ladder(LADDER))
+        lines = charge_deck_lines(ladder, check_search(values))
+        charge_deck = write_deck(CHARGE_TEMPLATE, folder, header, netlist, "offset_charge.sp", lines)
+        charge_values = read_printed(run_deck(charge_deck), CHARGE_NAMES)
+        result = figures(values, charge_values, ladder)
     except (OSError, ValueError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1

@@ -12,11 +12,13 @@ class SpiceError(ValueError):
     pass
 
 
-def write_deck(template, folder, header, netlist, name):
-    """The template with the corner's models and cells included after its title line."""
+def write_deck(template, folder, header, netlist, name, lines=()):
+    """The template with the corner's models and cells, then any further lines, included
+    after its title line."""
     title, body = Path(template).read_text().split("\n", 1)
     deck = Path(folder) / name
-    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+    extra = "".join(f"{line}\n" for line in lines)
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{extra}{body}")
     # No .spiceinit is written here. One in the run folder would replace the start-up
     # file that signoff names in SPICE_USERINIT_DIR, which holds the kit's ngbehavior
     # and the single thread.
