@@ -148,3 +148,7 @@ The model took every capacitor at its netlist value at every corner, so ratios m
 ## OTA noise folded over the open-loop bandwidth
 
 The model weighted the OTA's input noise by one pole at the open-loop unity-gain frequency of the block deck, with a feedback factor of 1 for every OTA and phase, up to 1 GHz. The density rises past the OTA's second pole, so 46 % of that variance came from 50 MHz to 1 GHz and the figure depended on where the integral stopped (design review, finding 31). The model now weights the density by each integrator's closed loop in each phase, with the simulated A(f) formed again for that phase's load and the feedback factor taken from the network. The dynamic range went from 52.2, 54.1 and 50.6 dB to 58.3, 60.2 and 56.5 dB at tt, ss_cold and ff_hot (sim model at each corner, commit d8ce11f). A development copy of the deck read the OTA's input capacitance through the 1T break capacitor, whose drive current the solution does not resolve (it read 8e-44 F), so the deck switches that capacitor to 1 nF for the reading.
+
+## Leakage of a wide ci-to-y gate in the hold phase
+
+The ci-to-y gate was widened to 6.3/0.15 n-LVT with 6.1/0.35 p-LVT, so that its charge on C_int cancels that of the wider ci-to-x gate. In the hold phase it is off between ci and y, and y sits on vcm through the y-to-vcm gate. At ff_hot the subthreshold leakage of the two wide LVT devices put a doublet at a time constant of 439 ns, with a weight of 1.05e-4, into integrator 3's hold-phase response, and integrator_settling read 4.05 us against 4 us (`signoff sim signoff/empal.toml settling --corner ff_hot` at commit 0e8e96e). Both devices of that gate are now of the standard threshold (nfet_01v8 and pfet_01v8, same sizes). The doublet is gone, the hold phase settles with its own 178 ns pole, and the row reads 2.01, 2.50 and 1.64 us at tt, ss_cold and ff_hot. The phase margin and the switch charge of the same gate were rerun: 64.8 deg at ss_cold, -40 C at worst, and a switch-charge offset of -0.09, -1.79 and +1.56 mV (`signoff sim signoff/empal.toml settling,switch_charge,stability` benches at each corner, commit e50a79f). A standard-threshold device on either side alone also removed the doublet in a development copy of the ff_hot deck.
