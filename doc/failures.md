@@ -151,4 +151,4 @@ The model weighted the OTA's input noise by one pole at the open-loop unity-gain
 
 ## Leakage of a wide ci-to-y gate in the hold phase
 
-The ci-to-y gate was widened to 6.3/0.15 n-LVT with 6.1/0.35 p-LVT, so that its charge on C_int cancels that of the wider ci-to-x gate. In the hold phase it is off between ci and y, and y sits on vcm through the y-to-vcm gate. At ff_hot the subthreshold leakage of the two wide LVT devices put a doublet at a time constant of 439 ns, with a weight of 1.05e-4, into integrator 3's hold-phase response, and integrator_settling read 4.05 us against 4 us (`signoff sim signoff/empal.toml settling --corner ff_hot` at commit 0e8e96e). Both devices of that gate are now of the standard threshold (nfet_01v8 and pfet_01v8, same sizes). The doublet is gone, the hold phase settles with its own 178 ns pole, and the row reads 2.01, 2.50 and 1.64 us at tt, ss_cold and ff_hot. The phase margin and the switch charge of the same gate were rerun: 64.8 deg at ss_cold, -40 C at worst, and a switch-charge offset of -0.09, -1.79 and +1.56 mV (`signoff sim signoff/empal.toml settling,switch_charge,stability` benches at each corner, commit e50a79f). A standard-threshold device on either side alone also removed the doublet in a development copy of the ff_hot deck.
+The ci-to-y gate was widened to 6.3/0.15 n-LVT with 6.1/0.35 p-LVT, so that its charge on C_int cancels that of the wider ci-to-x gate. In the hold phase it is off between ci and y, and y sits on vcm through the y-to-vcm gate. At ff_hot the subthreshold leakage of the two wide LVT devices put a doublet at a time constant of 439 ns, with a weight of 1.05e-4, into integrator 3's hold-phase response, and integrator_settling read 4.05 us against 4 us (`signoff sim signoff/empal.toml settling --corner ff_hot` at commit 0e8e96e). Both devices of that gate are now of the standard threshold (nfet_01v8 and pfet_01v8, same sizes). The doublet is gone, the hold phase settles with its own 178 ns pole, and the row reads 2.01, 2.50 and 1.64 us at tt, ss_cold and ff_hot. The phase margin and the switch charge of the same gate were rerun: 64.8 deg at ss_cold at worst, and a switch-charge offset of -0.09, -1.79 and +1.56 mV (`signoff sim signoff/empal.toml BENCH --corner tt,ss_cold,ff_hot` for settling, switch_charge and stability, commit e50a79f). A standard-threshold device on either side alone also removed the doublet in a development copy of the ff_hot deck.
