@@ -273,3 +273,99 @@ name their bench.
        the rule, with ``--at t_ramp=300u --at t_release=150u``, is recorded in
        ``doc/corners.md``, "Start-up with a slow supply": code 8 at tt and ss_cold at
        6a4e19b, against 6 and 7 under the rule.
+
+Fourth round
+------------
+
+The landed work up to commit 01afe73 was read again as netlists, decks, model code, layout
+and waveforms (findings 28 to 33). The covering runs below name their commit; the rows of
+the final sign-off are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run or test
+   * - 28
+     - The stability benches closed the OTA with a wire or tied ci to out, so C_int, C_h
+       and the ci-to-x switch were out of the loop. Integrator 4's hold loop, opened at the
+       OTA gate with the extracted cells, gave 49.7 deg at ss_cold and 44.8 deg at ss with
+       low passives, -40 C and 1.7 V, because the ci-to-x gate (0.42/0.15 n-LVT with
+       0.42/0.35 p-LVT) was 42 kohm at vcm at ss_cold.
+     - blocks ota_phase_margin (the row did not measure the loop the filter closes)
+     - The ci-to-x gate is 3/0.15 n-LVT with 2/0.35 p-LVT, and the ci-to-y gate
+       6.3/0.15 with 6.1/0.35 of the standard threshold, which balances its charge and
+       keeps its hold-phase leakage out of the settling (``doc/failures.md``, "Leakage of a
+       wide ci-to-y gate in the hold phase"); ng_switches is redrawn. Both stability benches
+       open the six integrators' own hold and transfer loops (``benches/integrator_loops.inc``)
+       at the OTA gate by double injection through a 0 V source in nagaraj86, and print the
+       lowest margin with its loop.
+     - ota_phase_margin and core_phase_margin from the rebuilt benches: 74.3, 64.8 and
+       73.8 deg at tt, ss_cold and ff_hot, the lowest from integrator 3's transfer loop, and
+       72.2 deg at ff_hot, -40 C (``signoff sim signoff/empal.toml stability --corner
+       tt,ss_cold,ff_hot``, commit e50a79f); the crossings on the extracted cells are in
+       ``doc/corners.md``; integrator_settling 2.01, 2.50 and 1.64 us and the switch-charge
+       offset -0.09, -1.79 and +1.56 mV at the same commit; the final CI's rows are in the
+       README.
+   * - 29
+     - The offset's switch-charge share was a constant copied from an earlier switch_charge
+       run, and its test checked the output against the same constant. The sigma left out
+       the mismatch of the switches' own charge.
+     - figure not from a simulation at its corner
+     - ``benches/offset_charge.sp`` simulates the residual switch charge into node 6 at the
+       chosen code and the row's corner, inside the offset command, and every mismatch
+       sample draws its own switches, so the spread of output_offset holds the charge
+       mismatch (``doc/offset.md``).
+     - ``tests/test_offset.py`` feeds a known charge and checks vout = q / c65. The
+       charge deck at commit 105126f: output_offset -0.169 to 0.065 mV at tt (4 samples),
+       with the nominal charge of 0.0017, -0.141 and 0.220 fC a cycle at tt, ss_cold and
+       ff_hot (``doc/offset.md``).
+   * - 30
+     - The model took every capacitor ratio at its nominal value at every corner, and the
+       plates were solved for a perimeter term that the kit's combined models do not have.
+     - costs margin of ripple_stretch
+     - Every plate in cells/ is sized from ca (w + dw)(l + dw) at tt. The model simulates a
+       plate of every drawn side at the corner, fits ca and dw, and takes every capacitor
+       from them (``doc/model.md``, "Capacitors"; ``doc/failures.md``, "Capacitor plates and
+       the kit's MIM formula").
+     - ``tests/test_model.py::test_plate_from_the_formula_is_the_kits`` holds one plate
+       against the kit's value. Model rows at the three corners: ripple 0.303, 0.338 and
+       0.303 dB, 100 Hz 29.84, 30.08 and 29.59 dB (``signoff sim signoff/empal.toml model
+       --corner C`` at commit d8ce11f; the final CI's rows are in the README).
+   * - 31
+     - The OTA noise was weighted by one pole at the open-loop unity-gain frequency with a
+       feedback factor of 1 up to 1 GHz, and no test checked it against a known answer.
+     - the stretch figure and its stated cause were wrong
+     - The density is weighted by each integrator's closed loop in each phase, with the
+       simulated complex A(f) formed again for the phase's load and the feedback factor from
+       the network (``doc/model.md``, "Noise").
+     - ``tests/test_model.py``: test_ktc_of_one_branch and test_single_pole_amplifier_sample.
+       dynamic_range 58.3, 60.2 and 56.5 dB at tt, ss_cold and ff_hot (commit d8ce11f),
+       with its reason renewed in ``signoff/pending``.
+   * - 32
+     - The datasheet did not serve an integrator: power at tt and for vdd only, no pin
+       currents, no vout load, input impedance, aliasing band, clipping level, views or
+       area, pin names other than the netlist's, a Status word that named the schematic
+       beside an extracted source, ``make help`` failing and no DRC in ``make layout``.
+     - minor, several
+     - The generator writes each of these from the runs (``empal/datasheet.py``); the model
+       prints the passband change with a resistor on vout; ``make psrr``, ``make
+       output_load`` and ``make overload ... FREQ=`` make the runs it reads; ``make help``
+       lists the targets and ``make layout`` runs DRC, LVS and extraction through signoff.
+     - ``tests/test_datasheet.py``; the supply rejection, vout load and clipping runs of ``doc/corners.md`` and
+       ``doc/datasheet.md``
+   * - 33
+     - The settled mean of vout differed from the switch-charge estimate by a common
+       -1.4 mV at every corner, not traced.
+     - minor
+     - Traced rather than mended. The switch charge released at each Ki-89 node after the
+       reset, about -5 fC a cycle, has no weight at DC but rings through the ladder's slowest
+       pole (time constant 204 cycles), so the last-period mean after 2 ms is not a settled
+       offset (``doc/offset.md``; ``doc/failures.md``, "Unsettled mean of vout").
+     - The filter at tt with ``--at tone_amp=0`` (``doc/failures.md``). The Gear run with
+       reltol 1e-5 and chgtol 1e-18 was stopped after 3.7 h without an end, so the
+       simulator's share is not measured by it.
