@@ -24,7 +24,20 @@ The span is 0.771 to 1.261 of the code-7 gain, a little short of the 0.78 to 1.2
 
 ### Phase margin
 
-The lightest load of an OTA is its integrator's output in the hold phase, where the OTA sits in unity feedback. The stability bench loads it with the integrator's 1.3 pF compensation capacitor and the 30 fF wire estimate alone. The output node holds the dominant pole (below 0.3 MHz), so the margin is what is left of 90 deg after the phase that the signal current loses on its way to the output at the unity-gain frequency. That current takes two paths. The direct path crosses the fold node foldb, which carries the drains of four 50/2 PMOS sources and the source of a 50/1 cascode (0.8 to 0.9 pF against the cascode's 0.24 mS). The mirror path crosses folda, then the mirror node, which carries the gates of the four 15/2 mirror units (about 0.7 pF), and then the cascode source midb. The two paths carry equal halves of the current, so the output current lags by about the mean of their lags.
+The stability rows open the integrators' own loops, as the filter closes them (`benches/integrator_loops.inc`, included by `benches/stability.sp` and `benches/core_stability.sp`). Each of the six integrators is built from its own cell with the capacitors of `cells/ladder.spice` on its summing node and its output: in the hold phase C_int from out to ci, the ci-to-x gate and C_h from x to the summing node with that node's branches, its vcm switch and the branches that sample the output, and in the transfer phase the connection in which it takes charge. Each loop is opened at the OTA's gate by double injection through a 0 V source between x and the gate in nagaraj86, so the gate keeps its load on x. The bench prints the margin and the unity-gain frequency of all twelve loops and reports the lowest as phase_margin_deg, with worst_loop (ten times the integrator, plus 1 for the hold and 2 for the transfer loop).
+
+Before the hold-phase path was in the loop, the ci-to-x gate (0.42/0.15 n-LVT with 0.42/0.35 p-LVT) was 42 kohm at vcm at ss_cold, and with C_h and the OTA's gate on x it put a pole beside the unity-gain frequency: integrator 4's hold loop had 49.7 deg at ss_cold. The gate is now 3/0.15 n-LVT with 2/0.35 p-LVT, 5 kohm or less at ss_cold over vcm +- 0.35 V, and the ci-to-y gate 6.3/0.15 with 6.1/0.35 of the standard threshold (section "Integrator switches").
+
+| Corner | Lowest margin (deg) | Loop | Unity gain (MHz) | Integrator 4 hold (deg) |
+|---|---|---|---|---|
+| tt | 73.84 | integrator 3, transfer | 11.28 | 80.73 |
+| ss_cold | 64.77 | integrator 3, transfer | 9.16 | 77.90 |
+| ff_hot | 74.30 | integrator 3, transfer | 12.37 | 81.39 |
+| ff_hot at -40 C | 72.16 | integrator 3, transfer | 14.96 | 79.04 |
+
+These are from `signoff sim signoff/empal.toml stability --corner tt,ss_cold,ff_hot` at commit e50a79f with the drawn cells extracted, and `signoff/empal_core.toml` gives the same figures.
+
+The rest of this section explains the OTA's own poles, from the earlier unity-feedback bench, which loaded the output with the compensation capacitor and the wire estimate alone.
 
 We split the extracted OTA's output, mirror, fold and midb nets with zero-volt sources in a development copy of the stability deck (not kept) and read the phase of each stage's current ratio at the unity-gain frequency. With the first 1 pF capacitor, at commit f6589c3:
 
@@ -44,14 +57,7 @@ The mirror node is the lowest non-dominant pole and costs the most phase, and th
 
 The mirror units are large for offset, so the mend is in the load. The compensation capacitor went from 1 pF to 1.3 pF, which lowers the unity-gain frequency by about 20 % at every corner and leaves the poles where they were. At ff, -40 C the output current then lags by 25.5 deg at 21.3 MHz, and the mirror node takes 20.6 deg of the mirror path's 39.4 deg. The project rows ota_phase_margin_cold and core_phase_margin_cold hold 62 deg there.
 
-| Corner | Phase margin, stability (deg) | Unity gain (MHz) | Phase margin, core_stability (deg) |
-|---|---|---|---|
-| tt | 69.29 | 16.32 | 69.33 |
-| ss_cold | 69.60 | 13.54 | 69.33 |
-| ff_hot | 68.92 | 19.81 | 69.00 |
-| ff_hot at -40 C | 65.67 | 21.56 | 65.78 |
-
-These are from `signoff sim signoff/empal.toml stability --corner C` and `signoff sim signoff/empal_core.toml stability --corner C`, whose ff_hot runs also give the project rows at -40 C, at commit 29a7306 with the drawn cells extracted (1.3 pF capacitor and the tail and bias resized for matching, below). With the 1.3 pF capacitor and the first tail and bias, the same runs at 7498558 gave 69.71, 69.58, 69.08 and 65.28 deg (stability). With the first 1 pF capacitor the same runs at f6589c3 gave 64.73, 64.51 and 64.06 deg (stability) and 64.81, 64.23 and 64.20 deg (core_stability) at tt, ss_cold and ff_hot.
+In that unity-feedback bench, with the 1.3 pF capacitor, the OTA had 69.29, 69.60, 68.92 and 65.67 deg at tt, ss_cold, ff_hot and ff_hot at -40 C (commit 29a7306).
 
 ### Gain matching
 
@@ -135,7 +141,7 @@ The constant-gm bias is a beta multiplier with K = 5, an nfet_01v8_lvt core matc
 
 ## Integrator switches
 
-The switches on ci, x and y are small so that the charge they leave on C_int stays low (see failures.md). With zero input the six integrators keep -0.23 to 0.07 fC a cycle on their summing nodes at tt. Through the product ladder's charge equations, where only integrator 6 reaches vout at DC, this gives an output offset of 0.04 mV at tt, -0.28 mV at ss_cold and 0.55 mV at ff_hot (CI run of 2026-12-23 on a clean clone of 8c47561).
+The ci-to-x gate (3/0.15 n-LVT with 2/0.35 p-LVT) sets the hold-phase loop's resistance, and the ci-to-y gate (6.3/0.15 with 6.1/0.35 of the standard threshold) is sized so that its charge on C_int cancels that of ci-to-x. The y-to-vcm and reset gates stay at minimum size. The ci-to-y gate is of the standard threshold because the leakage of a gate that wide in LVT, off in the hold phase, slowed integrator 3's hold settling at ff_hot (failures.md). With zero input the switch_charge bench gives an output offset of -0.09 mV at tt, -1.79 mV at ss_cold and +1.56 mV at ff_hot through the product ladder's charge equations (`signoff sim signoff/empal.toml switch_charge --corner tt,ss_cold,ff_hot`, commit e50a79f).
 
 ## Output timing
 
