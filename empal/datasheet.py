@@ -555,13 +555,19 @@ def write(run_folders, doc, extra, pending="signoff/pending"):
         plot(main_run, doc / f"datasheet_{name}.png")
     largest, load_table = output_load(extra["output_load"])
     if largest is None:
-        raise DatasheetError("integrator 5 misses 4 us of settling with the smallest vout load of make output_load")
+        load_limit = "none of the stepped loads keeps integrator 5 within 4 us of settling at every corner (signoff/pending)"
+        load_text = ("The settling bench of integrator 5 misses 4 us at one corner even with the smallest load stepped, "
+                     "so no load is given (signoff/pending):")
+    else:
+        load_limit = f"up to {1e12 * largest:g} pF with integrator 5 settling in 4 us (below)"
+        load_text = (f"Integrator 5 settles to 0.01 % within 4 us at every corner with up to {1e12 * largest:g} pF "
+                     "on vout:")
     text = TEMPLATE.format(
         run=run_name(main_run), core_run=run_name(core_run), results=results_table(run_folders),
         calibration=calibration_table(main_run), model=model_table(main_run), goal=goal_text(main_run),
         open_items=open_items(pending), output_window=output_window_text(main_run),
         supply=supply_tables(main_run), input=input_text(), output_resistive=output_resistive_text(main_run),
-        largest_load=f"{1e12 * largest:g}", output_load=load_table, supply_rejection=supply_rejection_text(extra["psrr"]),
+        load_limit=load_limit, load_text=load_text, output_load=load_table, supply_rejection=supply_rejection_text(extra["psrr"]),
         clip_v=f"{CLIP_V:g}", clipping=clipping_table(extra["overload"]), views=views_table(), area=area_text(core_run))
     (doc / "datasheet.md").write_text(text)
 
@@ -618,7 +624,7 @@ The names are those of the top-level subcircuit `empal` (cells/empal.spice).
 | temperature | -40 to 85 C |
 | clock | 100 kHz, high and low times of 4.5 to 5.5 us |
 | input swing | 1 Vpp for 0.5 Vpp output (the passband gain is -6 dB) |
-| output load | 5 pF in every run; up to {largest_load} pF with integrator 5 settling in 4 us (below) |
+| output load | 5 pF in every run; {load_limit} |
 | source impedances in every run | vin 1 kohm, vcm and vref 100 ohm, clk 50 ohm with 5 ns edges |
 
 The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low).
@@ -653,7 +659,7 @@ From the filter bench of the same run, at each corner. A pin's current is the cu
 
 vout is the output of integrator 5, whose gain is set by its trim load of about 0.7 Mohm to vcm, so a resistive load on vout changes the calibrated gain. {output_resistive}
 
-A capacitive load on vout slows integrator 5. `make output_load` steps it in the integrator's transfer-phase and hold-phase connections, and integrator 5 settles to 0.01 % within 4 us at every corner with up to {largest_load} pF on vout:
+A capacitive load on vout slows integrator 5. `make output_load` steps it in the integrator's transfer-phase and hold-phase connections. {load_text}
 
 {output_load}
 
