@@ -148,7 +148,7 @@ def figures(values, charge_values, ladder):
     # The charge deck's OTA 6 is a draw of its own at the same code, and takes the gain
     # of OTA 6 in the first deck. Its offset is taken out, so OTA 6 counts once.
     charge, deck_offset = switch_charge(ladder, charge_step(charge_values),
-                                           charge_values["hold_offset_mv"] * 1e-3, gains[-1])
+                                        charge_values["hold_offset_mv"] * 1e-3, gains[-1])
     total, offset_share, charge_share = output_offset(ladder, offsets, gains, charge)
     result = {"output_mv": 1e3 * total, "offset_share_mv": 1e3 * offset_share,
               "charge_share_mv": 1e3 * charge_share, "switch_charge_fc": charge,

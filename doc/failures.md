@@ -148,3 +148,24 @@ The model took every capacitor at its netlist value at every corner, so ratios m
 ## OTA noise folded over the open-loop bandwidth
 
 The model weighted the OTA's input noise by one pole at the open-loop unity-gain frequency of the block deck, with a feedback factor of 1 for every OTA and phase, up to 1 GHz. The density rises past the OTA's second pole, so 46 % of that variance came from 50 MHz to 1 GHz and the figure depended on where the integral stopped (design review, finding 31). The model now weights the density by each integrator's closed loop in each phase, with the simulated A(f) formed again for that phase's load and the feedback factor taken from the network. The dynamic range went from 52.2, 54.1 and 50.6 dB to 58.3, 60.2 and 56.5 dB at tt, ss_cold and ff_hot (sim model at each corner, commit d8ce11f). A development copy of the deck read the OTA's input capacitance through the 1T break capacitor, whose drive current the solution does not resolve (it read 8e-44 F), so the deck switches that capacitor to 1 nF for the reading.
+
+## Switch charge of the offset bench taken from an earlier run
+
+The offset bench added the switch charge of integrator 6 as one constant for each corner, copied from a switch_charge run (0.022 fC a cycle at tt, where that bench now gives 0.011 fC), and that constant was the whole mean of output_offset. The test compared the output with the same constant, so it could not fail, and the mismatch of the switches' own charge was not in the spread (design review, finding 29). The constant had been kept because the switch_charge transient took about 18 minutes.
+
+The bench now runs a second deck in every sample, `benches/offset_charge.sp`, which simulates the charge at node 6 at the chosen code and the corner (doc/offset.md). The test feeds a known output step and checks the output offset against q / c65. Three things came up while the deck was built, all from development copies at commit 2e01ebb:
+
+- Integrator 6 alone gave -0.087 fC a cycle at tt, against 0.013 fC beside the other five integrators, so the deck holds the whole ladder with its inputs on vcm.
+- At reltol 1e-4 sample 4 at tt stepped by -47.8 uV in its one cycle, 0.87 fC, and gave 1.73 mV of output offset (sim offset tt --samples 6 with that setting), while at 1e-5 each of three cycles of the same sample stepped by 1.4 uV. The deck keeps 1e-5 and reads two cycles, which must agree within 1 uV.
+- Read from 2.4 us after the reset's release, the first cycle stepped 1.7 uV off the second in samples 1 and 2 at tt, so the reads start a whole cycle after the release.
+
+## Unsettled mean of vout
+
+The filter's last-period mean of vout, less the ideal ladder's, stood 1.2 to 1.7 mV below the switch-charge estimate at every corner (note "Settled mean of vout against the switch-charge estimate" above, design review finding 33). Two reruns of the whole filter at tt tested whether that belongs to the simulator or to the signal.
+
+- With the tone's amplitude at 0 (`signoff sim signoff/empal.toml filter --corner tt --at tone_amp=0 -j 1`, commit 2e01ebb, 16.3 min), the mean of vout at the end of each phase 2 over the last period is -1.405 mV, against -1.40 mV with the tone (commit 7d4215a). The search chose code 6. filter_post fits the tone and fails on this run, so a script in build/ read filter.dat. Injection that follows the signal is therefore not the cause.
+- With Gear integration, reltol 1e-5, chgtol 1e-18 and xtrtol 7 (a copy of the deck in build/, run through a copy of the configuration with `signoff sim COPY filter_gear --corner tt`, commit 2e01ebb), the run was ended by signoff's time limit after 3 h 41 min on one thread without finishing. It was not repeated.
+
+The mean is not settled. With no tone, vout still swings by 3.5 mV peak to peak over the last period, and the mean of the period before is +0.68 mV. The ladder's model, driven from the reset's release (cal_done at 210 us) by constant charges a cycle of -4.97, 0.007, -5.00, -0.25, -4.96 and 0.013 fC at nodes 1 to 6 (a development copy of the switch_charge bench at tt, commit 2e01ebb) at A = 100, follows the run. It gives 1.39, 5.73 and 6.91 mV at 10, 60 and 110 us after the release, against 1.56, 5.74 and 7.02 mV, and -2.17 mV over the last period, against -1.41 mV. The charges at the Ki-89 nodes 1, 3 and 5 alone give -2.10 mV there, although their weight at DC is below 0.001 mV. The ladder's slowest pole has a radius of 0.9951 at A = 100, a time constant of 204 cycles, so 2.05 ms after the release the response to the start of the switch charge has fallen only to about a third, and the model takes about 1,500 cycles (15 ms) to settle within 0.01 mV of its final 0.025 mV.
+
+The common residual belongs to the ladder's unsettled response to the switch charge at its odd nodes, not to the signal. The model reproduces its shape and most of its size from charges measured apart from the filter run, so we do not take it for the simulator's, although the Gear run that would confirm this did not finish. The filter's 2 ms run cannot check the switch-charge estimate, and output_offset rests on the offset bench (doc/offset.md).

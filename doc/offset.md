@@ -53,7 +53,7 @@ The charge deck was run at commit 105126f with `signoff sim signoff/empal.toml o
 | output_offset, mean +- 3 sigma (mV) | -0.169 to 0.065 | -0.380 to -0.268 | 0.179 to 0.494 |
 | Nominal output_mv (mV) | 0.004 | -0.282 | 0.440 |
 
-The sigma of the switch charge over the four samples at tt is 0.031 fC, twice the 0.016 fC that the review estimated from the switch sizes, and its share of output_mv (sigma 0.062 mV) is larger than that of OTA 6 (0.026 mV). The nominal charge at ss_cold agrees with the -0.139 fC of the switch_charge bench (sim switch_charge ss_cold, commit 7d4215a). At tt and ff_hot the deck gives less than that bench (0.011 and 0.248 fC, design review finding 29), which lumps each integrator's branches into one capacitor and leaves o6 without its c56 load. The figures lie well inside the +- 15 mV of output_offset at every corner. A sample takes 4.9, 5.1 and 5.5 min at tt, ss_cold and ff_hot on one thread with the machine shared, nearly all of it in the charge deck. The row's 30 samples at tt were not run here.
+Four more samples of another draw at tt (the same command with `--seed 2`) gave -0.068, 0.052, -0.084 and 0.051 fC and output_mv of -0.158, 0.115, -0.193 and 0.128 mV. Over the eight samples the switch charge has a sigma of 0.053 fC, three times the 0.016 fC that the design review estimated from the switch sizes, and output_mv has a mean of -0.039 mV and a sigma of 0.116 mV (mean +- 3 sigma -0.39 to 0.31 mV), so the switches' mismatch now sets the spread, ahead of OTA 6 (0.025 mV). The nominal charge at ss_cold agrees with the -0.139 fC of the switch_charge bench (sim switch_charge ss_cold, commit 7d4215a). At tt and ff_hot the deck gives less than that bench (0.011 and 0.248 fC, design review finding 29), which lumps each integrator's branches into one capacitor and leaves o6 without its c56 load. The figures lie well inside the +- 15 mV of output_offset at every corner. A sample takes 4.9, 5.1 and 5.5 min at tt, ss_cold and ff_hot on one thread with the machine shared, nearly all of it in the charge deck. The row's 30 samples at tt were not run here.
 
 ## Whole filter
 
