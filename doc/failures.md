@@ -152,3 +152,24 @@ The model weighted the OTA's input noise by one pole at the open-loop unity-gain
 ## Leakage of a wide ci-to-y gate in the hold phase
 
 The ci-to-y gate was widened to 6.3/0.15 n-LVT with 6.1/0.35 p-LVT, so that its charge on C_int cancels that of the wider ci-to-x gate. In the hold phase it is off between ci and y, and y sits on vcm through the y-to-vcm gate. At ff_hot the subthreshold leakage of the two wide LVT devices put a doublet at a time constant of 439 ns, with a weight of 1.05e-4, into integrator 3's hold-phase response, and integrator_settling read 4.05 us against 4 us (`signoff sim signoff/empal.toml settling --corner ff_hot` at commit 0e8e96e). Both devices of that gate are now of the standard threshold (nfet_01v8 and pfet_01v8, same sizes). The doublet is gone, the hold phase settles with its own 178 ns pole, and the row reads 2.01, 2.50 and 1.64 us at tt, ss_cold and ff_hot. The phase margin and the switch charge of the same gate were rerun: 64.8 deg at ss_cold at worst, and a switch-charge offset of -0.09, -1.79 and +1.56 mV (`signoff sim signoff/empal.toml BENCH --corner tt,ss_cold,ff_hot` for settling, switch_charge and stability, commit e50a79f). A standard-threshold device on either side alone also removed the doublet in a development copy of the ff_hot deck.
+
+## Switch charge of the offset bench taken from an earlier run
+
+The offset bench added the switch charge of integrator 6 as one constant for each corner, copied from a switch_charge run (0.022 fC a cycle at tt, where that bench now gives 0.011 fC), and that constant was the whole mean of output_offset. The test compared the output with the same constant, so it could not fail, and the mismatch of the switches' own charge was not in the spread (design review, finding 29). The constant had been kept because the switch_charge transient took about 18 minutes.
+
+The bench now runs a second deck in every sample, `benches/offset_charge.sp`, which simulates the charge at node 6 at the chosen code and the corner (doc/offset.md). The test feeds a known output step and checks the output offset against q / c65. Three things came up while the deck was built, all from development copies at commit 2e01ebb:
+
+- Integrator 6 alone gave -0.087 fC a cycle at tt, against 0.013 fC beside the other five integrators, so the deck holds the whole ladder with its inputs on vcm.
+- At reltol 1e-4 sample 4 at tt stepped by -47.8 uV in its one cycle, 0.87 fC, and gave 1.73 mV of output offset (sim offset tt --samples 6 with that setting), while at 1e-5 each of three cycles of the same sample stepped by 1.4 uV. The deck keeps 1e-5 and reads two cycles, which must agree within 1 uV.
+- Read from 2.4 us after the reset's release, the first cycle stepped 1.7 uV off the second in samples 1 and 2 at tt, so the reads start a whole cycle after the release.
+
+## Unsettled mean of vout
+
+The filter's last-period mean of vout, less the ideal ladder's, stood 1.2 to 1.7 mV below the switch-charge estimate at every corner (note "Settled mean of vout against the switch-charge estimate" above, design review finding 33). Two reruns of the whole filter at tt tested whether that belongs to the simulator or to the signal.
+
+- With the tone's amplitude at 0 (`signoff sim signoff/empal.toml filter --corner tt --at tone_amp=0 -j 1`, commit 2e01ebb, 16.3 min), the mean of vout at the end of each phase 2 over the last period is -1.405 mV, against -1.40 mV with the tone (commit 7d4215a). The search chose code 6. filter_post fits the tone and fails on this run, so a script in build/ read filter.dat. Injection that follows the signal is therefore not the cause.
+- With Gear integration, reltol 1e-5, chgtol 1e-18 and xtrtol 7 (a copy of the deck in build/, run through a copy of the configuration with `signoff sim COPY filter_gear --corner tt`, commit 2e01ebb), the run was stopped by hand after 3 h 41 min on one thread, unfinished, to free the machine. It was not repeated.
+
+The mean is not settled. With no tone, vout still swings by 3.5 mV peak to peak over the last period, and the mean of the period before is +0.68 mV. The ladder's model, driven from the reset's release (cal_done at 210 us) by constant charges a cycle of -4.97, 0.007, -5.00, -0.25, -4.96 and 0.013 fC at nodes 1 to 6 (a development copy of the switch_charge bench at tt, commit 2e01ebb) at A = 100, follows the run. It gives 1.39, 5.73 and 6.91 mV at 10, 60 and 110 us after the release, against 1.56, 5.74 and 7.02 mV, and -2.17 mV over the last period, against -1.41 mV. The charges at the Ki-89 nodes 1, 3 and 5 alone give -2.10 mV there, although their weight at DC is below 0.001 mV. The ladder's slowest pole has a radius of 0.9951 at A = 100, a time constant of 204 cycles, so 2.05 ms after the release the response to the start of the switch charge has fallen only to about a third, and the model takes about 1,500 cycles (15 ms) to settle within 0.01 mV of its final 0.025 mV.
+
+The common residual belongs to the ladder's unsettled response to the switch charge at its odd nodes, not to the signal. The model reproduces its shape and most of its size from charges measured apart from the filter run, so we do not take it for the simulator's, although the Gear run that would confirm this did not finish. The filter's 2 ms run cannot check the switch-charge estimate, and output_offset rests on the offset bench (doc/offset.md).
