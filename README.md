@@ -48,8 +48,8 @@ The figures are from `signoff run signoff/empal.toml` and `signoff run signoff/e
 | ota_gain: filter OTA at the chosen code | 92 to 108 | 98.6 | 100.7 | 100.4 | extracted core |
 | ota_gain_mismatch: 10 samples at tt | 92 to 108 | 98.0 to 102.0 | | | extracted core |
 | cal_cycles: reset release to cal_done | 40 | 17 | 17 | 17 | extracted core |
-| ota_phase_margin (deg) | 60 or more | 69.3 | 69.6 | 68.9 | extracted core |
-| core_phase_margin, empal_core (deg) | 60 or more | 69.3 | 69.3 | 69.0 | extracted core |
+| ota_phase_margin: lowest of the six integrators' own hold and transfer loops (deg) | 60 or more | 69.3 | 69.6 | 68.9 | extracted core |
+| core_phase_margin, empal_core, the same loops (deg) | 60 or more | 69.3 | 69.3 | 69.0 | extracted core |
 | bias_startup (us) | 20 | 10.2 | 11.2 | 8.6 | extracted core |
 | logic_failures, logic_reset_unknowns | 0 | 0, 0 | | | RTL in Icarus |
 | flow_setup_slack, flow_hold_slack (ns), flow_violations | 0 or more, 0 | 3997.8, 0.103, 0 | | | routed trim_search, slow and fast corners |
@@ -64,7 +64,7 @@ The figures are from `signoff run signoff/empal.toml` and `signoff run signoff/e
 | ota_gain_sigma, project row: sigma over mean of the gain at code 7, 30 samples | 0.012 | 0.0082 | | | extracted core |
 | bias_state_mismatch, project row: branch current after start-up over the DC solution's, 10 samples | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | extracted core |
 
-The model's 1 kHz gain lies 0.006 dB from the transistor filter's at tt (goal model_agreement_db, 0.5 dB). The stretch row dynamic_range is missed by 6 to 9.5 dB, because each OTA samples its white noise over its whole unity-gain bandwidth (`doc/model.md`). Four planted faults, each a patch applied to a copy by `signoff run`, are caught in the same run: a halved damping capacitor (row ripple), an inverted decision sense in trim_search (row logic_failures), the bias start-up injector's gate tied to the wrong node (row bias_startup), and a ci-to-vcm short in the drawn ng_switches (LVS of empal_core).
+The model's 1 kHz gain lies 0.006 dB from the transistor filter's at tt (goal model_agreement_db, 0.5 dB). The stretch row dynamic_range is missed at tt and ff_hot, because the OTAs' wideband noise, sampled through each integrator's closed loop in both phases, sets about 85 % of the in-band output variance (`doc/model.md`). Four planted faults, each a patch applied to a copy by `signoff run`, are caught in the same run: a halved damping capacitor (row ripple), an inverted decision sense in trim_search (row logic_failures), the bias start-up injector's gate tied to the wrong node (row bias_startup), and a ci-to-vcm short in the drawn ng_switches (LVS of empal_core).
 
 Rows that are not met, and the project's own open items, are listed in `signoff/pending`, which CI prints. Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 

@@ -168,7 +168,7 @@ The bench now runs a second deck in every sample, `benches/offset_charge.sp`, wh
 The filter's last-period mean of vout, less the ideal ladder's, stood 1.2 to 1.7 mV below the switch-charge estimate at every corner (note "Settled mean of vout against the switch-charge estimate" above, design review finding 33). Two reruns of the whole filter at tt tested whether that belongs to the simulator or to the signal.
 
 - With the tone's amplitude at 0 (`signoff sim signoff/empal.toml filter --corner tt --at tone_amp=0 -j 1`, commit 2e01ebb, 16.3 min), the mean of vout at the end of each phase 2 over the last period is -1.405 mV, against -1.40 mV with the tone (commit 7d4215a). The search chose code 6. filter_post fits the tone and fails on this run, so a script in build/ read filter.dat. Injection that follows the signal is therefore not the cause.
-- With Gear integration, reltol 1e-5, chgtol 1e-18 and xtrtol 7 (a copy of the deck in build/, run through a copy of the configuration with `signoff sim COPY filter_gear --corner tt`, commit 2e01ebb), the run was stopped by hand after 3 h 41 min on one thread, unfinished, to free the machine. It was not repeated.
+- With Gear integration, reltol 1e-5, chgtol 1e-18 and xtrtol 7 (a copy of the deck in build/, run through a copy of the configuration with `signoff sim COPY filter_gear --corner tt`, commit 2e01ebb), the run was stopped unfinished after 3 h 41 min on one thread. It was not repeated.
 
 The mean is not settled. With no tone, vout still swings by 3.5 mV peak to peak over the last period, and the mean of the period before is +0.68 mV. The ladder's model, driven from the reset's release (cal_done at 210 us) by constant charges a cycle of -4.97, 0.007, -5.00, -0.25, -4.96 and 0.013 fC at nodes 1 to 6 (a development copy of the switch_charge bench at tt, commit 2e01ebb) at A = 100, follows the run. It gives 1.39, 5.73 and 6.91 mV at 10, 60 and 110 us after the release, against 1.56, 5.74 and 7.02 mV, and -2.17 mV over the last period, against -1.41 mV. The charges at the Ki-89 nodes 1, 3 and 5 alone give -2.10 mV there, although their weight at DC is below 0.001 mV. The ladder's slowest pole has a radius of 0.9951 at A = 100, a time constant of 204 cycles, so 2.05 ms after the release the response to the start of the switch charge has fallen only to about a third, and the model takes about 1,500 cycles (15 ms) to settle within 0.01 mV of its final 0.025 mV.
 
