@@ -16,15 +16,18 @@ Two cases failed in the first runs, and both are mended. Integrator 3 missed its
 
 ## OTA and trim_load
 
-`signoff sim CONFIG stability SUFFIX`, lightest load in unity feedback (row ota_phase_margin, 60 deg or more, and the project rows ota_phase_margin_cold and core_phase_margin_cold, 62 deg or more at ff_hot, -40 C), for signoff/empal.toml and for signoff/empal_core.toml (the drawn core with the switches of the hold phase). `make crossings` writes both crossing configurations.
+`signoff sim CONFIG stability SUFFIX`, the six integrators' own hold and transfer loops opened at the OTA gate (row ota_phase_margin, 60 deg or more; the project asks 62 deg or more at every crossing, as the project rows ota_phase_margin_cold and core_phase_margin_cold do at ff_hot, -40 C). `make crossings` writes both crossing configurations. These runs are of signoff/empal.toml with the drawn cells extracted, at commit e50a79f (ci-to-x 3/0.15 with 2/0.35, ci-to-y of the standard threshold). The fast, low-passive crossing was not rerun with the rebuilt bench, and the empal_core crossings were not rerun.
 
-| Crossing | Phase margin, empal | Unity gain | Phase margin, empal_core | Result |
+| Crossing | Lowest margin | Loop | Unity gain | Result |
 |---|---|---|---|---|
-| slow, hot | 72.1 deg | 12.6 MHz | 72.0 deg | pass |
-| fast, cold | 65.7 deg | 21.6 MHz | 65.8 deg | pass |
-| fast, hot, 1.7 V | 70.2 deg | 19.3 MHz | 70.2 deg | pass |
-| ss, low passives | 68.5 deg | 21.8 MHz | 68.0 deg | pass |
-| ff, high passives | 69.7 deg | 12.4 MHz | 69.8 deg | pass |
+| slow, hot | 87.2 deg | integrator 6, hold | 6.3 MHz | pass |
+| fast, cold | 72.2 deg | integrator 3, transfer | 15.0 MHz | pass |
+| fast, hot, 1.7 V | 72.0 deg | integrator 3, transfer | 12.0 MHz | pass |
+| ss, low passives, -40 C, 1.7 V | 61.2 deg | integrator 3, transfer | 14.4 MHz | 60 deg met, 62 deg missed |
+
+At the slow, hot crossing the untrimmed code 1000 leaves a loop gain of only 8 to 26 dB at 1 kHz, and every loop crosses unity with more than 87 deg. With slow transistors and low passives the constant-gm bias gives the highest gm against the lowest capacitors, and integrator 3's transfer loop keeps 61.2 deg, which meets the locked 60 deg and misses the project's 62 deg by 0.8 deg. It stands in signoff/pending. The same loop had 64.8 deg at ss_cold.
+
+The earlier unity-feedback bench, with the OTA's output loaded by its compensation plate alone, gave 72.1, 65.7, 70.2, 68.5 and 69.7 deg at these crossings and at ff with high passives (commit 9b03f8a), while integrator 4's hold loop through the 0.42/0.15 ci-to-x gate had 44.8 deg with slow transistors and low passives.
 
 With the 1 pF capacitor and the first tail the schematic gave 60.2 deg at the fast, cold crossing, and the extracted cells 59.56 deg (empal) and 59.74 deg (empal_core), which the 1.3 pF capacitor mended (failures.md, "Phase margin with fast transistors at -40 C").
 
