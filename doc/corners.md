@@ -16,7 +16,7 @@ Two cases failed in the first runs, and both are mended. Integrator 3 missed its
 
 ## OTA and trim_load
 
-`signoff sim CONFIG stability SUFFIX`, the six integrators' own hold and transfer loops opened at the OTA gate (row ota_phase_margin, 60 deg or more; the project asks 62 deg or more at every crossing, as the project rows ota_phase_margin_cold and core_phase_margin_cold do at ff_hot, -40 C). `make crossings` writes both crossing configurations. These runs are of signoff/empal.toml with the drawn cells extracted, at commit e50a79f (ci-to-x 3/0.15 with 2/0.35, ci-to-y of the standard threshold). The fast, low-passive crossing was not rerun with the rebuilt bench, and the empal_core crossings were not rerun.
+`signoff sim CONFIG stability SUFFIX`, the six integrators' own hold and transfer loops opened at the OTA gate (row ota_phase_margin, 60 deg or more; the project asks 62 deg or more at every crossing, as the project rows ota_phase_margin_cold and core_phase_margin_cold do at ff_hot, -40 C). `make crossings` writes both crossing configurations. These runs are of signoff/empal.toml with the drawn cells extracted, at commit e50a79f (ci-to-x 3/0.15 with 2/0.35, ci-to-y of the standard threshold). The crossing of ff with high passives was not rerun with the rebuilt bench, and the empal_core crossings were not rerun.
 
 | Crossing | Lowest margin | Loop | Unity gain | Result |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ These are from commit a911554, with the injector from vbp to vss and the 4/1 sen
 
 ## Integrator 3 settling
 
-`signoff sim CONFIG settling SUFFIX` (row integrator_settling, 4 us or less), with the product ladder's capacitors (ci3 = C_h = 56.4 Cu) and the ki89 reset gate:
+`signoff sim CONFIG settling SUFFIX` (row integrator_settling, 4 us or less), with the product ladder's capacitors (ci3 = C_h = 56.4 Cu) and the ki89 reset gate. The table is from the switches before the ci-to-x and ci-to-y gates were resized (commit 9b03f8a) and was not rerun at the crossings since. At the three corners the resized switches give 2.01, 2.50 and 1.64 us (commit e50a79f, failures.md, "Leakage of a wide ci-to-y gate in the hold phase").
 
 | Crossing | Transfer tau | Hold tau | settle_us | Result |
 |---|---|---|---|---|
