@@ -173,3 +173,7 @@ The filter's last-period mean of vout, less the ideal ladder's, stood 1.2 to 1.7
 The mean is not settled. With no tone, vout still swings by 3.5 mV peak to peak over the last period, and the mean of the period before is +0.68 mV. The ladder's model, driven from the reset's release (cal_done at 210 us) by constant charges a cycle of -4.97, 0.007, -5.00, -0.25, -4.96 and 0.013 fC at nodes 1 to 6 (a development copy of the switch_charge bench at tt, commit 2e01ebb) at A = 100, follows the run. It gives 1.39, 5.73 and 6.91 mV at 10, 60 and 110 us after the release, against 1.56, 5.74 and 7.02 mV, and -2.17 mV over the last period, against -1.41 mV. The charges at the Ki-89 nodes 1, 3 and 5 alone give -2.10 mV there, although their weight at DC is below 0.001 mV. The ladder's slowest pole has a radius of 0.9951 at A = 100, a time constant of 204 cycles, so 2.05 ms after the release the response to the start of the switch charge has fallen only to about a third, and the model takes about 1,500 cycles (15 ms) to settle within 0.01 mV of its final 0.025 mV.
 
 The common residual belongs to the ladder's unsettled response to the switch charge at its odd nodes, not to the signal. The model reproduces its shape and most of its size from charges measured apart from the filter run, so we do not take it for the simulator's, although the Gear run that would confirm this did not finish. The filter's 2 ms run cannot check the switch-charge estimate, and output_offset rests on the offset bench (doc/offset.md).
+
+## Phase margin of the hold loop through the ci-to-x switch
+
+The stability rows closed the OTA with a wire or tied ci to out, so C_int, C_h and the ci-to-x switch were out of the loop. In the hold phase the loop runs from out through C_int, ci and the ci-to-x gate to x, which carries C_h and the OTA's gate. The first ci-to-x gate (0.42/0.15 n-LVT with 0.42/0.35 p-LVT) was 42 kohm at vcm at ss_cold, and with the capacitance on x it put a pole beside the unity-gain frequency: integrator 4's hold loop, opened at the OTA gate with the extracted cells, had 49.7 deg at ss_cold and 44.8 deg at ss with low passives, -40 C and 1.7 V (design review, finding 28). The gate is now 3/0.15 n-LVT with 2/0.35 p-LVT, and the ci-to-y gate was widened to keep the charge balance (note "Leakage of a wide ci-to-y gate in the hold phase"). The stability benches now open all twelve loops of the six integrators. Integrator 4's hold loop has 77.9 deg at ss_cold, and the lowest loop is integrator 3's transfer loop, 64.8 deg at ss_cold and 61.2 deg at ss with low passives, -40 C and 1.7 V (doc/corners.md, commit e50a79f).

@@ -47,6 +47,8 @@ From the bottom: the four bit inverters, the NMOS and PMOS halves of the segment
 
 ng_switches is one column per transmission gate, NMOS below and PMOS above in one n-well. The two sides of each gate rise on metal2 and meet their nets on metal3 tracks between the rows. The phase-1 gates share a metal3 bar, and the other gates end in their own pins.
 
+Every device is one finger in its own ring, because the generator contacts the gates of short multi-finger devices on alternate sides. The columns hold the ci-to-x gate (nfet_01v8_lvt 3/0.15, pfet_01v8_lvt 2/0.35), the ci-to-y gate (nfet_01v8 6.3/0.15 and pfet_01v8 6.1/0.35, standard threshold) and the minimum y-to-vcm and reset gates. The script takes the height of each row, the rows' spacing, the jog and track heights and the gate buses from the widest device of the row, and the threshold flavour from the column list. The wider gates of the hold and transfer paths (failures.md, "Phase margin of the hold loop through the ci-to-x switch") raised the cell from 11.3 x 11.0 um to 11.3 x 21.4 um.
+
 ## Results
 
 The results below are from `signoff run signoff/empal_core.toml` in the CI run of commit 44f90d6 on a clean clone, which ended in SIGNOFF PASS, with the OTA and bias resized for matching (doc/blocks.md) and the bias start-up of failures.md ("Bias held in a second state by its start-up device"). DRC is the kit's KLayout deck and Magic's full rules, LVS is Magic's extraction matched by netgen (the device counts leave out the shorted dummies), and the wiring capacitance is Magic's.
@@ -56,11 +58,11 @@ The results below are from `signoff run signoff/empal_core.toml` in the CI run o
 | ota | no violation | 33 devices, 10 ports match | 53.7 x 69.8 | 3750.9 | 519.3 |
 | bias | no violation | 57 devices, 6 ports match | 85.2 x 132.4 | 11281.3 | 1225.7 |
 | trim_load | no violation | 54 devices, 8 ports match | 34.4 x 62.5 | 2151.3 | 172.8 |
-| ng_switches | no violation | 8 devices, 13 ports match | 11.3 x 11.0 | 124.4 | 21.0 |
+| ng_switches | no violation | 8 devices, 13 ports match | 11.3 x 21.4 | 242.0 | 38.3 |
 
-Antenna and density rules are not run, and wire resistance is not extracted (parasitics "c").
+The ng_switches row is from `signoff run signoff/empal_core.toml --only drc,lvs,pex` (run by `make layout`) at commit e50a79f, with the resized gates. Antenna and density rules are not run, and wire resistance is not extracted (parasitics "c").
 
-The row core_phase_margin holds the extracted OTA with its extracted bias and trim_load in unity feedback at its lightest load (the 1.3 pF MIM compensation capacitor and the 30 fF wire estimate, which stay in the deck). The deck `benches/core_stability.sp` also puts an extracted ng_switches in its hold-phase connection, with the output returning to x through the ci to x gate inside the measured loop, so every drawn cell is simulated. The project row core_phase_margin_cold holds the same deck to 62 deg with fast transistors at -40 C.
+The row core_phase_margin runs the six integrators' own hold and transfer loops (`benches/integrator_loops.inc`) with the extracted OTA, bias, trim_load and ng_switches, so every drawn cell is inside the measured loops. The project row core_phase_margin_cold holds the same deck to 62 deg with fast transistors at -40 C.
 
 The limit of core_phase_margin is 60 deg, and that of core_phase_margin_cold 62 deg at ff_hot, -40 C. Its figures at the three corners and at ff_hot, -40 C are in the phase margin table of doc/blocks.md, beside those of the stability bench (commit 29a7306, with the cells of 9b03f8a): 69.0 deg at worst over the corners and 65.8 deg at ff_hot, -40 C. On the schematic the same deck gives 69.6 deg at tt (`signoff sim signoff/empal_core.toml stability --corner tt --schematic`). With the first 1 pF capacitor and the first tail the deck gave 64.8, 64.2 and 64.2 deg at the three corners and 59.74 deg at ff_hot, -40 C (failures.md, "Phase margin with fast transistors at -40 C").
 
