@@ -181,6 +181,22 @@ The filter recovers at every corner. The first period after the burst is already
 
 No integrator output leaves vcm +- 0.35 V (the largest is integrator 1 at 308 mV at ss_cold), so the burst does not clip and these runs do not test recovery from clipping. A larger burst can be run with `make overload AMPLITUDE=...`. The supply current after the burst stays within 0.03 uA of its value before it, the trim codes are those of the cal bench at each corner, and cal_done stays asserted. The mean of vout over the last period is within 0.6 mV of the ideal ladder's, so the burst leaves no offset of its own.
 
+### Clipping
+
+A burst of 0.8 V amplitude at 4 kHz (`make overload CORNER=C AMPLITUDE=0.8 FREQ=4000`, two periods of burst and then the 0.1 V tone at 4 kHz) drives integrators 1 and 4 beyond vcm +- 0.5 V. These runs are of the switches before the ci-to-x and ci-to-y resize (tt at commit b3f20c8, ss_cold at e231468, the circuit of 2e01ebb), with the drawn cells extracted.
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| peak_o1_mv, integrator 1 (mV) | 567.0 | 571.2 |
+| peak_o4_mv, integrator 4 (mV) | 539.9 | 559.3 |
+| peak_o5_mv, vout (mV) | 349.9 | 349.2 |
+| outside_o1_us, outside_o4_us: time beyond vcm +- 0.5 V (us) | 238.7, 189.3 | 233.4, 188.8 |
+| error_db_period_1: first tone period after the burst (dB) | +0.025 | +0.031 |
+| error_db: last tone period (dB) | +0.049 | +0.146 |
+| recovery_1db_us (us) | 250 | 250 |
+
+At both corners the first tone period after the burst is within 0.04 dB of the ideal ladder. At ss_cold the last period stands at +0.146 dB, so the run never counts as recovered to 0.1 dB (recovered_0p1db = 0), while at tt it recovers to 0.1 dB in 520 us. The same runs on the resized switches were started at commit dade658 and had not ended when this table was written.
+
 ## Start-up with a slow supply
 
 rst_n must stay low until vdd is inside 1.7 to 1.9 V with the clock running. trim_search counts its nine-cycle wait from the release, so the wait covers the bias after a release at the end of the supply ramp, but not a reset that rises with the supply. A later low pulse on rst_n holds the filter in reset and restarts the search from its first bit, so it recalibrates the part (cal_restart, doc/blocks.md). The datasheet gives the rule with rst_n in its pin table.
