@@ -359,8 +359,8 @@ the final sign-off are in the README.
        output_load`` and ``make overload ... FREQ=`` make the runs it reads; ``make help``
        lists the targets and ``make layout`` runs DRC, LVS and extraction through signoff.
      - ``tests/test_datasheet.py``; the clipping runs of ``doc/corners.md`` (before the switch resize); the vout
-       load steps of ``signoff/pending``; the supply rejection run of the final design had
-       not ended, and ``doc/datasheet.md`` is not yet written from these sections
+       load steps of ``signoff/pending``; the supply rejection run of the final design reached
+       its 60 min limit on a loaded machine, and ``doc/datasheet.md`` is not yet written from these sections
    * - 33
      - The settled mean of vout differed from the switch-charge estimate by a common
        -1.4 mV at every corner, not traced.

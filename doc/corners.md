@@ -195,7 +195,7 @@ A burst of 0.8 V amplitude at 4 kHz (`make overload CORNER=C AMPLITUDE=0.8 FREQ=
 | error_db: last tone period (dB) | +0.049 | +0.146 |
 | recovery_1db_us (us) | 250 | 250 |
 
-At both corners the first tone period after the burst is within 0.04 dB of the ideal ladder. At ss_cold the last period stands at +0.146 dB, so the run never counts as recovered to 0.1 dB (recovered_0p1db = 0), while at tt it recovers to 0.1 dB in 520 us. The same runs on the resized switches were started at commit dade658 and had not ended when this table was written.
+At both corners the first tone period after the burst is within 0.04 dB of the ideal ladder. At ss_cold the last period stands at +0.146 dB, so the run never counts as recovered to 0.1 dB (recovered_0p1db = 0), while at tt it recovers to 0.1 dB in 520 us. The same runs on the resized switches, started at commit dade658 on a machine running the whole CI beside them, reached the 60 min limit of their configuration without ending.
 
 ## Start-up with a slow supply
 
