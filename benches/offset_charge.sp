@@ -102,9 +102,12 @@ xc65 y6 l65 sky130_fd_pr__cap_mim_m3_1 w={side(c65)} l={side(c65)}
 xs65 vcm l65 p2d p2db vdd 0 tgate
 xr65 vcm l65 p1d p1db vdd 0 tgate
 
-* The switch_charge bench's reltol. At 1e-4 one mismatch sample at tt gained 0.9 fC
-* in its only cycle, which three cycles at 1e-5 did not repeat (doc/failures.md).
-.options reltol=1e-5 abstol=1e-13 vntol=1e-7 klu
+* A step of a few uV on o6, about 0.9 V, needs a tighter time step than reltol 1e-5
+* gives with the default trtol of 7: the two cycles of 15 of 30 samples at tt then
+* differed by 1 to 4.7 uV. With trtol=1 samples 2, 4 and 6 agree within 0.15 uV, and
+* reltol 1e-6, which gives the same steps, lost the operating point of sample 4
+* (doc/failures.md). At reltol 1e-4 one sample gained 0.9 fC in its only cycle.
+.options reltol=1e-5 trtol=1 abstol=1e-13 vntol=1e-7 klu
 .save v(o6) v(vcm)
 .tran 5n {first_read+21u} 0 20n
 

@@ -304,13 +304,14 @@ the final sign-off are in the README.
        open the six integrators' own hold and transfer loops (``benches/integrator_loops.inc``)
        at the OTA gate by double injection through a 0 V source in nagaraj86, and print the
        lowest margin with its loop.
-     - ota_phase_margin and core_phase_margin from the rebuilt benches: 74.3, 64.8 and
-       73.8 deg at tt, ss_cold and ff_hot, the lowest from integrator 3's transfer loop, and
+     - ota_phase_margin and core_phase_margin from the rebuilt benches: 73.8, 64.8 and
+       74.3 deg at tt, ss_cold and ff_hot, the lowest from integrator 3's transfer loop, and
        72.2 deg at ff_hot, -40 C (``signoff sim signoff/empal.toml stability --corner
        tt,ss_cold,ff_hot``, commit e50a79f); the crossings on the extracted cells are in
        ``doc/corners.md``, where integrator 3's transfer loop has 61.2 deg with slow
        transistors, low passives, -40 C and 1.7 V, short of the project's 62 deg
-       (``signoff/pending``); integrator_settling 2.01, 2.50 and 1.64 us and the switch-charge
+       (``signoff/pending``); an LVT device in the ci-to-y gate mends that margin but puts
+       integrator_settling over 4 us at ff_hot (``doc/failures.md``); integrator_settling 2.01, 2.50 and 1.64 us and the switch-charge
        offset -0.09, -1.79 and +1.56 mV at the same commit; the final CI's rows are in the
        README.
    * - 29

@@ -25,7 +25,7 @@ Two cases failed in the first runs, and both are mended. Integrator 3 missed its
 | fast, hot, 1.7 V | 72.0 deg | integrator 3, transfer | 12.0 MHz | pass |
 | ss, low passives, -40 C, 1.7 V | 61.2 deg | integrator 3, transfer | 14.4 MHz | 60 deg met, 62 deg missed |
 
-At the slow, hot crossing the untrimmed code 1000 leaves a loop gain of only 8 to 26 dB at 1 kHz, and every loop crosses unity with more than 87 deg. With slow transistors and low passives the constant-gm bias gives the highest gm against the lowest capacitors, and integrator 3's transfer loop keeps 61.2 deg, which meets the locked 60 deg and misses the project's 62 deg by 0.8 deg. It stands in signoff/pending. The same loop had 64.8 deg at ss_cold.
+At the slow, hot crossing the untrimmed code 1000 leaves a loop gain of only 8 to 26 dB at 1 kHz, and every loop crosses unity with more than 87 deg. With slow transistors and low passives the constant-gm bias gives the highest gm against the lowest capacitors, and integrator 3's transfer loop keeps 61.2 deg, which meets the locked 60 deg and misses the project's 62 deg by 0.8 deg. The standard-threshold ci-to-y gate is 9.1 kohm at vcm there. An LVT device in that gate gave 73.1 or 68.2 deg but put integrator_settling over 4 us at ff_hot (failures.md, "Phase margin of integrator 3's transfer loop at 1.7 V"), so the miss stands in signoff/pending. The same loop had 64.8 deg at ss_cold.
 
 The earlier unity-feedback bench, with the OTA's output loaded by its compensation plate alone, gave 72.1, 65.7, 70.2, 68.5 and 69.7 deg at these crossings and at ff with high passives (commit 9b03f8a), while integrator 4's hold loop through the 0.42/0.15 ci-to-x gate had 44.8 deg with slow transistors and low passives.
 

@@ -151,7 +151,7 @@ The model weighted the OTA's input noise by one pole at the open-loop unity-gain
 
 ## Leakage of a wide ci-to-y gate in the hold phase
 
-The ci-to-y gate was widened to 6.3/0.15 n-LVT with 6.1/0.35 p-LVT, so that its charge on C_int cancels that of the wider ci-to-x gate. In the hold phase it is off between ci and y, and y sits on vcm through the y-to-vcm gate. At ff_hot the subthreshold leakage of the two wide LVT devices put a doublet at a time constant of 439 ns, with a weight of 1.05e-4, into integrator 3's hold-phase response, and integrator_settling read 4.05 us against 4 us (`signoff sim signoff/empal.toml settling --corner ff_hot` at commit 0e8e96e). Both devices of that gate are now of the standard threshold (nfet_01v8 and pfet_01v8, same sizes). The doublet is gone, the hold phase settles with its own 178 ns pole, and the row reads 2.01, 2.50 and 1.64 us at tt, ss_cold and ff_hot. The phase margin and the switch charge of the same gate were rerun: 64.8 deg at ss_cold at worst, and a switch-charge offset of -0.09, -1.79 and +1.56 mV (`signoff sim signoff/empal.toml BENCH --corner tt,ss_cold,ff_hot` for settling, switch_charge and stability, commit e50a79f). A standard-threshold device on either side alone also removed the doublet in a development copy of the ff_hot deck.
+The ci-to-y gate was widened to 6.3/0.15 n-LVT with 6.1/0.35 p-LVT, so that its charge on C_int cancels that of the wider ci-to-x gate. In the hold phase it is off between ci and y, and y sits on vcm through the y-to-vcm gate. At ff_hot the subthreshold leakage of the two wide LVT devices put a doublet at a time constant of 439 ns, with a weight of 1.05e-4, into integrator 3's hold-phase response, and integrator_settling read 4.05 us against 4 us (`signoff sim signoff/empal.toml settling --corner ff_hot` at commit 0e8e96e). Both devices of that gate are now of the standard threshold (nfet_01v8 and pfet_01v8, same sizes). The doublet is gone, the hold phase settles with its own 178 ns pole, and the row reads 2.01, 2.50 and 1.64 us at tt, ss_cold and ff_hot. The phase margin and the switch charge of the same gate were rerun: 64.8 deg at ss_cold at worst, and a switch-charge offset of -0.09, -1.79 and +1.56 mV (`signoff sim signoff/empal.toml BENCH --corner tt,ss_cold,ff_hot` for settling, switch_charge and stability, commit e50a79f). A development copy of the ff_hot deck had shown the doublet gone with a standard-threshold device on either side alone. The runs of the next note do not bear that out: with one LVT device of either kind in the gate the 439 ns mode comes back, so the cause is not established. The off gate's resistance between ci and y, read in a DC deck at ff, 85 and 100 C with both sides near vcm, is above 1e11 ohm, which does not fit a leakage time constant of 439 ns on these nodes. The same 439 ns mode is in integrator 5's vout-load bench with the standard-threshold gate (signoff/pending, 'vout load settling ff_hot').
 
 ## Switch charge of the offset bench taken from an earlier run
 
@@ -177,3 +177,35 @@ The common residual belongs to the ladder's unsettled response to the switch cha
 ## Phase margin of the hold loop through the ci-to-x switch
 
 The stability rows closed the OTA with a wire or tied ci to out, so C_int, C_h and the ci-to-x switch were out of the loop. In the hold phase the loop runs from out through C_int, ci and the ci-to-x gate to x, which carries C_h and the OTA's gate. The first ci-to-x gate (0.42/0.15 n-LVT with 0.42/0.35 p-LVT) was 42 kohm at vcm at ss_cold, and with the capacitance on x it put a pole beside the unity-gain frequency: integrator 4's hold loop, opened at the OTA gate with the extracted cells, had 49.7 deg at ss_cold and 44.8 deg at ss with low passives, -40 C and 1.7 V (design review, finding 28). The gate is now 3/0.15 n-LVT with 2/0.35 p-LVT, and the ci-to-y gate was widened to keep the charge balance (note "Leakage of a wide ci-to-y gate in the hold phase"). The stability benches now open all twelve loops of the six integrators. Integrator 4's hold loop has 77.9 deg at ss_cold, and the lowest loop is integrator 3's transfer loop, 64.8 deg at ss_cold and 61.2 deg at ss with low passives, -40 C and 1.7 V (doc/corners.md, commit e50a79f).
+
+## Phase margin of integrator 3's transfer loop at 1.7 V
+
+With slow transistors, low passives, -40 C and 1.7 V, integrator 3's transfer loop has 61.2 deg at 14.4 MHz (doc/corners.md), against the project's 62 deg. In the transfer phase the loop runs from out through C_int (28 pF), ci, the ci-to-y gate and y to C_h (28 pF) and x. Both plates are large, so the gate's resistance and the capacitance on y and x put a pole near the unity-gain frequency. The gate of standard-threshold devices (6.3/0.15 with 6.1/0.35) is 9.1 kohm at vcm (0.85 V) in that corner, 137 kohm at 0.95 V and 1.1 Mohm at 1.05 V: at 1.7 V and -40 C neither device conducts well near mid-rail. At ss_cold and 1.8 V it is 3.8 kohm at vcm. The readings come from a DC deck of the gate alone (1 mV across it, development run in /tmp, commit 5f0eb71).
+
+Two repairs of the gate were run with the schematic switches (a copy of build/crossings/empal_crossings.toml without the drawn ng_switches, `signoff sim COPY stability --corner ss_passive_low` and `signoff sim COPY settling --corner ff_hot`, commit 5f0eb71 with the change):
+
+| ci-to-y gate | Gate at vcm, ss, -40 C, 1.7 V | Lowest margin, ss with low passives | integrator_settling, ff_hot |
+|---|---|---|---|
+| n and p of the standard threshold (kept) | 9.1 kohm | 61.2 deg (extracted cells) | 1.64 us |
+| n-LVT, p of the standard threshold | 1.1 kohm | 73.1 deg | 4.056 us, 440 ns mode of weight 1.05e-4 |
+| n of the standard threshold, p-LVT | 3.9 kohm | 68.2 deg | 4.047 us, 439 ns mode of weight 1.1e-4 |
+
+Either LVT device mends the margin and brings back the 439 ns mode of the note above, which breaks integrator_settling, a locked row. The gate stays of the standard threshold, and the crossing stays in signoff/pending with 61.2 deg: it meets the locked 60 deg and misses the project's 62 deg. Mending it needs the origin of the 439 ns mode, or a wider standard-threshold gate with the ci-to-x gate rebalanced for its charge.
+
+## Charge deck cycles that disagree at reltol 1e-5
+
+The whole CI on a clean clone of commit 5f0eb71 failed output_offset: in 15 of the 30 samples at tt the offset command stopped because the charge deck's two cycles differed by more than 1 uV (1.6 to 4.7 uV). The two steps of 1 to 18 uV are read on o6, about 0.9 V, where the time-step control at reltol 1e-5 and the default trtol of 7 allows errors of this size. Samples 2, 4 and 6 were rerun with their own header (development copies in /tmp, ngspice with the sign-off's start-up file):
+
+| Deck | Sample 2 | Sample 4 | Sample 6 |
+|---|---|---|---|
+| reltol 1e-5, trtol 7 (CI) | 3.38, 1.74 uV | 7.98, 9.84 uV | 5.74, 1.03 uV |
+| reltol 1e-6 | 3.28, 3.31 uV | operating point lost | 3.32, 3.34 uV |
+| reltol 1e-5, trtol 1 (kept) | 3.31, 3.29 uV | 8.88, 9.03 uV | 3.24, 3.26 uV |
+| ground at vcm, reltol 1e-5, trtol 7 | | | 2.79, 4.01 uV |
+
+At reltol 1e-6 sample 4's transient operating point failed (`signoff sim signoff/empal.toml offset --corner tt --samples 8`), while samples 1 to 3 and 5 to 8 agreed within 0.1 uV. Running the deck with its ground at vcm, so that o6 sits near 0 V, did not help. The deck now runs at reltol 1e-5 with trtol=1, which takes 8.5 min a sample with eight runs on eight cores, against about 5 min before, so the offset bench's run limit went from 10 to 30 minutes; the row and its limit are unchanged.
+
+## Benches that reached their run limit in CI
+
+In the same CI run, cal_slow_ramp reached its 15 min limit at all three corners, and cal_restart took 14 min against 15. Alone, cal_slow_ramp at tt takes 13 min (`signoff sim` with a 45 min copy of the configuration, commit 5f0eb71, 14.1 min with the extraction), and the calibrator's plates from before the resize to the kit's formula take as long, so the plates did not slow it. In the whole CI on eight cores the sign-off runs eight decks at once beside `make sim`, and switch_charge and ki89 took 21 min against the default 30. The limits are now about twice those times: 30 min for cal_restart, cal_slow_ramp and the offset bench, 45 min for switch_charge and ki89. No row changed.
+
