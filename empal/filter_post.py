@@ -1,7 +1,6 @@
 """Post-processing of the whole-filter bench: tone error against the ladder at its design values."""
 
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -10,7 +9,7 @@ from .measure import crossings, error_db, last_period_amplitude, phase_windows, 
 from .netlist import read_ladder
 from .synthesis import design_values
 from .post import run
-from .waveform import deck_params, read_wrdata
+from .waveform import read_tone_run
 
 STIMULUS = ("tone_start", "tone_freq", "tone_amp", "fclk", "reset_cycles")
 PINS = (("vdd", "isup"), ("vcm", "icm"), ("vref", "iref"))
@@ -107,16 +106,10 @@ def output_window(time, wave, start, tolerance=1e-3, guard=10e-9):
 
 
 def figures(folder, ladder_file="cells/ladder.spice"):
-    folder = Path(folder)
-    params = deck_params(folder / "run.sp", STIMULUS)
-    wave = read_wrdata(folder / "filter.dat")
-    for name in ("time", "ck", "p2", "p1d", "vo", "vc", "vd", "isup", "icm", "iref", "done", "b3", "b2", "b1", "b0"):
-        if name not in wave:
-            raise KeyError(f"filter.dat has no column {name}")
+    params, wave = read_tone_run(folder, STIMULUS, ("time", "ck", "p2", "p1d", "vo", "vc", "vd", "isup",
+                                                    "icm", "iref", "done", "b3", "b2", "b1", "b0"))
     time = wave["time"]
     rate, freq = params["fclk"], params["tone_freq"]
-    if time[-1] < params["tone_start"] + 2 / freq:
-        raise ValueError("the run ends before two tone periods")
 
     # output at the end of phase 2, input where its capacitor leaves it
     # The first phase 2 to count ends one clock period after the tone starts, because

@@ -1,7 +1,6 @@
 """Post-processing of the overload bench: recovery after a 1 Vpp burst, against the ladder at its design values."""
 
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -11,7 +10,7 @@ from .measure import error_db, last_period_amplitude, sample_at_falling, tone_fi
 from .netlist import read_ladder
 from .synthesis import design_values
 from .post import run
-from .waveform import deck_params, read_wrdata
+from .waveform import read_tone_run
 
 STIMULUS = ("tone_start", "tone_freq", "tone_amp", "overload_amp", "overload_time", "fclk")
 COLUMNS = ("time", "p2", "p1d", "vo", "vc", "vd", "isup", "done", "b3", "b2", "b1", "b0",
@@ -83,12 +82,7 @@ def clock_means(time, value, edges):
 
 
 def figures(folder, ladder_file="cells/ladder.spice"):
-    folder = Path(folder)
-    params = deck_params(folder / "run.sp", STIMULUS)
-    wave = read_wrdata(folder / "overload.dat")
-    for name in COLUMNS:
-        if name not in wave:
-            raise KeyError(f"overload.dat has no column {name}")
+    params, wave = read_tone_run(folder, STIMULUS, COLUMNS, data="overload.dat", periods=0)
     time = wave["time"]
     rate, freq = params["fclk"], params["tone_freq"]
     start = params["tone_start"]

@@ -1,13 +1,12 @@
 """Post-processing of the supply rejection run: the whole filter with vin at vcm and a tone on vdd."""
 
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from .measure import last_period_amplitude, sample_at_falling, tone_fit
 from .post import run
-from .waveform import deck_params, read_wrdata
+from .waveform import read_tone_run
 
 STIMULUS = ("tone_start", "tone_freq", "tone_amp", "supply_tone", "fclk")
 
@@ -23,18 +22,11 @@ def supply_rejection(v_out, supply_amplitude, rate, freq):
 
 
 def figures(folder):
-    folder = Path(folder)
-    params = deck_params(folder / "run.sp", STIMULUS)
+    params, wave = read_tone_run(folder, STIMULUS, ("time", "p2", "vo", "vc", "vd"))
     if params["tone_amp"] != 0:
         raise ValueError(f"vin carries a {params['tone_amp']:g} V tone; the supply rejection run needs tone_amp = 0")
-    wave = read_wrdata(folder / "filter.dat")
-    for name in ("time", "p2", "vo", "vc", "vd"):
-        if name not in wave:
-            raise KeyError(f"filter.dat has no column {name}")
     time = wave["time"]
     rate, freq = params["fclk"], params["tone_freq"]
-    if time[-1] < params["tone_start"] + 2 / freq:
-        raise ValueError("the run ends before two tone periods")
 
     # vout at the end of each phase 2, as the filter bench reads it, and vdd at the same
     # instants, whose tone amplitude must be the one the deck asked for

@@ -51,3 +51,18 @@ def deck_params(path, names):
     if missing:
         raise WaveformError(f"{path} sets no {', '.join(missing)}")
     return found
+
+
+def read_tone_run(folder, stimulus, columns, data="filter.dat", periods=2):
+    """The stimulus parameters and the wrdata columns of a whole-filter run in folder,
+    which must reach the given number of periods of its tone."""
+    folder = Path(folder)
+    params = deck_params(folder / "run.sp", stimulus)
+    wave = read_wrdata(folder / data)
+    for name in columns:
+        if name not in wave:
+            raise KeyError(f"{data} has no column {name}")
+    if periods and wave["time"][-1] < params["tone_start"] + periods / params["tone_freq"]:
+        raise ValueError(f"the run ends before {periods} tone periods")
+    return params, wave
+
