@@ -326,7 +326,9 @@ the final sign-off are in the README.
      - ``tests/test_offset.py`` feeds a known charge and checks vout = q / c65. The
        charge deck at commit 105126f: output_offset -0.169 to 0.065 mV at tt (4 samples),
        with the nominal charge of 0.0017, -0.141 and 0.220 fC a cycle at tt, ss_cold and
-       ff_hot (``doc/offset.md``).
+       ff_hot (``doc/offset.md``). The first whole CI of the resized switches lost 15 of the
+       30 samples, whose two cycles disagreed at reltol 1e-5; the deck now runs with
+       trtol=1 (``doc/failures.md``, "Charge deck cycles that disagree at reltol 1e-5").
    * - 30
      - The model took every capacitor ratio at its nominal value at every corner, and the
        plates were solved for a perimeter term that the kit's combined models do not have.
@@ -359,9 +361,10 @@ the final sign-off are in the README.
        prints the passband change with a resistor on vout; ``make psrr``, ``make
        output_load`` and ``make overload ... FREQ=`` make the runs it reads; ``make help``
        lists the targets and ``make layout`` runs DRC, LVS and extraction through signoff.
-     - ``tests/test_datasheet.py``; the clipping runs of ``doc/corners.md`` (before the switch resize); the vout
-       load steps of ``signoff/pending``; the supply rejection run of the final design reached
-       its 60 min limit on a loaded machine, and ``doc/datasheet.md`` is not yet written from these sections
+     - ``tests/test_datasheet.py``; ``doc/datasheet.md`` written by ``make datasheet`` in the
+       clone of the CI of commit 06dbac4 after its sign-off, with the supply rejection (33.5 dB
+       at tt), the vout load steps (``signoff/pending`` for ff_hot) and the clipping runs at tt
+       and ss_cold made there (``doc/corners.md``)
    * - 33
      - The settled mean of vout differed from the switch-charge estimate by a common
        -1.4 mV at every corner, not traced.

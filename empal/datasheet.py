@@ -397,7 +397,11 @@ def output_resistive_text(folder):
 
 
 def supply_rejection_text(folder):
-    found = run_figures(folder, "psrr", "tt", ["supply_tone_mv", "output_tone_uv", "rejection_db"])
+    # signoff names a run folder by its corner and the --at values that make psrr sets
+    runs = sorted(path.name for path in (Path(folder) / "spec" / "psrr").glob("tt*") if path.is_dir())
+    if len(runs) != 1:
+        raise DatasheetError(f"{folder} holds {len(runs)} supply rejection runs at tt, not one")
+    found = run_figures(folder, "psrr", runs[0], ["supply_tone_mv", "output_tone_uv", "rejection_db"])
     return (f"With vin at vcm and a {found['supply_tone_mv']:.1f} mV, 1 kHz tone on vdd, the last tone period of vout "
             f"carries {found['output_tone_uv']:.0f} uV at 1 kHz at tt, a supply rejection of {found['rejection_db']:.1f} dB "
             f"(`make psrr`, the whole filter on transistors).")
@@ -657,7 +661,7 @@ From the filter bench of the same run, at each corner. A pin's current is the cu
 
 {input}
 
-vout is the output of integrator 5, whose gain is set by its trim load of about 0.7 Mohm to vcm, so a resistive load on vout changes the calibrated gain. {output_resistive}
+{output_resistive}
 
 A capacitive load on vout slows integrator 5. `make output_load` steps it in the integrator's transfer-phase and hold-phase connections. {load_text}
 

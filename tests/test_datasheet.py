@@ -202,6 +202,15 @@ def test_supply_rejection_from_the_run(tmp_path):
         datasheet.supply_rejection_text(tmp_path / "none")
 
 
+def test_supply_rejection_run_named_by_its_parameters(tmp_path):
+    # make psrr's folder, as signoff names it from --at tone_amp=0 --at supply_tone=0.01
+    write_log(tmp_path, "psrr", "tt_supply_tone_0.01_tone_amp_0.0", "supply_tone_mv = 10\noutput_tone_uv = 212\nrejection_db = 33.5\n")
+    assert "a supply rejection of 33.5 dB" in datasheet.supply_rejection_text(tmp_path)
+    write_log(tmp_path, "psrr", "tt_supply_tone_0.02_tone_amp_0.0", "supply_tone_mv = 20\noutput_tone_uv = 424\nrejection_db = 33.5\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.supply_rejection_text(tmp_path)
+
+
 def test_resistive_load_text_takes_the_corner_that_moves_most(tmp_path):
     for corner, change in (("tt", 0.02), ("ss_cold", -0.05), ("ff_hot", 0.03)):
         write_log(tmp_path, "model", corner, f"output_resistance_kohm = 770\nvout_load_1meg_db = {change}\n"

@@ -31,42 +31,40 @@ vout is a sampled output, read at the end of phase 2 (clk low). It kicks at ever
 
 ## Results
 
-The figures are from `signoff run signoff/empal.toml` and `signoff run signoff/empal_core.toml` in the CI run of 2026-12-24 on a clean clone of commit 44f90d6, which took about 51 min on eight cores with `make sim CORNER=ss TEMP=-40` beside it and ended SIGNOFF PASS for both configurations. The rows power and gain_1k_transistor are judged at tt only; their ss_cold and ff_hot figures are from the filter runs of the same sign-off at those corners. In these runs the OTA, bias, trim_load and ng_switches are simulated from their extracted layouts (capacitance only) and every other cell from its schematic, which the Source column gives as "extracted core". "Model" rows come from the error-and-noise model (`doc/model.md`), fitted to OTA runs at each corner. `doc/datasheet.md` holds every row of the same run. Block figures are in `doc/blocks.md`, the drawn core in `doc/layout.md`, the crossings, mismatch and overload runs in `doc/corners.md`, the ladder in `doc/ladder.md`, the offset in `doc/offset.md`, the logic and its flow in `doc/logic.md`, the design review in `doc/design_review.rst` and the design failures in `doc/failures.md`.
-
-Rows marked † changed with the resized ci-to-x and ci-to-y gates and the stability benches rebuilt as the integrators' own loops, and are from `signoff sim signoff/empal.toml BENCH --corner tt,ss_cold,ff_hot` (and signoff/empal_core.toml for core_phase_margin) at commit e50a79f. Rows marked ‡ are from the model with the kit's plates at the corner and closed-loop OTA noise (`signoff sim signoff/empal.toml model --corner C`, commit d8ce11f) and from the offset bench with its own switch-charge deck (`signoff sim signoff/empal.toml offset --corner C --samples N`, commit 105126f, doc/offset.md). A whole CI run of the present design had not ended when these rows were written, and the figures that the filter bench gives with the resized switches are not in this table.
+The figures are from `signoff run signoff/empal.toml` and `signoff run signoff/empal_core.toml` in the CI run of 2026-12-25 on a clean clone of commit 06dbac4, alone on eight cores with `make sim CORNER=ss TEMP=-40` beside it. It took about 117 min (the empal specification rows 109 min, of which the 30 offset samples took about 45 min) and ended SIGNOFF PASS for both configurations. The rows power and gain_1k_transistor are judged at tt only; their ss_cold and ff_hot figures are from the filter runs of the same sign-off at those corners. In these runs the OTA, bias, trim_load and ng_switches are simulated from their extracted layouts (capacitance only) and every other cell from its schematic, which the Source column gives as "extracted core". "Model" rows come from the error-and-noise model (`doc/model.md`), fitted to OTA runs at each corner. `doc/datasheet.md` holds every row of the same run, written by `make datasheet` in the same clone after its CI, with the supply rejection, vout load and clipping runs made there (`doc/corners.md`). Block figures are in `doc/blocks.md`, the drawn core in `doc/layout.md`, the crossings, mismatch and overload runs in `doc/corners.md`, the ladder in `doc/ladder.md`, the offset in `doc/offset.md`, the logic and its flow in `doc/logic.md`, the design review in `doc/design_review.rst` and the design failures in `doc/failures.md`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| tone_error_tt, tone_error: last-period amplitude against the ideal ladder (dB) | -1 to 1 | +0.025 | +0.011 | +0.009 | extracted core |
-| gain_1k_transistor: 1 kHz gain (dB) | stretch | -5.97 | -5.98 | -5.98 | extracted core |
+| tone_error_tt, tone_error: last-period amplitude against the ideal ladder (dB) | -1 to 1 | +0.057 | -0.027 | +0.096 | extracted core |
+| gain_1k_transistor: 1 kHz gain (dB) | stretch | -5.93 | -6.02 | -5.89 | extracted core |
 | power (mW) | 0.9 at tt | 0.59 | 0.40 | 0.87 | extracted core |
-| ripple, 300 to 3400 Hz (dB) ‡ | 0.5 | 0.303 | 0.338 | 0.303 | model |
-| atten_100 (dB) ‡ | 26 or more | 29.84 | 30.08 | 29.59 | model |
-| atten_10k (dB) ‡ | 26 or more | 28.66 | 28.48 | 28.86 | model |
-| thd, 1 kHz at 0.5 Vpp output (dBc) ‡ | -60 | -111 | -110 | -107 | model |
-| dynamic_range (dB) ‡ | 60, stretch | 58.3 | 60.2 | 56.5 | model, missed at tt and ff_hot |
+| ripple, 300 to 3400 Hz (dB) | 0.5 | 0.303 | 0.338 | 0.303 | model |
+| atten_100 (dB) | 26 or more | 29.84 | 30.08 | 29.59 | model |
+| atten_10k (dB) | 26 or more | 28.66 | 28.48 | 28.86 | model |
+| thd, 1 kHz at 0.5 Vpp output (dBc) | -60 | -111 | -110 | -107 | model |
+| dynamic_range (dB) | 60, stretch | 58.3 | 60.2 | 56.5 | model, missed at tt and ff_hot |
 | gain_1k_model (dB) | stretch | -5.96 | | | model |
-| output_offset, mean +- 3 sigma (mV) ‡ | -15 to 15 | -0.39 to 0.31 (8 samples) | -0.380 to -0.268 (2) | 0.179 to 0.494 (2) | extracted core under mismatch with the switch charge simulated |
+| output_offset, mean +- 3 sigma of 30 samples (mV) | -15 to 15 | -0.67 to 0.41 | | | extracted core under mismatch with the switch charge simulated |
 | ota_gain: filter OTA at the chosen code | 92 to 108 | 98.6 | 100.7 | 100.4 | extracted core |
 | ota_gain_mismatch: 10 samples at tt | 92 to 108 | 98.0 to 102.0 | | | extracted core |
 | cal_cycles: reset release to cal_done | 40 | 17 | 17 | 17 | extracted core |
-| ota_phase_margin: lowest of the six integrators' own hold and transfer loops (deg) † | 60 or more | 73.8 | 64.8 | 74.3 | extracted core |
-| core_phase_margin, empal_core, the same loops (deg) † | 60 or more | 73.8 | 64.8 | 74.3 | extracted core |
+| ota_phase_margin: lowest of the six integrators' own hold and transfer loops (deg) | 60 or more | 73.8 | 64.8 | 74.3 | extracted core |
+| core_phase_margin, empal_core, the same loops (deg) | 60 or more | 73.8 | 64.8 | 74.3 | extracted core |
 | bias_startup (us) | 20 | 10.2 | 11.2 | 8.6 | extracted core |
 | logic_failures, logic_reset_unknowns | 0 | 0, 0 | | | RTL in Icarus |
 | flow_setup_slack, flow_hold_slack (ns), flow_violations | 0 or more, 0 | 3997.8, 0.103, 0 | | | routed trim_search, slow and fast corners |
-| switch_charge_offset, project row (mV) † | -15 to 15 | -0.09 | -1.79 | 1.56 | extracted core and model |
-| ota_gain_ramp, project row | 92 to 108 | 98.8 | 101.0 | 100.5 | extracted core |
-| ota_gain_slow_ramp, cal_cycles_slow_ramp, project rows: rst_n released at the end of a 1 ms supply ramp | 92 to 108, 40 | 98.8, 17 | 100.9, 17 | 100.4, 17 | extracted core |
+| switch_charge_offset, project row (mV) | -15 to 15 | -0.09 | -1.79 | 1.56 | extracted core and model |
+| ota_gain_ramp, project row | 92 to 108 | 98.7 | 100.9 | 100.4 | extracted core |
+| ota_gain_slow_ramp, cal_cycles_slow_ramp, project rows: rst_n released at the end of a 1 ms supply ramp | 92 to 108, 40 | 98.7, 17 | 101.0, 17 | 100.5, 17 | extracted core |
 | ota_gain_restart, project row | 92 to 108 | 98.7 | 100.9 | 100.4 | extracted core |
-| ki89_ratio, project row (%) | -0.1 to 0.1 | -0.0022 | -0.0020 | -0.0026 | extracted core |
-| integrator_settling, project row (us) † | 4 | 2.01 | 2.50 | 1.64 | extracted core |
+| ki89_ratio, project row (%) | -0.1 to 0.1 | -0.0060 | -0.0050 | -0.0067 | extracted core |
+| integrator_settling, project row (us) | 4 | 2.01 | 2.50 | 1.64 | extracted core |
 | cal_sign_high_hot, project row: decisions 'high' at 1111, 85 C | 3 | 3 | 3 | 3 | extracted core |
-| ota_phase_margin_cold, core_phase_margin_cold, project rows: ff_hot at -40 C (deg) † | 62 or more | | | 72.2, 72.2 | extracted core |
+| ota_phase_margin_cold, core_phase_margin_cold, project rows: ff_hot at -40 C (deg) | 62 or more | | | 72.2, 72.2 | extracted core |
 | ota_gain_sigma, project row: sigma over mean of the gain at code 7, 30 samples | 0.012 | 0.0082 | | | extracted core |
 | bias_state_mismatch, project row: branch current after start-up over the DC solution's, 10 samples | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | extracted core |
 
-The model's 1 kHz gain lies 0.006 dB from the transistor filter's at tt (goal model_agreement_db, 0.5 dB). The stretch row dynamic_range is missed at tt and ff_hot, because the OTAs' wideband noise, sampled through each integrator's closed loop in both phases, sets about 85 % of the in-band output variance (`doc/model.md`). Four planted faults, each a patch applied to a copy by `signoff run`, are caught in the same run: a halved damping capacitor (row ripple), an inverted decision sense in trim_search (row logic_failures), the bias start-up injector's gate tied to the wrong node (row bias_startup), and a ci-to-vcm short in the drawn ng_switches (LVS of empal_core).
+The model's 1 kHz gain lies 0.023 dB from the transistor filter's at tt (goal model_agreement_db, 0.5 dB). The stretch row dynamic_range is missed at tt and ff_hot, because the OTAs' wideband noise, sampled through each integrator's closed loop in both phases, sets about 85 % of the in-band output variance (`doc/model.md`). Four planted faults, each a patch applied to a copy by `signoff run`, are caught in the same run: a halved damping capacitor (row ripple), an inverted decision sense in trim_search (row logic_failures), the bias start-up injector's gate tied to the wrong node (row bias_startup), and a ci-to-vcm short in the drawn ng_switches (LVS of empal_core).
 
 Rows that are not met, and the project's own open items, are listed in `signoff/pending`, which CI prints. Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 
@@ -94,7 +92,7 @@ make check                    # builds the logic and the layout, runs the tests 
 make datasheet                # writes doc/datasheet.md and its plots from the runs above and the sign-off
 ```
 
-`make sim`, `make model` and `make overload` take `CORNER=tt`, `CORNER=ss` (ss_cold) or `CORNER=ff` (ff_hot), and `TEMP` in degrees C in place of the corner's own temperature. With no arguments they run tt at 27 C. `make sim` builds the logic and the drawn cells first and writes its run to build/sim/, where `signoff run` does not empty it. `make datasheet` makes each run it reads where it is missing: `signoff run` on each configuration, the supply rejection, vout load and two clipping runs (the sign-off took about 51 min on eight cores in the CI run of 44f90d6, and the supply rejection and clipping runs are whole-filter runs of 10.9 to 12.3 min each on one thread alone, as below, which `make -j4 datasheet` runs side by side). `.ci/run` installs what the checks use, runs `make check`, and runs `make sim CORNER=ss TEMP=-40` beside it.
+`make sim`, `make model` and `make overload` take `CORNER=tt`, `CORNER=ss` (ss_cold) or `CORNER=ff` (ff_hot), and `TEMP` in degrees C in place of the corner's own temperature. With no arguments they run tt at 27 C. `make sim` builds the logic and the drawn cells first and writes its run to build/sim/, where `signoff run` does not empty it. `make datasheet` makes each run it reads where it is missing: `signoff run` on each configuration, the supply rejection, vout load and two clipping runs (the sign-off of both configurations took about 117 min on eight cores in the CI run of 06dbac4, and the supply rejection and clipping runs are whole-filter runs of 10.9 to 12.3 min each on one thread alone, as below, which `make -j4 datasheet` runs side by side). `.ci/run` installs what the checks use, runs `make check`, and runs `make sim CORNER=ss TEMP=-40` beside it.
 
 One whole-filter run (reset, calibration and 2 ms of tone, 2.26 ms in all) takes 10.9 min at tt, 11.2 min at ss_cold and 12.3 min at ff_hot on one thread (10.7, 11.0 and 12.2 min of analysis), with the drawn cells extracted and each run alone on the machine (`signoff sim signoff/empal.toml filter --corner CORNER` under `/usr/bin/time -v`, 2026-12-23, commit 7e04e49). That is 19,777, 20,812 and 19,689 accepted time points, against 62,613 at tt (41.3 min) with the Gear deck of commit 7295d3c and 107,517 for the first deck. The bench uses trapezoidal integration with `xtrtol=25`, and its breakpoint sources run through the 18 cycles of the search only. Against the Gear deck the tone error moved from +0.024 to +0.013 dB at tt, from +0.024 to -0.032 dB at ss_cold and from +0.014 to +0.023 dB at ff_hot (CI run of 8c47561 against the runs above). The settings tried and their tone errors are in `doc/failures.md` ("Whole-filter run time").
 

@@ -183,19 +183,24 @@ No integrator output leaves vcm +- 0.35 V (the largest is integrator 1 at 308 mV
 
 ### Clipping
 
-A burst of 0.8 V amplitude at 4 kHz (`make overload CORNER=C AMPLITUDE=0.8 FREQ=4000`, two periods of burst and then the 0.1 V tone at 4 kHz) drives integrators 1 and 4 beyond vcm +- 0.5 V. These runs are of the switches before the ci-to-x and ci-to-y resize (tt at commit b3f20c8, ss_cold at e231468, the circuit of 2e01ebb), with the drawn cells extracted.
+A burst of 0.8 V amplitude at 4 kHz (`make overload CORNER=C AMPLITUDE=0.8 FREQ=4000`, two periods of burst and then the 0.1 V tone at 4 kHz) drives integrators 1 and 4 beyond vcm +- 0.5 V. These runs are of commit 06dbac4, made in the clone of its CI after the sign-off, with the drawn cells extracted. The runs of the switches before the resize (tt at commit b3f20c8, ss_cold at e231468) are beside them.
 
-| Figure | tt | ss_cold |
-|---|---|---|
-| peak_o1_mv, integrator 1 (mV) | 567.0 | 571.2 |
-| peak_o4_mv, integrator 4 (mV) | 539.9 | 559.3 |
-| peak_o5_mv, vout (mV) | 349.9 | 349.2 |
-| outside_o1_us, outside_o4_us: time beyond vcm +- 0.5 V (us) | 238.7, 189.3 | 233.4, 188.8 |
-| error_db_period_1: first tone period after the burst (dB) | +0.025 | +0.031 |
-| error_db: last tone period (dB) | +0.049 | +0.146 |
-| recovery_1db_us (us) | 250 | 250 |
+| Figure | tt | ss_cold | tt, before the resize | ss_cold, before the resize |
+|---|---|---|---|---|
+| peak_o1_mv, integrator 1 (mV) | 569.8 | 565.9 | 567.0 | 571.2 |
+| peak_o4_mv, integrator 4 (mV) | 544.7 | 541.1 | 539.9 | 559.3 |
+| peak_o5_mv, vout (mV) | 349.8 | 351.8 | 349.9 | 349.2 |
+| outside_o1_us, outside_o4_us: time beyond vcm +- 0.5 V (us) | 233.8, 189.3 | 228.4, 188.9 | 238.7, 189.3 | 233.4, 188.8 |
+| error_db_period_1: first tone period after the burst (dB) | +0.093 | +0.090 | +0.025 | +0.031 |
+| error_db: last tone period (dB) | +0.094 | +0.099 | +0.049 | +0.146 |
+| recovery_1db_us (us) | 250 | 250 | 250 | 250 |
+| recovery_0p1db_us (us) | 1980 | 1960 | 520 | not recovered |
 
-At both corners the first tone period after the burst is within 0.04 dB of the ideal ladder. At ss_cold the last period stands at +0.146 dB, so the run never counts as recovered to 0.1 dB (recovered_0p1db = 0), while at tt it recovers to 0.1 dB in 520 us. The same runs on the resized switches, started at commit dade658 on a machine running the whole CI beside them, reached the 60 min limit of their configuration without ending.
+At both corners every tone period after the burst is within 0.17 dB of the ideal ladder, and the last one within 0.1 dB, so both runs count as recovered to 0.1 dB, after 1.98 and 1.96 ms: the error of the periods in between stays 0.08 to 0.17 dB. vout itself stays inside vcm +- 0.5 V.
+
+### Supply rejection
+
+`make psrr` runs the filter bench at tt with vin at vcm and a 10 mV, 1 kHz tone on vdd, the drawn cells extracted. In the clone of commit 06dbac4, after its CI, the last tone period of vout holds 211.6 uV at 1 kHz, a rejection of 33.5 dB from vdd to vout (row-less figure rejection_db, `build/psrr`). The run went at low priority beside the end of that CI, so its run time is not a measure of the deck.
 
 ## Start-up with a slow supply
 

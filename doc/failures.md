@@ -180,7 +180,7 @@ The stability rows closed the OTA with a wire or tied ci to out, so C_int, C_h a
 
 ## Phase margin of integrator 3's transfer loop at 1.7 V
 
-With slow transistors, low passives, -40 C and 1.7 V, integrator 3's transfer loop has 61.2 deg at 14.4 MHz (doc/corners.md), against the project's 62 deg. In the transfer phase the loop runs from out through C_int (28 pF), ci, the ci-to-y gate and y to C_h (28 pF) and x. Both plates are large, so the gate's resistance and the capacitance on y and x put a pole near the unity-gain frequency. The gate of standard-threshold devices (6.3/0.15 with 6.1/0.35) is 9.1 kohm at vcm (0.85 V) in that corner, 137 kohm at 0.95 V and 1.1 Mohm at 1.05 V: at 1.7 V and -40 C neither device conducts well near mid-rail. At ss_cold and 1.8 V it is 3.8 kohm at vcm. The readings come from a DC deck of the gate alone (1 mV across it, development run in /tmp, commit 5f0eb71).
+With slow transistors, low passives, -40 C and 1.7 V, integrator 3's transfer loop has 61.2 deg at 14.4 MHz (doc/corners.md), against the project's 62 deg. In the transfer phase the loop runs from out through C_int (28 pF), ci, the ci-to-y gate and y to C_h (28 pF) and x. Both plates are large, so the gate's resistance and the capacitance on y and x put a pole near the unity-gain frequency. The gate of standard-threshold devices (6.3/0.15 with 6.1/0.35) is 9.1 kohm at vcm (0.85 V) in that corner, 137 kohm at 0.95 V and 1.1 Mohm at 1.05 V: at 1.7 V and -40 C neither device conducts well near mid-rail. ss_cold has the same transistors, supply and temperature, so the gate is 9.1 kohm there too, and its high passives leave that loop 64.8 deg at a lower unity-gain frequency. The readings come from a DC deck of the gate alone (1 mV across it, development run in /tmp, commit 5f0eb71).
 
 Two repairs of the gate were run with the schematic switches (a copy of build/crossings/empal_crossings.toml without the drawn ng_switches, `signoff sim COPY stability --corner ss_passive_low` and `signoff sim COPY settling --corner ff_hot`, commit 5f0eb71 with the change):
 
@@ -209,3 +209,7 @@ At reltol 1e-6 sample 4's transient operating point failed (`signoff sim signoff
 
 In the same CI run, cal_slow_ramp reached its 15 min limit at all three corners, and cal_restart took 14 min against 15. Alone, cal_slow_ramp at tt takes 13 min (`signoff sim` with a 45 min copy of the configuration, commit 5f0eb71, 14.1 min with the extraction), and the calibrator's plates from before the resize to the kit's formula take as long, so the plates did not slow it. In the whole CI on eight cores the sign-off runs eight decks at once beside `make sim`, and switch_charge and ki89 took 21 min against the default 30. The limits are now about twice those times: 30 min for cal_restart, cal_slow_ramp and the offset bench, 45 min for switch_charge and ki89. No row changed.
 
+
+## Datasheet generator looked for the supply rejection run in the wrong folder
+
+`make datasheet` in the clone of the CI of commit 06dbac4 stopped with "build/psrr/spec/psrr/tt holds no supply_tone_mv": signoff names the run folder by its corner and the `--at` values that `make psrr` sets (tt_supply_tone_0.01_tone_amp_0.0). The generator now takes the one run folder at tt under build/psrr/spec/psrr and fails if there is none or more than one; tests/test_datasheet.py holds both cases. The same run also showed one sentence on vout's resistive load written twice, once as fixed text; the fixed text is gone.
