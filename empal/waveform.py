@@ -65,4 +65,3 @@ def read_tone_run(folder, stimulus, columns, data="filter.dat", periods=2):
     if periods and wave["time"][-1] < params["tone_start"] + periods / params["tone_freq"]:
         raise ValueError(f"the run ends before {periods} tone periods")
     return params, wave
-
