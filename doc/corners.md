@@ -16,7 +16,7 @@ Two cases failed in the first runs, and both are mended. Integrator 3 missed its
 
 ## OTA and trim_load
 
-`signoff sim CONFIG stability SUFFIX`, the six integrators' own hold and transfer loops opened at the OTA gate (row ota_phase_margin, 60 deg or more; the project asks 62 deg or more at every crossing, as the project rows ota_phase_margin_cold and core_phase_margin_cold do at ff_hot, -40 C). `make crossings` writes both crossing configurations. These runs are of signoff/empal.toml with the drawn cells extracted, at commit e50a79f (ci-to-x 3/0.15 with 2/0.35, ci-to-y of the standard threshold). The crossing of ff with high passives was not rerun with the rebuilt bench, and the empal_core crossings were not rerun.
+`signoff sim CONFIG stability SUFFIX`, the six integrators' own hold and transfer loops opened at the OTA gate (row ota_phase_margin, 60 deg or more; the project asks 62 deg or more at every crossing, as the project rows ota_phase_margin_cold and core_phase_margin_cold do at ff_hot, -40 C). `make crossings` writes both crossing configurations. These runs are of signoff/empal.toml with the drawn cells extracted, at commit e50a79f (ci-to-x 3/0.15 with 2/0.35, ci-to-y of the standard threshold). The two passive crossings were rerun on a fresh clone of commit 320156e (same circuit) for both configurations: empal and empal_core give the same 61.2 deg (ss, low passives) and 73.3 deg (ff, high passives; 73.7 deg at -40 C), lowest in integrator 3's transfer loop. The three other crossings were not rerun for empal_core.
 
 | Crossing | Lowest margin | Loop | Unity gain | Result |
 |---|---|---|---|---|
@@ -24,6 +24,7 @@ Two cases failed in the first runs, and both are mended. Integrator 3 missed its
 | fast, cold | 72.2 deg | integrator 3, transfer | 15.0 MHz | pass |
 | fast, hot, 1.7 V | 72.0 deg | integrator 3, transfer | 12.0 MHz | pass |
 | ss, low passives, -40 C, 1.7 V | 61.2 deg | integrator 3, transfer | 14.4 MHz | 60 deg met, 62 deg missed |
+| ff, high passives, 85 C, 1.9 V | 73.3 deg | integrator 3, transfer | 8.3 MHz | pass |
 
 At the slow, hot crossing the untrimmed code 1000 leaves a loop gain of only 8 to 26 dB at 1 kHz, and every loop crosses unity with more than 87 deg. With slow transistors and low passives the constant-gm bias gives the highest gm against the lowest capacitors, and integrator 3's transfer loop keeps 61.2 deg, which meets the locked 60 deg and misses the project's 62 deg by 0.8 deg. The standard-threshold ci-to-y gate is 9.1 kohm at vcm there. An LVT device in that gate gave 73.1 or 68.2 deg but put integrator_settling over 4 us at ff_hot (failures.md, "Phase margin of integrator 3's transfer loop at 1.7 V"), so the miss stands in signoff/pending. The same loop had 64.8 deg at ss_cold.
 
@@ -61,7 +62,7 @@ These are from commit a911554, with the injector from vbp to vss and the 4/1 sen
 
 ## Integrator 3 settling
 
-`signoff sim CONFIG settling SUFFIX` (row integrator_settling, 4 us or less), with the product ladder's capacitors (ci3 = C_h = 56.4 Cu) and the ki89 reset gate. The table is from the switches before the ci-to-x and ci-to-y gates were resized (commit 9b03f8a) and was not rerun at the crossings since. At the three corners the resized switches give 2.01, 2.50 and 1.64 us (commit e50a79f, failures.md, "Leakage of a wide ci-to-y gate in the hold phase").
+`signoff sim CONFIG settling SUFFIX` (row integrator_settling, 4 us or less), with the product ladder's capacitors (ci3 = C_h = 56.4 Cu) and the ki89 reset gate. The table is from the switches before the ci-to-x and ci-to-y gates were resized (commit 9b03f8a). On the resized switches the two passive crossings give 1.57 us (ss, low passives: transfer tau 29.3 ns, hold tau 170 ns) and 2.62 us (ff, high passives: 23.8 ns, 285 ns), from a fresh clone of commit 320156e; the other three crossings were not rerun. At the three corners the resized switches give 2.01, 2.50 and 1.64 us (commit e50a79f, failures.md, "Leakage of a wide ci-to-y gate in the hold phase").
 
 | Crossing | Transfer tau | Hold tau | settle_us | Result |
 |---|---|---|---|---|
