@@ -90,7 +90,7 @@ These runs have the comparator strobe that ends with p2d. They were made at 9b03
 
 ## Integrator switches and clock phases
 
-`signoff sim CONFIG ki89 SUFFIX`, one Ki-89 integrator clocked by nonoverlap through its ng_switches and input tgates (row ki89_ratio, within +-0.1 %):
+`signoff sim CONFIG ki89 SUFFIX`, one Ki-89 integrator clocked by nonoverlap through its ng_switches and input tgates (row ki89_ratio, within +-0.1 %). The table is from the switches before the resize; on the resized switches the two passive crossings give -0.0064 % (ss, low passives, A = 101.11, 0.99024 against 0.99030) and -0.0051 % (ff, high passives, A = 108.26, 0.99088 against 0.99093), from a fresh clone of commit 320156e; the other three crossings were not rerun:
 
 | Crossing | A | Held over transferred | Equation (4) | Error | Result |
 |---|---|---|---|---|---|
