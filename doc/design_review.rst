@@ -311,9 +311,9 @@ the final sign-off are in the README.
        ``doc/corners.md``, where integrator 3's transfer loop has 61.2 deg with slow
        transistors, low passives, -40 C and 1.7 V, short of the project's 62 deg
        (``signoff/pending``); an LVT device in the ci-to-y gate mends that margin but puts
-       integrator_settling over 4 us at ff_hot (``doc/failures.md``); integrator_settling 2.01, 2.50 and 1.64 us and the switch-charge
-       offset -0.09, -1.79 and +1.56 mV at the same commit; the final CI's rows are in the
-       README.
+       integrator_settling over 4 us at ff_hot (``doc/failures.md``); integrator_settling
+       2.01, 2.50 and 1.64 us and the switch-charge offset -0.09, -1.79 and +1.56 mV at the
+       same commit; the final CI's rows are in the README.
    * - 29
      - The offset's switch-charge share was a constant copied from an earlier switch_charge
        run, and its test checked the output against the same constant. The sigma left out
